@@ -1,0 +1,17 @@
+RF_CTRL_BUILD := build/rf_ctrl
+RF_CTRL_PORTS := clk rst_n sleep ren $(foreach i,0 1 2 3,raddr$(i)) wen $(foreach i,0 1 2 3,waddr$(i)) \
+	$(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,wdata$(i)) $(foreach i,0 1 2 3,ra$(i)) rd_en le pre_b \
+	$(foreach i,0 1 2 3,wa$(i)) wr_en $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,wd$(i)) slp
+
+.PHONY: rf_ctrl
+rf_ctrl: $(RF_CTRL_BUILD)/rf_ctrl.spice
+
+# abc can hang when TERM is unset or dumb and TMPDIR is long
+$(RF_CTRL_BUILD)/rf_ctrl.json: rtl/rf_ctrl.sv logic/synth.tcl
+	@test -n "$(PDK_ROOT)" || { echo "rf_ctrl: PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p $(RF_CTRL_BUILD)
+	TMPDIR=/tmp RF_CTRL_BUILD=$(abspath $(RF_CTRL_BUILD)) yosys -q -c logic/synth.tcl -l $(RF_CTRL_BUILD)/synth.log \
+		|| { rm -f $@; exit 1; }
+
+$(RF_CTRL_BUILD)/rf_ctrl.spice: $(RF_CTRL_BUILD)/rf_ctrl.json logic/json2spice.py
+	python3 logic/json2spice.py $< --top rf_ctrl --ports "$(strip $(RF_CTRL_PORTS))" --output $@
