@@ -1,0 +1,7 @@
+rf_rdcol design deck, ss 1.08 V 0 C
+.lib cornerMOSlv.lib mos_ss
+.temp 0
+.param vsup=1.08
+.option method=gear reltol=1e-4
+.include rdcol_body.sp
+.end
