@@ -1,0 +1,158 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rf16x16 import snm
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "snm"
+
+
+def run(folder):
+    return subprocess.run([sys.executable, "-m", "rf16x16.snm", str(folder)], cwd=ROOT, capture_output=True, text=True)
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+
+
+def lobes_mv(case):
+    folder = CASES / case
+    low, high = snm.lobes(snm.read_curve(folder / snm.FORWARD), snm.read_curve(folder / snm.REVERSE))
+    return low * 1e3, high * 1e3
+
+
+# STEP INVERTERS
+
+def test_symmetric_steps_give_half_the_supply():
+    assert lobes_mv("step_symmetric") == pytest.approx((300, 300), abs=1.5)
+
+
+def test_smaller_lobe_is_reported_when_it_is_q0():
+    done = run(CASES / "step_q0_smaller")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["lobe_q0_mv"] == pytest.approx(200, abs=1.5)
+    assert found["lobe_q1_mv"] == pytest.approx(300, abs=1.5)
+    assert found["hold_snm_mv"] == pytest.approx(200, abs=1.5)
+
+
+def test_smaller_lobe_is_reported_when_it_is_q1():
+    done = run(CASES / "step_q1_smaller")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["lobe_q0_mv"] == pytest.approx(300, abs=1.5)
+    assert found["lobe_q1_mv"] == pytest.approx(200, abs=1.5)
+    assert found["hold_snm_mv"] == pytest.approx(200, abs=1.5)
+
+
+# PIECEWISE-LINEAR CURVES
+
+def test_ramps_from_one_fifth_to_two_fifths_give_a_third_of_the_supply():
+    assert lobes_mv("ramp_symmetric") == pytest.approx((200, 200), abs=0.5)
+
+
+def test_ramp_against_step_gives_the_square_touching_the_ramp():
+    # The square's top right corner sits on the ramp at q = 0.225 V, qb = 0.525 V.
+    assert lobes_mv("ramp_and_step") == pytest.approx((225, 225), abs=1.0)
+
+
+# CLOSED EYES
+
+def test_gain_below_one_has_no_eye():
+    done = run(CASES / "shallow")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"hold_snm_mv": 0, "lobe_q0_mv": 0, "lobe_q1_mv": 0}
+
+
+def test_single_state_is_not_an_eye():
+    assert lobes_mv("one_state") == (0, 0)
+
+
+# SMOOTH CURVES AGAINST A RASTER SEARCH
+
+def logistic(drive, trip, supply):
+    return supply / (1 + np.exp((drive - trip) / 0.02))
+
+
+def largest_square(inside, pitch):
+    """Side of the largest square of True cells in a raster, by dynamic programming."""
+    side = np.zeros(inside.shape[1] + 1)
+    best = 0
+    for row in inside:
+        previous = side.copy()
+        for column, filled in enumerate(row, 1):
+            side[column] = min(previous[column], side[column - 1], previous[column - 1]) + 1 if filled else 0
+        best = max(best, side.max())
+    return best * pitch
+
+
+@pytest.mark.parametrize("trips", [(0.24, 0.33), (0.33, 0.24)])
+def test_smooth_butterfly_matches_raster_search(tmp_path, trips):
+    supply = 0.6
+    drive = np.linspace(0, supply, 301)
+    forward_trip, reverse_trip = trips
+    np.savetxt(tmp_path / snm.FORWARD, np.column_stack([drive, logistic(drive, forward_trip, supply)]))
+    np.savetxt(tmp_path / snm.REVERSE, np.column_stack([drive, logistic(drive, reverse_trip, supply)]))
+    low, high = snm.lobes(snm.read_curve(tmp_path / snm.FORWARD), snm.read_curve(tmp_path / snm.REVERSE))
+
+    pitch = 0.002
+    centres = np.arange(pitch / 2, supply, pitch)
+    q, qb = np.meshgrid(centres, centres, indexing="xy")
+    below_forward = qb < logistic(q, forward_trip, supply)
+    right_of_reverse = q > logistic(qb, reverse_trip, supply)
+    expected_low = largest_square(below_forward & right_of_reverse, pitch)
+    expected_high = largest_square(~below_forward & ~right_of_reverse, pitch)
+
+    assert abs(expected_low - expected_high) > 0.02
+    assert low == pytest.approx(expected_low, abs=2 * pitch)
+    assert high == pytest.approx(expected_high, abs=2 * pitch)
+
+
+def test_eye_closing_in_a_rail_corner_by_solver_noise_is_an_eye():
+    # A 200-sample run at ss gave this cell: its q = 0 curve ends 0.27 nV above the other at the
+    # rail corner, which once made the eye of q = 0 read as open and the SNM as 0.
+    folder = CASES / "ss_corner_residue"
+    forward = np.loadtxt(folder / snm.FORWARD)
+    reverse = np.loadtxt(folder / snm.REVERSE)
+    low, high = snm.lobes(snm.read_curve(folder / snm.FORWARD), snm.read_curve(folder / snm.REVERSE))
+
+    pitch = 0.002
+    supply = forward[-1, 0]
+    centres = np.arange(pitch / 2, supply, pitch)
+    q, qb = np.meshgrid(centres, centres, indexing="xy")
+    below_forward = qb < np.interp(q, forward[:, 0], forward[:, 1])
+    right_of_reverse = q > np.interp(qb, reverse[:, 0], reverse[:, 1])
+    expected_low = largest_square(below_forward & right_of_reverse, pitch)
+    expected_high = largest_square(~below_forward & ~right_of_reverse, pitch)
+
+    assert expected_low > 0.2 and expected_high > 0.2
+    assert low == pytest.approx(expected_low, abs=2 * pitch)
+    assert high == pytest.approx(expected_high, abs=2 * pitch)
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "missing"),
+    ("empty", "0 points"),
+    ("garbled", "not a number"),
+    ("three_columns", "two columns"),
+    ("rising", "rises by 50.00 mV"),
+    ("two_supplies", "not at one supply"),
+    ("three_states", "no latch gives"),
+])
+def test_bad_input_fails(case, message):
+    done = run(CASES / case)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert "hold_snm_mv" not in done.stdout
+
+
+def test_missing_folder_fails(tmp_path):
+    done = run(tmp_path / "nothing")
+    assert done.returncode != 0
+    assert "missing" in done.stderr
