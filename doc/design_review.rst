@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan of rf16x16 was reviewed against the specification before design work began, by reviewers who had no part in it. They worked concrete cases through the plan with arithmetic and ran no simulation. Each finding below is kept with its fix and the test or run that covers it. "Done" means the run exists in this repository and is part of CI; "to come" means the part that runs it is not built yet, and the item is listed in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The write latches open on the falling edge that also raises wr_en, so for a gate delay or two the predecoder still selects the previous address and a row is pulsed with the next word (0x5555 to row 3 then 0xAAAA to row 4 leaves row 3 reading 0xAAAA).
+     - Loses data
+     - The write clock gate is clocked from the inverted clock delayed by a replica of the write latch, predecoder and driver.
+     - pattern bench, done: each write follows a cycle with wen low, another waddr and inverted wdata, and adjacent rows hold opposite words. The run at ff, 0 C, 1.32 V outside CI is to come.
+   * - 2
+     - The output latch opened every cycle, so an idle cycle turned dout to the precharged word.
+     - Breaks function
+     - le comes from the read clock gate, and pre_b = clk | le.
+     - pattern bench, done: idle cycles with ren low check that dout holds.
+   * - 3
+     - With no keeper, 16 leaking read stacks at ff and 70 C pull a floating rbl past the sense trip within a long clock high phase.
+     - Loses data at the output
+     - Half-keeper in rf_rdcol, gated by the sense output.
+     - Keeper built, done. read_access at ss covers the keeper's fight. The read column's own keeper deck holds rbl for 2 us at ff, 70 C, 1.32 V. The recorded run on the whole macro is to come.
+   * - 4
+     - An asynchronous reset in a write phase cleared the write address and data registers while wr_en was still high, so row 0 was written with zeros.
+     - Loses data
+     - rst_n clears the enables at once, and the address and data registers only at a rising edge.
+     - Reset scheme built in rf_ctrl, done. The logic bench case and the recorded transistor run are to come.
+   * - 5
+     - Nothing pinned the retention model's absolute scale, so a capacitance off by 2 pi passes every self-comparison.
+     - Untrustworthy figure
+     - The model's rms node noise and noise corner must match ngspice .noise within 20 percent.
+     - To come with the retention model.
+   * - 6
+     - A signed DRV difference passes a model that holds 50 mV below the transistors.
+     - False pass
+     - drv_error_mv is the absolute difference, drv_offset_mv keeps the sign.
+     - To come with the retention model.
+   * - 7
+     - The walk's stop at a cell bound of 10^6 years caps the 256-bit figure near 410 years.
+     - Target unreachable
+     - The walk stops once the printed 256-bit figure passes 10^6 years. The log-normal is fitted only to uncensored runs.
+     - To come with the retention model.
+   * - 8
+     - k censored stages each bounded at 3/B hold together only at 0.95^k.
+     - Margin overstated
+     - Each censored stage is bounded by -ln(0.05/k)/B.
+     - To come with the retention model.
+   * - 9
+     - Repeated walks over 400 sample runs had no CPU budget and overran CI.
+     - CI cannot finish
+     - One walk a sample once a stage is censored, and 10 s of CPU a sample.
+     - To come with the retention model.
+   * - 10
+     - Separate passes for the checkerboard and its inverse made the pattern bench too long for CI.
+     - CI misses its aim
+     - The inverse is written while the checkerboard is read back. read_access, power and sleep use 10 cycles or fewer.
+     - pattern bench and the CPU table in the README, done.
+   * - 11
+     - The power budget left out most of rf_ctrl.
+     - Margin smaller than planned
+     - Design target 0.45 mW, and the power bench prints the vdd and vdda shares.
+     - power bench, done.
+   * - 12
+     - A read address that only just meets the latch's setup can still be settling in the predecoder when rd_en rises.
+     - Degrades margin
+     - The read setup time includes predecoder settling. Benches launch inputs from kit flip-flops on the rising edge.
+     - pattern bench input timing, done. The setup time in the datasheet is to come.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A write in cycle A and an idle cycle B, with sleep raised at the edge ending B, ground both write bitlines while the write wordline of A is still high, because the decoder path is slower than the bitline driver. The word just written is lost.
+     - Loses data
+     - The sleep rule is defined by clock edges: sleep may rise no earlier than the falling edge of clk that follows the rising edge sampling ren and wen low.
+     - pattern bench, done: the last write is followed by one idle cycle, and sleep rises at exactly that falling edge.
+   * - 2
+     - The write ordering is shown on the mapped netlist of rf_ctrl, but clock tree synthesis in the routed flow could delay the write latches and not the replica, so wwl would rise before wa and wd settle.
+     - Loses data
+     - Simulate the routed netlist with its clock tree in the macro benches, keep the replica cells out of optimisation and balancing, and constrain wr_en to follow wa and wd in the flow.
+     - To come with the logic flow. The replica cells are instantiated and kept in the RTL.
+   * - 3
+     - No bench showed that data survive sleep and wake-up on the whole circuit, so a wordline pulse on entry or exit could destroy a row with every row of the specification met.
+     - Loses data
+     - The pattern bench enters sleep after writing the inverse, lowers vdda to vret, wakes up, and only then reads the inverse back.
+     - pattern bench, done: every row is read back after sleep and its wrong bits count in pattern.errors.

@@ -1,0 +1,56 @@
+# rf16x16 datasheet
+
+rf16x16 is a 16-word by 16-bit register file with one write port and one read port, for the always-on domain of a microcontroller on IHP SG13G2. The periphery runs from vdd (1.08 to 1.32 V) at 125 MHz from 0 to 70 C. The array has a supply of its own (vdda), equal to vdd in operation and lowered to 0.6 V in sleep, when it alone holds the data.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | Read phase while high, write phase while low |
+| rst_n | in | Reset, active low |
+| ren, raddr[3:0] | in | Read request, sampled at the rising edge of clk |
+| wen, waddr[3:0], wdata[15:0] | in | Write request, sampled at the rising edge of clk |
+| sleep | in | Retention, a level: no access, wordlines and bitlines at ground |
+| dout[15:0] | out | Read data, valid an access time after the rising edge, held until the next read |
+| vdd | supply | Periphery and control, 1.08 to 1.32 V |
+| vdda | supply | Array, equal to vdd when active, 0.6 V in sleep |
+| vss | ground | |
+
+## Operation
+
+A request on the pins is sampled at a rising edge of clk and executed in the cycle that this edge starts. The read wordline fires while clk is high, and the output latches close on the falling edge. The write wordline fires while clk is low. A read and a write to one address in one cycle therefore return the old word. In a cycle with ren low, dout keeps the word of the last read, and the read bitlines are precharged in every low phase.
+
+rst_n clears the read and write enables at once. The write address and data registers clear only at the next rising edge, so a write already in its low phase completes on its own row. Contents are undefined after power-up. The write clock gate's latch has no reset, so a write pulse can occur before the first high phase of clk unless sleep is held high during power-up.
+
+## Sleep
+
+The sleep sequence is defined by clock edges:
+
+1. A cycle with ren and wen low is sampled at a rising edge of clk.
+2. sleep may rise no earlier than the falling edge of clk that follows that rising edge. The last write's wordline has then fallen, because it falls a replica delay after the rising edge.
+3. vdda is lowered to 0.6 V only after sleep has risen.
+4. On wake-up vdda returns to vdd before sleep falls, and the first access request follows one cycle after sleep has fallen.
+
+The clock may stop in either phase and may run as slowly as the always-on domain needs. dout holds its word through sleep, since vdd stays on.
+
+## Results
+
+Every figure is from the schematic, with the kit's corner models and estimated wire loads. The array is not drawn yet, so the rows that the specification takes on the extracted array are shown on the schematic. "CI" is the signoff run of .ci/run on a clean clone of commit 6bd875d; "sim" is `signoff sim signoff/rf16x16.toml BENCH --corner C --samples 0` on the same design.
+
+| Figure | Corner | Value | Run |
+|---|---|---|---|
+| Pattern, wrong bits of 1056 checked | tt, ss, ff, sf, fs | 0 at each | CI, pattern |
+| Read access, clk rise to dout at 50 %, slowest bit | ss, 1.08 V, 0 C and 70 C | 1.49 and 1.47 ns | CI, read_access |
+| Read access, as above | tt, 1.2 V, 0 C and 70 C | 0.91 and 0.92 ns | sim, read_access at tt |
+| Active power, 125 MHz, both ports every cycle | tt, 1.2 V | 0.464 mW (vdd 0.460, vdda 0.004) | CI, power |
+| Array sleep current at 0.6 V | ff, 1.32 V, 70 C | 121 nA | CI, sleep |
+| Hold SNM at 0.6 V, 200 samples, mean and sigma | tt / ss / ff / sf / fs | 252.3 / 256.8 / 236.8 / 235.0 / 233.9 mV mean, 5.2 / 5.7 / 5.9 / 7.1 / 6.8 mV sigma | CI, snm |
+| Hold SNM at 0.6 V, nominal | tt | 260 mV | sim, snm at tt |
+
+The read access at ss is about nine gate delays: rf_ctrl gives rd_en 0.55 ns after clk, the decoder adds 0.3 ns, and the read column 0.5 ns from rwl to dout (figures of the block decks in doc/notes).
+
+![Hold butterfly of one cell at 0.6 V, tt, nominal](plots/hold_butterfly.png)
+
+![Reads of rows 0, 1 and 0 of bit 0 at ss, 1.08 V, 0 C](plots/read_waveform.png)
+
+The plots are drawn by doc/plots/make_plots.py from the run folders of `signoff sim` (snm at tt, read_access at ss).
