@@ -31,7 +31,7 @@ This is the first cut of the whole circuit. Every analog block is hand-written S
 
 ## Results
 
-Each figure comes from the schematic (transistors with the kit's corner models and estimated wire loads). "CI" is `signoff run signoff/rf16x16.toml` in the run of .ci/run on a clean clone of commit 6bd875d, on 8 cores.
+Each figure comes from the schematic (transistors with the kit's corner models and estimated wire loads). "CI" is `signoff run signoff/rf16x16.toml` in the run of .ci/run on a clean clone of commit 1e12768, on 8 cores (2026-12-25, 70 minutes in all).
 
 | Row of the specification | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -86,14 +86,14 @@ While designing, one bench runs at one corner with `make sim BENCH=read_access C
 
 ## CPU time
 
-Measured on the first run of .ci/run on a clean clone (commit 070a46b, 8 cores, one ngspice thread a run), whose sign-off runs had the machine to themselves until its fault stage. Commit 6bd875d changed only the SNM measurement script after it. The second run, on 6bd875d, overlapped with the first one's fault stage, and its runs took 40 to 50 percent longer. Each whole-macro run holds about 5,300 sg13_lv devices with the bench's kit cells.
+Measured on the run of .ci/run on a clean clone of commit 1e12768 (8 cores, one ngspice thread a run). The logs of signoff carry no CPU time, so each figure is the wall time of the run, from the time its deck was written to the time its log was last written. No run had to wait for a core: at most 9 ran at once in the first minutes, and the load stayed at about 5 after that, so the wall time of each run is close to its CPU time. Each whole-macro run holds about 5,300 sg13_lv devices with the bench's kit cells.
 
-| Bench | Runs | CPU each | Total |
+| Bench | Runs | Wall time each | Total |
 |---|---|---|---|
-| pattern | 5 | 29 to 31 min | 149 min |
-| read_access | 2 | 4.0 to 4.3 min | 8.4 min |
-| power, sleep | 1 each | 4.0 and 3.9 min | 7.9 min |
-| snm | 1000 | 0.3 to 1.3 s | 8.0 min |
-| faults | 1, the pattern at tt | 28 min (in the second run, alone on the machine) | 28 min |
+| pattern | 5 | 33 to 35 min | 169 min |
+| read_access | 2 | 4.0 and 4.4 min | 8.4 min |
+| power, sleep | 1 each | 4.2 min each | 8.4 min |
+| snm | 1000 | under 6 min for all 1000, several at once | |
+| faults | 1, the pattern at tt | 35 min, alone on the machine | 35 min |
 
-The whole first run of .ci/run took 73 minutes: 35 for the sign-off runs and 42 for the fault, which is run after them and then shared the machine with the second run. Alone, the fault takes 28 minutes, so a whole run takes about 65 minutes. This is well over the 30-minute aim and inside the 120-minute limit of CI. The pattern bench sets it: its 88 cycles are fixed by the cases that it must show (every write after a cycle with wen low, the read back after sleep), and the whole macro costs about 2.6 s of CPU for each simulated ns. On a machine with 2 cores the same run would take about 120 minutes, the limit of CI, so the run time of the pattern bench is the next thing to cut.
+The whole run of .ci/run took 70 minutes: 35 for the sign-off runs and 35 for the fault, which signoff runs after them. This is well over the 30-minute aim and inside the 120-minute limit of CI. The pattern bench sets it: its 88 cycles are fixed by the cases that it must show (every write after a cycle with wen low, the read back after sleep), and the whole macro costs about 2.9 s of CPU for each simulated ns (2,027 s for the 704 ns of the pattern at tt). On a machine with 2 cores the sign-off runs alone would take about 95 minutes and the whole run about 130, over the limit of CI, so the run time of the pattern bench is the next thing to cut.

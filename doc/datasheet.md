@@ -35,7 +35,7 @@ The clock may stop in either phase and may run as slowly as the always-on domain
 
 ## Results
 
-Every figure is from the schematic, with the kit's corner models and estimated wire loads. The array is not drawn yet, so the rows that the specification takes on the extracted array are shown on the schematic. "CI" is the signoff run of .ci/run on a clean clone of commit 6bd875d; "sim" is `signoff sim signoff/rf16x16.toml BENCH --corner C --samples 0` on the same design.
+Every figure is from the schematic, with the kit's corner models and estimated wire loads. The array is not drawn yet, so the rows that the specification takes on the extracted array are shown on the schematic. "CI" is the signoff run of .ci/run on a clean clone of commit 1e12768; "sim" is `signoff sim signoff/rf16x16.toml BENCH --corner C --samples 0` on the same design.
 
 | Figure | Corner | Value | Run |
 |---|---|---|---|
