@@ -279,8 +279,7 @@ def read_access():
 
 def sleep():
     """The macro enters sleep in the specified order and the array current is averaged once settled at vret."""
-    requests = [Request(rst_n=0), Request(rst_n=0), Request(wen=1, waddr=0, wdata=0x5555), Request(), Request()]
-    requests += [Request() for _ in range(9)]
+    requests = [Request(rst_n=0), Request(rst_n=0), Request(wen=1, waddr=0, wdata=0x5555)] + [Request() for _ in range(11)]
     sampled_low = 4
     down = edge(sampled_low + 1)
     vdda = [(0.0, "vdd"), (down, "vdd"), (down + 4.0, "vret")]

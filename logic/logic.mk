@@ -6,11 +6,11 @@ RF_CTRL_PORTS := clk rst_n sleep ren $(foreach i,0 1 2 3,raddr$(i)) wen $(foreac
 .PHONY: rf_ctrl
 rf_ctrl: $(RF_CTRL_BUILD)/rf_ctrl.spice
 
-# abc can hang when TERM is unset or dumb and TMPDIR is long
+# synth.tcl sets its own TMPDIR, since abc can hang with a long one
 $(RF_CTRL_BUILD)/rf_ctrl.json: rtl/rf_ctrl.sv logic/synth.tcl
 	@test -n "$(PDK_ROOT)" || { echo "rf_ctrl: PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p $(RF_CTRL_BUILD)
-	TMPDIR=/tmp RF_CTRL_BUILD=$(abspath $(RF_CTRL_BUILD)) yosys -q -c logic/synth.tcl -l $(RF_CTRL_BUILD)/synth.log \
+	RF_CTRL_BUILD=$(abspath $(RF_CTRL_BUILD)) yosys -q -c logic/synth.tcl -l $(RF_CTRL_BUILD)/synth.log \
 		|| { rm -f $@; exit 1; }
 
 $(RF_CTRL_BUILD)/rf_ctrl.spice: $(RF_CTRL_BUILD)/rf_ctrl.json logic/json2spice.py

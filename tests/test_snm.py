@@ -31,21 +31,13 @@ def test_symmetric_steps_give_half_the_supply():
     assert lobes_mv("step_symmetric") == pytest.approx((300, 300), abs=1.5)
 
 
-def test_smaller_lobe_is_reported_when_it_is_q0():
-    done = run(CASES / "step_q0_smaller")
+@pytest.mark.parametrize("case, q0_mv, q1_mv", [("step_q0_smaller", 200, 300), ("step_q1_smaller", 300, 200)])
+def test_smaller_lobe_is_reported_in_either_order(case, q0_mv, q1_mv):
+    done = run(CASES / case)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert found["lobe_q0_mv"] == pytest.approx(200, abs=1.5)
-    assert found["lobe_q1_mv"] == pytest.approx(300, abs=1.5)
-    assert found["hold_snm_mv"] == pytest.approx(200, abs=1.5)
-
-
-def test_smaller_lobe_is_reported_when_it_is_q1():
-    done = run(CASES / "step_q1_smaller")
-    assert done.returncode == 0, done.stderr
-    found = figures(done.stdout)
-    assert found["lobe_q0_mv"] == pytest.approx(300, abs=1.5)
-    assert found["lobe_q1_mv"] == pytest.approx(200, abs=1.5)
+    assert found["lobe_q0_mv"] == pytest.approx(q0_mv, abs=1.5)
+    assert found["lobe_q1_mv"] == pytest.approx(q1_mv, abs=1.5)
     assert found["hold_snm_mv"] == pytest.approx(200, abs=1.5)
 
 
@@ -90,6 +82,16 @@ def largest_square(inside, pitch):
     return best * pitch
 
 
+def raster_lobes(forward, reverse, supply, pitch=0.002):
+    """Largest squares in the eyes of q = 0 and q = 1 of two transfer functions, searched on a raster."""
+    centres = np.arange(pitch / 2, supply, pitch)
+    q, qb = np.meshgrid(centres, centres, indexing="xy")
+    below_forward = qb < forward(q)
+    right_of_reverse = q > reverse(qb)
+    return (largest_square(below_forward & right_of_reverse, pitch),
+            largest_square(~below_forward & ~right_of_reverse, pitch))
+
+
 @pytest.mark.parametrize("trips", [(0.24, 0.33), (0.33, 0.24)])
 def test_smooth_butterfly_matches_raster_search(tmp_path, trips):
     supply = 0.6
@@ -100,12 +102,8 @@ def test_smooth_butterfly_matches_raster_search(tmp_path, trips):
     low, high = snm.lobes(snm.read_curve(tmp_path / snm.FORWARD), snm.read_curve(tmp_path / snm.REVERSE))
 
     pitch = 0.002
-    centres = np.arange(pitch / 2, supply, pitch)
-    q, qb = np.meshgrid(centres, centres, indexing="xy")
-    below_forward = qb < logistic(q, forward_trip, supply)
-    right_of_reverse = q > logistic(qb, reverse_trip, supply)
-    expected_low = largest_square(below_forward & right_of_reverse, pitch)
-    expected_high = largest_square(~below_forward & ~right_of_reverse, pitch)
+    expected_low, expected_high = raster_lobes(lambda v: logistic(v, forward_trip, supply),
+                                               lambda v: logistic(v, reverse_trip, supply), supply, pitch)
 
     assert abs(expected_low - expected_high) > 0.02
     assert low == pytest.approx(expected_low, abs=2 * pitch)
@@ -121,13 +119,9 @@ def test_eye_closing_in_a_rail_corner_by_solver_noise_is_an_eye():
     low, high = snm.lobes(snm.read_curve(folder / snm.FORWARD), snm.read_curve(folder / snm.REVERSE))
 
     pitch = 0.002
-    supply = forward[-1, 0]
-    centres = np.arange(pitch / 2, supply, pitch)
-    q, qb = np.meshgrid(centres, centres, indexing="xy")
-    below_forward = qb < np.interp(q, forward[:, 0], forward[:, 1])
-    right_of_reverse = q > np.interp(qb, reverse[:, 0], reverse[:, 1])
-    expected_low = largest_square(below_forward & right_of_reverse, pitch)
-    expected_high = largest_square(~below_forward & ~right_of_reverse, pitch)
+    expected_low, expected_high = raster_lobes(lambda v: np.interp(v, forward[:, 0], forward[:, 1]),
+                                               lambda v: np.interp(v, reverse[:, 0], reverse[:, 1]),
+                                               forward[-1, 0], pitch)
 
     assert expected_low > 0.2 and expected_high > 0.2
     assert low == pytest.approx(expected_low, abs=2 * pitch)
