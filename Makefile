@@ -5,11 +5,17 @@ CONFIG := signoff/rf16x16.toml
 BENCH ?= pattern
 CORNER ?= tt
 
-.PHONY: all netlists benches tables check-generated test unit signoff sim pattern clean
+.PHONY: all layout netlists benches tables check-generated test unit signoff sim pattern clean
 
-all: rf_ctrl check-generated
+all: rf_ctrl layout check-generated
 
 include logic/logic.mk
+
+# DRAWN ARRAY
+layout: build/layout/rf_array.gds
+
+build/layout/rf_array.gds: layout/draw_array.py
+	$(PYTHON) layout/draw_array.py --output $@
 
 # GENERATED NETLISTS AND BENCHES
 netlists:

@@ -9,12 +9,10 @@ HERE = Path(__file__).resolve().parent
 ROWS = 16
 BITS = 16
 
-# ESTIMATED WIRE LOADS
-# About 0.1 fF/um of Metal2 or Metal3 on a cell of about 3 x 2.2 um.
+# ESTIMATED WIRE LOADS OF THE PERIPHERY
+# About 0.1 fF/um of Metal2 or Metal3. The array is drawn, so its own wires come from its extraction.
 FF_PER_UM = 0.1
-CELL_WIDTH_UM = 3.0     # along a wordline
-CELL_HEIGHT_UM = 2.2    # along a bitline
-COLUMN_PITCH_UM = 3.0   # read columns and write drivers sit on the cell pitch
+COLUMN_PITCH_UM = 3.69  # read columns and write drivers sit on the drawn cell pitch
 CONTROL_TO_DECODER_UM = 20.0
 CONTROL_TO_COLUMN_UM = 15.0
 COLUMN_TO_PIN_UM = 10.0
@@ -39,22 +37,13 @@ def array():
             lines.append(f"xcell_{row}_{column} wwl{row} rwl{row} wbl{column} wblb{column} rbl{column} "
                          f"q_{row}_{column} qb_{row}_{column} vdda vss rf_bitcell")
 
-    # Each line's wire is lumped at one node until the array is drawn.
-    lines.append("\n* WORDLINE WIRE")
-    for row in range(ROWS):
-        for name in ("wwl", "rwl"):
-            lines.append(f"c{name}{row} {name}{row} vss {femto(FF_PER_UM * CELL_WIDTH_UM * BITS)}")
-    lines.append("\n* BITLINE WIRE")
-    for column in range(BITS):
-        for name in ("wbl", "wblb", "rbl"):
-            lines.append(f"c{name}{column} {name}{column} vss {femto(FF_PER_UM * CELL_HEIGHT_UM * ROWS)}")
     lines.append(".ends rf_array")
     return "\n".join(lines) + "\n"
 
 
 def top():
     pins = (f"clk rst_n sleep ren {bus('raddr', 4)} wen {bus('waddr', 4)} {bus('wdata')} {bus('dout')} vdd vdda vss")
-    lines = [GENERATED, ".include rf_array.spice", "", f".subckt rf16x16 {pins}"]
+    lines = [GENERATED, f".subckt rf16x16 {pins}"]
 
     lines.append("\n* CONTROL")
     lines.append(f"xctrl clk rst_n sleep ren {bus('raddr', 4)} wen {bus('waddr', 4)} {bus('wdata')} "

@@ -5,6 +5,11 @@ import numpy as np
 
 FORWARD = "transfer_q.txt"
 REVERSE = "transfer_qb.txt"
+SUPPLY = "supply.txt"
+
+# Both sweeps must end on the supply. The bench's step divides the supply to the microvolt, so
+# anything further off is a sweep that stopped short (the lobe of the missing corner reads 0).
+SUPPLY_MATCH_V = 1e-6
 
 # A transfer curve may rise by solver noise, far below a millivolt, and no more.
 RISE_LIMIT_V = 2e-3
@@ -20,8 +25,25 @@ class CurveError(Exception):
     pass
 
 
-def read_curve(path):
-    """Swept input and monotonic output of one wrdata file of two columns."""
+def read_supply(path):
+    """The supply of the butterfly, one positive number in volts, as the bench wrote it."""
+    path = Path(path)
+    if not path.is_file():
+        raise CurveError(f"{path}: missing")
+    words = path.read_text().split()
+    if len(words) != 1:
+        raise CurveError(f"{path}: expected one number, found {len(words)} words")
+    try:
+        supply = float(words[0])
+    except ValueError:
+        raise CurveError(f"{path}: not a number: {words[0]!r}") from None
+    if not np.isfinite(supply) or supply <= 0:
+        raise CurveError(f"{path}: the supply must be a positive number, not {supply:g}")
+    return supply
+
+
+def read_curve(path, supply):
+    """Swept input and monotonic output of one wrdata file of two columns, swept from 0 V to the supply."""
     path = Path(path)
     if not path.is_file():
         raise CurveError(f"{path}: missing")
@@ -45,13 +67,21 @@ def read_curve(path):
     drive, response = table[:, 0], table[:, 1]
     if drive[0] != 0 or np.any(np.diff(drive) <= 0):
         raise CurveError(f"{path}: the input must be swept upwards from 0 V")
-    supply = drive[-1]
+    if abs(drive[-1] - supply) > SUPPLY_MATCH_V:
+        raise CurveError(f"{path}: the sweep ends at {drive[-1]:.7g} V, not on the supply of {supply:g} V")
     if response.min() < -RISE_LIMIT_V or response.max() > supply + RISE_LIMIT_V:
         raise CurveError(f"{path}: the output leaves the range 0 to {supply:g} V")
     rise = np.max(response - np.minimum.accumulate(response))
     if rise > RISE_LIMIT_V:
         raise CurveError(f"{path}: the output rises by {rise * 1e3:.2f} mV, where an inverter only falls")
     return drive, np.minimum.accumulate(response)
+
+
+def read_butterfly(folder):
+    """Both transfer curves of a run folder, each checked against the supply that the bench wrote."""
+    folder = Path(folder)
+    supply = read_supply(folder / SUPPLY)
+    return read_curve(folder / FORWARD, supply), read_curve(folder / REVERSE, supply)
 
 
 def distance(forward, reverse):
@@ -128,7 +158,7 @@ def main(argv):
         return 2
     folder = Path(argv[1])
     try:
-        low_lobe, high_lobe = lobes(read_curve(folder / FORWARD), read_curve(folder / REVERSE))
+        low_lobe, high_lobe = lobes(*read_butterfly(folder))
     except CurveError as error:
         print(f"rf16x16.snm: {error}", file=sys.stderr)
         return 1

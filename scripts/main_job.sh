@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Sets up a fresh machine and writes and reads the pattern on the whole macro at the typical corner.
+# Sets up a fresh machine, then writes two rows of the whole macro and reads them back at the typical corner.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -7,4 +7,4 @@ export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 export TMPDIR=/tmp
 
 bash scripts/install.sh
-make pattern
+make sim BENCH=read_access CORNER=tt

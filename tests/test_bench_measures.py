@@ -141,3 +141,62 @@ def test_array_current_of_a_known_leak(tmp_path):
     sources = ["vvdda vdda 0 0.6", "rleak vdda 0 1meg", "vvdd vdd 0 1.2", "rother vdd 0 1k"]
     figures, log = simulate(tmp_path, sources, benches.array_current(20, 5, 15))
     assert figures["i_array_na"] == pytest.approx(600, rel=0.01), log
+
+
+# WRITE TIME OF A CELL
+
+def ramp(centre_ns, rising):
+    """100 ps between the rails, so the 10% and 90% points lie 40 ps either side of the centre."""
+    start, end = (0, VDD) if rising else (VDD, 0)
+    return f"{centre_ns - 0.05:.4f}n {start} {centre_ns + 0.05:.4f}n {end}"
+
+
+def write_sources(zero_ns, one_ns, one_flips=True):
+    """wl0 pulses at 1 and 6 ns; q falls and qb rises zero_ns after the first, and back one_ns after the second."""
+    back = (lambda rising: f" {ramp(6.0 + one_ns, rising)}") if one_flips else (lambda rising: "")
+    return [f"vvdd vdd 0 {VDD}",
+            f"vwl wl0 0 pwl(0 0 {ramp(1.0, True)} {ramp(3.0, False)} {ramp(6.0, True)} {ramp(8.0, False)})",
+            f"vq q 0 pwl(0 {VDD} {ramp(1.0 + zero_ns, False)}{back(True)})",
+            f"vqb qb 0 pwl(0 0 {ramp(1.0 + zero_ns, True)}{back(False)})"]
+
+
+@pytest.mark.parametrize("zero_ns, one_ns", [(0.3, 0.7), (0.7, 0.3)])
+def test_write_flip_takes_the_slower_write_in_either_order(tmp_path, zero_ns, one_ns):
+    figures, log = simulate(tmp_path, write_sources(zero_ns, one_ns), benches.write_times(10, [(1, 1.0), (2, 6.0)]))
+    # Each node is settled 40 ps past its ramp's centre, which lies on the wordline's centre plus the delay.
+    assert figures["write_zero_ns"] == pytest.approx(zero_ns + 0.04, abs=0.01), log
+    assert figures["write_one_ns"] == pytest.approx(one_ns + 0.04, abs=0.01), log
+    assert figures["write_flip_ns"] == pytest.approx(max(zero_ns, one_ns) + 0.04, abs=0.01), log
+
+
+def test_cell_that_never_flips_back_gives_no_write_time(tmp_path):
+    figures, log = simulate(tmp_path, write_sources(0.3, 0.5, one_flips=False), benches.write_times(10, [(1, 1.0), (2, 6.0)]))
+    assert "write_flip_ns" not in figures and re.search(r"(?i)failed|error", log), log
+
+
+# KEEPER DROOP AND SENSE TIME
+
+def test_keeper_droop_of_a_known_dip(tmp_path):
+    sources = [f"vvdd vdd 0 {VDD}", f"vrbl rbl 0 pwl(0 0 1n {VDD} 50n {VDD} 60n {VDD - 0.07} 70n {VDD})", f"vdout dout 0 {VDD}"]
+    figures, log = simulate(tmp_path, sources, benches.keeper_droop(100, 2))
+    assert figures["keeper_droop_mv"] == pytest.approx(70, abs=1), log
+    assert figures["dout_min_v"] == pytest.approx(VDD, abs=0.01)
+
+
+def test_keeper_droop_ignores_the_precharge_before_the_window(tmp_path):
+    sources = [f"vvdd vdd 0 {VDD}", f"vrbl rbl 0 pwl(0 0 1n {VDD})", f"vdout dout 0 {VDD}"]
+    figures, log = simulate(tmp_path, sources, benches.keeper_droop(100, 2))
+    assert figures["keeper_droop_mv"] == pytest.approx(0, abs=1), log
+
+
+def test_sense_time_of_a_known_delay(tmp_path):
+    sources = [f"vvdd vdd 0 {VDD}", f"vwl wl0 0 pwl(0 0 1.25n 0 1.35n {VDD})",
+               f"vdout dout 0 pwl(0 {VDD} 1.95n {VDD} 2.05n 0)", "vrbl rbl 0 0"]
+    figures, log = simulate(tmp_path, sources, benches.sense_time(4))
+    assert figures["read_sense_ns"] == pytest.approx(0.7, abs=0.01), log
+
+
+def test_output_that_never_falls_gives_no_sense_time(tmp_path):
+    sources = [f"vvdd vdd 0 {VDD}", f"vwl wl0 0 pwl(0 0 1.25n 0 1.35n {VDD})", f"vdout dout 0 {VDD}", "vrbl rbl 0 0"]
+    figures, log = simulate(tmp_path, sources, benches.sense_time(4))
+    assert "read_sense_ns" not in figures and re.search(r"(?i)failed|error", log), log

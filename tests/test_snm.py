@@ -20,9 +20,15 @@ def figures(text):
 
 
 def lobes_mv(case):
-    folder = CASES / case
-    low, high = snm.lobes(snm.read_curve(folder / snm.FORWARD), snm.read_curve(folder / snm.REVERSE))
+    low, high = snm.lobes(*snm.read_butterfly(CASES / case))
     return low * 1e3, high * 1e3
+
+
+def write_butterfly(folder, supply, forward, reverse, points=301):
+    drive = np.linspace(0, supply, points)
+    np.savetxt(folder / snm.FORWARD, np.column_stack([drive, forward(drive)]))
+    np.savetxt(folder / snm.REVERSE, np.column_stack([drive, reverse(drive)]))
+    (folder / snm.SUPPLY).write_text(f"{supply}\n")
 
 
 # STEP INVERTERS
@@ -39,6 +45,21 @@ def test_smaller_lobe_is_reported_in_either_order(case, q0_mv, q1_mv):
     assert found["lobe_q0_mv"] == pytest.approx(q0_mv, abs=1.5)
     assert found["lobe_q1_mv"] == pytest.approx(q1_mv, abs=1.5)
     assert found["hold_snm_mv"] == pytest.approx(200, abs=1.5)
+
+
+@pytest.mark.parametrize("supply, forward_trip, reverse_trip, q0_mv, q1_mv", [
+    (0.5, 0.20, 0.25, 200, 250), (0.5, 0.25, 0.20, 250, 200), (0.2, 0.08, 0.10, 80, 100), (0.2, 0.10, 0.08, 100, 80)])
+def test_step_butterflies_at_other_supplies(tmp_path, supply, forward_trip, reverse_trip, q0_mv, q1_mv):
+    # Steps at trips a and b leave squares of min(a, supply - b) in the eye of q = 0 and
+    # min(supply - a, b) in the eye of q = 1.
+    write_butterfly(tmp_path, supply, lambda v: np.where(v <= forward_trip, supply, 0.0),
+                    lambda v: np.where(v <= reverse_trip, supply, 0.0), points=2001)
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["lobe_q0_mv"] == pytest.approx(q0_mv, abs=0.5)
+    assert found["lobe_q1_mv"] == pytest.approx(q1_mv, abs=0.5)
+    assert found["hold_snm_mv"] == pytest.approx(min(q0_mv, q1_mv), abs=0.5)
 
 
 # PIECEWISE-LINEAR CURVES
@@ -95,11 +116,9 @@ def raster_lobes(forward, reverse, supply, pitch=0.002):
 @pytest.mark.parametrize("trips", [(0.24, 0.33), (0.33, 0.24)])
 def test_smooth_butterfly_matches_raster_search(tmp_path, trips):
     supply = 0.6
-    drive = np.linspace(0, supply, 301)
     forward_trip, reverse_trip = trips
-    np.savetxt(tmp_path / snm.FORWARD, np.column_stack([drive, logistic(drive, forward_trip, supply)]))
-    np.savetxt(tmp_path / snm.REVERSE, np.column_stack([drive, logistic(drive, reverse_trip, supply)]))
-    low, high = snm.lobes(snm.read_curve(tmp_path / snm.FORWARD), snm.read_curve(tmp_path / snm.REVERSE))
+    write_butterfly(tmp_path, supply, lambda v: logistic(v, forward_trip, supply), lambda v: logistic(v, reverse_trip, supply))
+    low, high = snm.lobes(*snm.read_butterfly(tmp_path))
 
     pitch = 0.002
     expected_low, expected_high = raster_lobes(lambda v: logistic(v, forward_trip, supply),
@@ -110,20 +129,32 @@ def test_smooth_butterfly_matches_raster_search(tmp_path, trips):
     assert high == pytest.approx(expected_high, abs=2 * pitch)
 
 
+def measured_against_raster(case, pitch):
+    folder = CASES / case
+    forward = np.loadtxt(folder / snm.FORWARD)
+    reverse = np.loadtxt(folder / snm.REVERSE)
+    low, high = snm.lobes(*snm.read_butterfly(folder))
+    expected = raster_lobes(lambda v: np.interp(v, forward[:, 0], forward[:, 1]),
+                            lambda v: np.interp(v, reverse[:, 0], reverse[:, 1]), forward[-1, 0], pitch)
+    return (low, high), expected
+
+
 def test_eye_closing_in_a_rail_corner_by_solver_noise_is_an_eye():
     # A 200-sample run at ss gave this cell: its q = 0 curve ends 0.27 nV above the other at the
     # rail corner, which once made the eye of q = 0 read as open and the SNM as 0.
-    folder = CASES / "ss_corner_residue"
-    forward = np.loadtxt(folder / snm.FORWARD)
-    reverse = np.loadtxt(folder / snm.REVERSE)
-    low, high = snm.lobes(snm.read_curve(folder / snm.FORWARD), snm.read_curve(folder / snm.REVERSE))
-
     pitch = 0.002
-    expected_low, expected_high = raster_lobes(lambda v: np.interp(v, forward[:, 0], forward[:, 1]),
-                                               lambda v: np.interp(v, reverse[:, 0], reverse[:, 1]),
-                                               forward[-1, 0], pitch)
-
+    (low, high), (expected_low, expected_high) = measured_against_raster("ss_corner_residue", pitch)
     assert expected_low > 0.2 and expected_high > 0.2
+    assert low == pytest.approx(expected_low, abs=2 * pitch)
+    assert high == pytest.approx(expected_high, abs=2 * pitch)
+
+
+# The snm bench of rf_bitcell at tt and 70 C, nominal devices, at array supplies of 0.5 and 0.2 V.
+# Its sweeps once ended a step short of these supplies and both lobes read 0.
+@pytest.mark.parametrize("case, pitch, least", [("tt_70c_0v5", 0.002, 0.15), ("tt_70c_0v2", 0.0005, 0.04)])
+def test_bench_butterfly_at_other_supplies_matches_raster_search(case, pitch, least):
+    (low, high), (expected_low, expected_high) = measured_against_raster(case, pitch)
+    assert expected_low > least and expected_high > least
     assert low == pytest.approx(expected_low, abs=2 * pitch)
     assert high == pytest.approx(expected_high, abs=2 * pitch)
 
@@ -136,7 +167,10 @@ def test_eye_closing_in_a_rail_corner_by_solver_noise_is_an_eye():
     ("garbled", "not a number"),
     ("three_columns", "two columns"),
     ("rising", "rises by 50.00 mV"),
-    ("two_supplies", "not at one supply"),
+    ("two_supplies", "not on the supply of 0.6 V"),
+    ("one_step_short", "ends at 0.4983333 V, not on the supply of 0.5 V"),
+    ("no_supply", "supply.txt: missing"),
+    ("garbled_supply", "not a number"),
     ("three_states", "no latch gives"),
 ])
 def test_bad_input_fails(case, message):
