@@ -5,7 +5,7 @@ CONFIG := signoff/rf16x16.toml
 BENCH ?= pattern
 CORNER ?= tt
 
-.PHONY: all layout netlists benches tables check-generated test unit signoff sim pattern clean
+.PHONY: all layout netlists benches tables check-generated test unit signoff sim pattern records crossings clean
 
 all: rf_ctrl layout check-generated
 
@@ -50,6 +50,33 @@ sim: all
 
 pattern: all
 	signoff sim $(CONFIG) pattern --corner tt --samples 0
+
+# RECORDED RUNS AND CROSSINGS, OUTSIDE CI
+# Each run leaves its folder and log under build/; the results are copied into doc/records.md by hand.
+RECORDS := build/records
+CROSSING_BENCHES := snm cell_write rdcol_keeper rdcol_sense read_access
+
+records: all
+	mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) pattern --corner ff --at temp=0 --samples 0 --out $(RECORDS)/write_race_ff_0c \
+		2>&1 | tee $(RECORDS)/write_race_ff_0c.log
+	signoff sim benches/records.toml keeper_2us --corner ff --samples 0 --out $(RECORDS)/keeper_2us \
+		2>&1 | tee $(RECORDS)/keeper_2us.log
+	signoff sim benches/records.toml reset_in_write --corner tt --samples 0 --out $(RECORDS)/reset_in_write \
+		2>&1 | tee $(RECORDS)/reset_in_write.log
+
+# Slow and cold is the ss corner itself (1.08 V, 0 C); fast and hot at low supply is ff at 1.08 V.
+crossings: all
+	mkdir -p $(RECORDS)
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner ss --samples 0 --out $(RECORDS)/crossing_$${bench}_ss 2>&1 \
+	    | tee $(RECORDS)/crossing_$${bench}_ss.log; \
+	  signoff sim $(CONFIG) $$bench --corner ff --at vdd=1.08 --samples 0 --out $(RECORDS)/crossing_$${bench}_ff_1v08 2>&1 \
+	    | tee $(RECORDS)/crossing_$${bench}_ff_1v08.log; done
+	signoff sim signoff/rf_array.toml array_sleep --corner ss --samples 0 --out $(RECORDS)/crossing_array_sleep_ss 2>&1 \
+	  | tee $(RECORDS)/crossing_array_sleep_ss.log
+	signoff sim signoff/rf_array.toml array_sleep --corner ff --at vdd=1.08 --samples 0 --out $(RECORDS)/crossing_array_sleep_ff_1v08 2>&1 \
+	  | tee $(RECORDS)/crossing_array_sleep_ff_1v08.log
 
 clean:
 	rm -rf build
