@@ -54,7 +54,7 @@ pattern: all
 # RECORDED RUNS AND CROSSINGS, OUTSIDE CI
 # Each run leaves its folder and log under build/; the results are copied into doc/records.md by hand.
 RECORDS := build/records
-CROSSING_BENCHES := snm cell_write rdcol_keeper rdcol_sense read_access
+CROSSING_BENCHES := cell_write rdcol_keeper rdcol_sense read_access
 
 records: all
 	mkdir -p $(RECORDS)
@@ -73,10 +73,12 @@ crossings: all
 	    | tee $(RECORDS)/crossing_$${bench}_ss.log; \
 	  signoff sim $(CONFIG) $$bench --corner ff --at vdd=1.08 --samples 0 --out $(RECORDS)/crossing_$${bench}_ff_1v08 2>&1 \
 	    | tee $(RECORDS)/crossing_$${bench}_ff_1v08.log; done
-	signoff sim signoff/rf_array.toml array_sleep --corner ss --samples 0 --out $(RECORDS)/crossing_array_sleep_ss 2>&1 \
-	  | tee $(RECORDS)/crossing_array_sleep_ss.log
-	signoff sim signoff/rf_array.toml array_sleep --corner ff --at vdd=1.08 --samples 0 --out $(RECORDS)/crossing_array_sleep_ff_1v08 2>&1 \
-	  | tee $(RECORDS)/crossing_array_sleep_ff_1v08.log
+	# The hold SNM and the array in sleep run at vret, which no vdd sets, so their hot crossing is the ff corner itself.
+	for corner in ss ff; do \
+	  signoff sim $(CONFIG) snm --corner $$corner --samples 0 --out $(RECORDS)/crossing_snm_$$corner 2>&1 \
+	    | tee $(RECORDS)/crossing_snm_$$corner.log; \
+	  signoff sim signoff/rf_array.toml array_sleep --corner $$corner --samples 0 --out $(RECORDS)/crossing_array_sleep_$$corner 2>&1 \
+	    | tee $(RECORDS)/crossing_array_sleep_$$corner.log; done
 
 clean:
 	rm -rf build

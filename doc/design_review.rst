@@ -19,7 +19,7 @@ First review
      - The write latches open on the falling edge that also raises wr_en, so for a gate delay or two the predecoder still selects the previous address and a row is pulsed with the next word (0x5555 to row 3 then 0xAAAA to row 4 leaves row 3 reading 0xAAAA).
      - Loses data
      - The write clock gate is clocked from the inverted clock delayed by a replica of the write latch, predecoder and driver.
-     - pattern bench, done: each write follows a cycle with wen low, another waddr and inverted wdata, and adjacent rows hold opposite words. The run at ff, 0 C, 1.32 V outside CI is to come.
+     - pattern bench, done: writes to consecutive rows in consecutive cycles, three writes after a cycle with wen low, another waddr and inverted wdata, and adjacent rows hold opposite words. The run at ff, 0 C, 1.32 V outside CI is recorded in doc/records.md.
    * - 2
      - The output latch opened every cycle, so an idle cycle turned dout to the precharged word.
      - Breaks function
@@ -29,12 +29,12 @@ First review
      - With no keeper, 16 leaking read stacks at ff and 70 C pull a floating rbl past the sense trip within a long clock high phase.
      - Loses data at the output
      - Half-keeper in rf_rdcol, gated by the sense output.
-     - Keeper built, done. read_access at ss covers the keeper's fight. The read column's own keeper deck holds rbl for 2 us at ff, 70 C, 1.32 V. The recorded run on the whole macro is to come.
+     - Keeper built, done. read_access at ss covers the keeper's fight, and the rows rdcol_keeper_droop (ff, 70 C, 1.32 V) and rdcol_sense_time (ss, 0 C, 1.08 V) hold both sides of it over 200 mismatch samples. The recorded 2 us run on the whole macro is in doc/records.md.
    * - 4
      - An asynchronous reset in a write phase cleared the write address and data registers while wr_en was still high, so row 0 was written with zeros.
      - Loses data
      - rst_n clears the enables at once, and the address and data registers only at a rising edge.
-     - Reset scheme built in rf_ctrl, done. The logic bench case and the recorded transistor run are to come.
+     - Reset scheme built in rf_ctrl, done. The recorded transistor run is in doc/records.md. The logic bench case is to come.
    * - 5
      - Nothing pinned the retention model's absolute scale, so a capacitance off by 2 pi passes every self-comparison.
      - Untrustworthy figure
@@ -103,3 +103,35 @@ Second review
      - Loses data
      - The pattern bench enters sleep after writing the inverse, lowers vdda to vret, wakes up, and only then reads the inverse back.
      - pattern bench, done: every row is read back after sleep and its wrong bits count in pattern.errors.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole circuit was read against the specification once it worked at all five corners. Each case below was found by running the benches, not by arithmetic alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The hold SNM reads 0 mV whenever the DC sweep ends one step short of the supply: every sample at a vret of 0.5 V (the sweep ended at 0.4983 V) and most at 0.2 V, against about 210 mV and 60 mV with the sweep mended.
+     - False figure; would corrupt the butterfly DRV that the retention model is compared with
+     - The sweep's step is a whole number of microvolts that divides the supply, and the measurement refuses a curve whose last point is not on the supply that the bench wrote.
+     - Unit tests, done: a sweep one step short fails; step butterflies with known lobes at 0.5 and 0.2 V in both orders; the bench's own curves at 0.5 and 0.2 V against a raster search.
+   * - R2
+     - Back-to-back writes to consecutive rows, the commonest write sequence, were never checked: the pattern wrote at most every other cycle, and the power bench writes every cycle but checks no data.
+     - Coverage gap on the write race
+     - The pattern writes consecutive rows in consecutive cycles, each cycle reading back the row written in the cycle before.
+     - pattern bench at five corners in CI, done. The recorded run at ff, 0 C, 1.32 V is in doc/records.md.
+   * - R3
+     - CI took 70 minutes on 8 cores, and on 2 cores it would pass the 120-minute limit, before the retention model adds its runs.
+     - Nothing lands
+     - Pin drivers are kit buffers from sources with real impedance, the macro decks integrate with the trapezoidal method, the pattern is 60 cycles long, and the planted read-latch fault is aimed at read_access.
+     - The CPU table in the README, from the run of .ci/run.
+
+The specification asks for a review of the layout plan, before the array is drawn, by a reviewer who had no part in it. No such reviewer was at hand when the array was drawn, so that review has not been held. The cases that it was to work (matching of the pair, latch-up distances, rbl coupling from the write bitlines, port labels for LVS and probes of q and qb after extraction) are open, and the layout stands on its drc, lvs and pex runs alone.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots from the run folders of signoff sim."""
+"""Draws the datasheet's plots from the run folders of signoff sim and from the drawn array."""
 
 import argparse
 from pathlib import Path
@@ -41,11 +41,43 @@ def read_waveform(folder, label, out):
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=120)
     for column, name in ((1, "clk"), (3, "rwl0"), (5, "rwl1"), (7, "rbl0"), (9, "dout0")):
         axes.plot(time, data[:, column], label=name, linewidth=1)
-    axes.set_xlim(50, 76)
+    axes.set_xlim(34, 60)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("V")
     axes.set_title(f"Reads of rows 0, 1, 0 (bit 0), {label}", fontsize=9)
     axes.legend(fontsize=7, ncol=5, loc="upper center", bbox_to_anchor=(0.5, -0.25))
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+# Drawing order and colours of the layers shown, as (layer, datatype): (name, colour)
+LAYERS = {(31, 0): ("NWell", "#e6e6b8"), (1, 0): ("Activ", "#5cb85c"), (14, 0): ("pSD", "#f0ad4e"),
+          (5, 0): ("GatPoly", "#d9534f"), (6, 0): ("Cont", "#222222"), (8, 0): ("Metal1", "#337ab7"),
+          (10, 0): ("Metal2", "#9b59b6"), (30, 0): ("Metal3", "#16a085")}
+
+
+def layout(gds, out, cell_name, title, size):
+    import gdstk
+    from matplotlib.patches import Patch, Polygon
+
+    library = gdstk.read_gds(str(gds))
+    cell = next(cell for cell in library.cells if cell.name == cell_name)
+    polygons = cell.get_polygons()
+    figure, axes = plt.subplots(figsize=size, dpi=120)
+    for key, (name, colour) in LAYERS.items():
+        for polygon in polygons:
+            if (polygon.layer, polygon.datatype) == key:
+                axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour, edgecolor=colour,
+                                       alpha=0.45, linewidth=0.3))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(handles=[Patch(color=colour, alpha=0.45, label=name) for name, colour in LAYERS.values()],
+                fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
     figure.savefig(out)
 
@@ -56,9 +88,12 @@ def main():
     parser.add_argument("--snm-label", required=True)
     parser.add_argument("--read", type=Path, required=True, help="run folder of the read_access bench")
     parser.add_argument("--read-label", required=True)
+    parser.add_argument("--gds", type=Path, default=Path("build/layout/rf_array.gds"), help="the drawn array")
     args = parser.parse_args()
     butterfly(args.snm, args.snm_label, HERE / "hold_butterfly.png")
     read_waveform(args.read, args.read_label, HERE / "read_waveform.png")
+    layout(args.gds, HERE / "bitcell_layout.png", "rf_bitcell", "rf_bitcell, 3.69 x 3.41 um", (4.6, 3.6))
+    layout(args.gds, HERE / "array_layout.png", "rf_array", "rf_array, 16 x 16 cells and three tap columns", (6.0, 4.6))
 
 
 if __name__ == "__main__":

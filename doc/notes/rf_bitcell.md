@@ -15,7 +15,7 @@ sg13_lv NMOS leak more with a longer channel and at 0.15 um width than at 0.2 to
 
 ## Hold SNM bench
 
-benches/snm.sp holds one cell with the sleep biases (wordlines and bitlines at ground, vdda at vret). It forces q through a resistor that is switched between 1 mOhm and 1 POhm, sweeps it from 0 to vdda in 2 mV steps, and then does the same on qb, which gives both halves of the butterfly of one mismatch sample. The curves go to transfer_q.txt and transfer_qb.txt in the run folder, and a run takes about 0.2 s of CPU.
+benches/snm.sp holds one cell with the sleep biases (wordlines and bitlines at ground, vdda at vret). It forces q through a resistor that is switched between 1 mOhm and 1 POhm, sweeps it from 0 to vdda, and then does the same on qb, which gives both halves of the butterfly of one mismatch sample. The step is a whole number of microvolts that divides vdda, about vdda/300 (2 mV at 0.6 V), so that the sweep ends on the supply. The curves go to transfer_q.txt and transfer_qb.txt in the run folder, the supply to supply.txt, and a run takes about 0.2 s of CPU.
 
 `python3 -m rf16x16.snm FOLDER` reads them and prints the side of the largest square in each eye. A square fits in the eye of q = 0 when its lower left corner is on the qb-to-q curve and its upper right corner on the q-to-qb curve, so the side is taken along each 45 degree line between the two curves. The printed figures are:
 
@@ -25,7 +25,7 @@ benches/snm.sp holds one cell with the sleep biases (wordlines and bitlines at g
 | lobe_q0_mv | Largest square in the eye of the state q = 0 |
 | lobe_q1_mv | Largest square in the eye of the state q = 1 |
 
-An eye must be closed by a crossing of the curves on both sides. A cell with one stable state, or with loop gain below one, gives 0 for the missing eye. Sign changes of under 0.5 mV where the curves meet the rails are not eyes. A missing, empty or unreadable file, a sweep that does not rise from 0 V, an output that rises by more than 2 mV or leaves the rails, sweeps ending at different supplies and crossings that no latch gives all stop the script with an error.
+An eye must be closed by a crossing of the curves on both sides. A cell with one stable state, or with loop gain below one, gives 0 for the missing eye. Sign changes of under 0.5 mV where the curves meet the rails are not eyes. A missing, empty or unreadable file, a sweep that does not rise from 0 V, a sweep whose last point lies more than 1 uV from the supply in supply.txt, an output that rises by more than 2 mV or leaves the rails, and crossings that no latch gives all stop the script with an error.
 
 ## Results
 
