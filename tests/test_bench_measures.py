@@ -200,3 +200,13 @@ def test_output_that_never_falls_gives_no_sense_time(tmp_path):
     sources = [f"vvdd vdd 0 {VDD}", f"vwl wl0 0 pwl(0 0 1.25n 0 1.35n {VDD})", f"vdout dout 0 {VDD}", "vrbl rbl 0 0"]
     figures, log = simulate(tmp_path, sources, benches.sense_time(4))
     assert "read_sense_ns" not in figures and re.search(r"(?i)failed|error", log), log
+
+
+def test_held_phase_is_checked_at_its_end(tmp_path):
+    # The clock is held high from edge(2) = 18 ns for 50 ns; dout changes 10 ns before the end of the run.
+    bench = benches.Bench("test", [benches.Request() for _ in range(3)], checks=[(2, SECOND, "held")], held_high=2, held_ns=50.0)
+    assert bench.stop_ns == pytest.approx(68.2)
+    figures, log = simulate(tmp_path, outputs([(0, FIRST), (58.0, SECOND)]), benches.error_count(bench))
+    assert figures["errors"] == 0 and figures["checked_bits"] == 16, log
+    figures, log = simulate(tmp_path, outputs([(0, SECOND), (58.0, FIRST)]), benches.error_count(bench))
+    assert figures["errors"] == bin(FIRST ^ SECOND).count("1"), log

@@ -35,22 +35,20 @@ The clock may stop in either phase and may run as slowly as the always-on domain
 
 ## Results
 
-Every figure is from the schematic, with the kit's corner models and estimated wire loads. The array is not drawn yet, so the rows that the specification takes on the extracted array are shown on the schematic. "CI" is the signoff run of .ci/run on a clean clone of commit 1e12768; "sim" is `signoff sim signoff/rf16x16.toml BENCH --corner C --samples 0` on the same design.
+@@DSRESULTS@@
 
-| Figure | Corner | Value | Run |
-|---|---|---|---|
-| Pattern, wrong bits of 1056 checked | tt, ss, ff, sf, fs | 0 at each | CI, pattern |
-| Read access, clk rise to dout at 50 %, slowest bit | ss, 1.08 V, 0 C and 70 C | 1.49 and 1.47 ns | CI, read_access |
-| Read access, as above | tt, 1.2 V, 0 C and 70 C | 0.91 and 0.92 ns | sim, read_access at tt |
-| Active power, 125 MHz, both ports every cycle | tt, 1.2 V | 0.464 mW (vdd 0.460, vdda 0.004) | CI, power |
-| Array sleep current at 0.6 V | ff, 1.32 V, 70 C | 121 nA | CI, sleep |
-| Hold SNM at 0.6 V, 200 samples, mean and sigma | tt / ss / ff / sf / fs | 252.3 / 256.8 / 236.8 / 235.0 / 233.9 mV mean, 5.2 / 5.7 / 5.9 / 7.1 / 6.8 mV sigma | CI, snm |
-| Hold SNM at 0.6 V, nominal | tt | 260 mV | sim, snm at tt |
-
-The read access at ss is about nine gate delays: rf_ctrl gives rd_en 0.55 ns after clk, the decoder adds 0.3 ns, and the read column 0.5 ns from rwl to dout (figures of the block decks in doc/notes).
+The read access at ss is about nine gate delays: rf_ctrl gives rd_en about 0.55 ns after clk, the decoder adds 0.3 ns, and the read column about 0.55 ns from rwl to dout (rdcol_sense at ss). The recorded runs and the corner crossings are in doc/records.md.
 
 ![Hold butterfly of one cell at 0.6 V, tt, nominal](plots/hold_butterfly.png)
 
-![Reads of rows 0, 1 and 0 of bit 0 at ss, 1.08 V, 0 C](plots/read_waveform.png)
+![Reads of rows 0, 1 and 0 of bit 0 at ss, 1.08 V, 0 C, extracted array](plots/read_waveform.png)
 
-The plots are drawn by doc/plots/make_plots.py from the run folders of `signoff sim` (snm at tt, read_access at ss).
+## Layout
+
+The array is 62.64 by 54.56 um: 16 rows of 16 cells of 3.69 by 3.41 um, and three tap columns of 1.2 um that hold the substrate and n-well ties and the Metal3 straps of vdda and vss. Rows are mirrored, so that neighbours share the vss and vdda rails on Metal1 and the n-well. Wordlines run on Metal2 and bitlines on Metal3, and each rbl runs 1.6 um from both write bitlines of its column. The cross-coupled pair is mirror-symmetric about its shared vss and vdda contacts, with every gate in the same direction. Pins are labelled on their metal at the array's edges (bitlines, vdda and vss at the top, wordlines at the left).
+
+![rf_bitcell](plots/bitcell_layout.png)
+
+![rf_array](plots/array_layout.png)
+
+The plots are drawn by doc/plots/make_plots.py from the run folders of `signoff sim` (snm at tt, read_access at ss) and from build/layout/rf_array.gds.

@@ -8,7 +8,7 @@ These runs are too long for CI, or lie outside its corners, so they are made by 
 
 | Case | Command | Corner | Result |
 |---|---|---|---|
-| Write race: the pattern with back-to-back writes to consecutive rows, adjacent rows holding opposite words | `signoff sim signoff/rf16x16.toml pattern --corner ff --at temp=0 --samples 0` | ff, 1.32 V, 0 C | WRITE_RACE_RESULT |
+| Write race: the pattern with back-to-back writes to consecutive rows, adjacent rows holding opposite words | `signoff sim signoff/rf16x16.toml pattern --corner ff --at temp=0 --samples 0` | ff, 1.32 V, 0 C | 0 wrong bits of 864 (checkerboard back to back, read during write, idle and sleep hold, read back after sleep) |
 | Keeper: row 0 (all ones) read with the clock held high for 2 us, while rows 1 to 15 hold zeros, so 15 read stacks leak onto every rbl | `signoff sim benches/records.toml keeper_2us --corner ff --samples 0` | ff, 1.32 V, 70 C | 0 wrong bits of 16, dout read 2 us into the high phase |
 | Reset in a write phase: rst_n falls 1 ns into the write phase of row 6 and stays low over the next rising edge; then all 16 rows are read | `signoff sim benches/records.toml reset_in_write --corner tt --samples 0` | tt, 1.2 V, 25 C | 0 wrong bits of 256: row 6 holds the word of the interrupted write and every other row is unchanged |
 
