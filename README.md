@@ -29,7 +29,34 @@ Every analog block is hand-written SPICE of sg13_lv transistors, and the control
                              v dout[15:0]
 ```
 
-@@RESULTS@@
+## Results
+
+Every figure of a transistor row comes from ngspice with the kit's corner models. The array is the netlist that signoff extracts from the drawn layout (capacitance included), and the periphery (rf_ctrl, rf_rowdec, rf_wdrv, rf_rdcol) is schematic with estimated wire loads, as the specification asks. signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM and the mismatch rows run on the schematic cell and blocks alone. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit @@COMMIT@@, on 8 cores.
+
+| Row of the specification | Limit | Figure | Netlist | Corner | Run |
+|---|---|---|---|---|---|
+| Pattern at 125 MHz, wrong bits, typical corner | 0 | 0 of 864 | extracted array, schematic periphery | tt | CI, pattern |
+| Pattern at 125 MHz, wrong bits, every corner | 0 | 0 of 864 at each | extracted array, schematic periphery | tt, ss, ff, sf, fs | CI, pattern |
+| Read access, clock rise to dout at 50 % | 3.5 ns | 1.566 ns | extracted array, schematic periphery | ss, 1.08 V, 0 C (1.561 ns at 70 C) | CI, read_access |
+| Read access, stretch | 2.5 ns | 1.566 ns, met | as above | as above | CI, read_access |
+| Hold SNM at 0.6 V, mean minus 4 sigma of 200 samples | 50 mV | 205.5 mV (233.9 - 4 x 7.10) | schematic cell | worst mean (fs) and worst sigma (sf) | CI, snm |
+| Array sleep current at 0.6 V | 500 nA | 120.7 nA | extracted array, schematic periphery | ff, 1.32 V, 70 C | CI, sleep |
+| Active power at 125 MHz and 1.2 V | 0.6 mW | 0.499 mW (vdd 0.495, vdda 0.005) | extracted array, schematic periphery | tt | CI, power |
+| 10th-percentile TTE of 256 bits at 0.6 V | 10 years | not built | model | tt, 70 C | |
+| Model DRV against the DC butterfly | 20 mV | not built | model | tt, 70 C | |
+| 10th-percentile TTE of 256 bits at 0.5 V, stretch | 10 years | not built | model | tt, 70 C | |
+| Logic bench, reset test, setup and hold slack, route violations | | not built | | | |
+
+The project's own rows hold the blocks where matching matters, each over 200 fixed-seed mismatch samples, every sample within its limit. The limits are the design's budgets, with the reason for each in signoff/rf16x16.toml.
+
+| Row | Limit | Figure, worst sample | Netlist | Corner | Run |
+|---|---|---|---|---|---|
+| Cell write through rf_wdrv, wordline to the cell settled (cell_write_flip) | 1.0 ns | 0.328 ns (400 samples, 0.238 to 0.328) | schematic | sf, 70 C and ss, 0 C, 1.08 V | CI, cell_write |
+| rbl droop under the half-keeper, 16 stacks leaking, 200 ns (rdcol_keeper_droop) | 100 mV | 1.48 mV (1.03 to 1.48) | schematic | ff, 1.32 V, 70 C | CI, rdcol_keeper |
+| One read stack against the keeper, rwl to dout (rdcol_sense_time) | 1.0 ns | 0.603 ns (0.514 to 0.603) | schematic | ss, 1.08 V, 0 C | CI, rdcol_sense |
+| rf_array alone: drc, lvs, and vdda current at 0.6 V (array_sleep_current) | 0 markers, a match, 500 nA | no marker, match, 120.7 nA | extracted array | ff, 70 C | CI, signoff/rf_array.toml |
+
+The pattern writes the checkerboard to consecutive rows in consecutive cycles, each cycle reading back the row written in the cycle before, and three of the writes follow a cycle with wen low, another waddr and inverted wdata. It then reads every row while writing the inverse to the same row in the same cycle, holds dout through idle cycles, enters sleep with vdda at 0.6 V, wakes up and reads the inverse back. The recorded runs of the design review (the write race at ff, 0 C, 1.32 V, a read held for 2 us at ff, 70 C, and rst_n asserted in a write phase) and the corner crossings are in doc/records.md, with no failure. Rows not yet met or not yet built are listed in signoff/pending, with their reasons. The retention model, and the logic bench and flow, are the next parts. The datasheet (doc/datasheet.md) has the pins, the timing rules, the plots and the layout.
 
 ## Sign-off
 
@@ -45,7 +72,7 @@ Two commands do all the set-up on a fresh chip machine (they install the Debian 
 
 | Command | What it does |
 |---|---|
-| `bash scripts/main_job.sh` | Builds rf_ctrl and the array, then writes two rows of the whole macro and reads them back at the typical corner (read_access), in about @@MAINJOB@@ |
+| `bash scripts/main_job.sh` | Builds rf_ctrl and the array, then writes two rows of the whole macro and reads them back at the typical corner (read_access), in about 3 minutes after the installs |
 | `bash .ci/run` | Builds everything from source and runs the test command, `make test` (pytest, then `signoff run` on each configuration in signoff/) |
 
 While designing, one bench runs at one corner with `make sim BENCH=read_access CORNER=ss`, which calls `signoff sim signoff/rf16x16.toml BENCH --corner CORNER --samples 0`.
@@ -77,4 +104,8 @@ While designing, one bench runs at one corner with `make sim BENCH=read_access C
 | tests/ | pytest tests, their inputs in cases/, and the planted faults in faults/ |
 | doc/ | The datasheet, the design review table, the recorded runs and crossings, the plots and the design notes |
 
-@@CPU@@
+## CPU time
+
+Measured on the run of .ci/run on a clean clone of commit @@COMMIT@@ (8 cores, one ngspice thread a run). The total is the user and system time of the whole run, from /usr/bin/time. signoff's logs carry no CPU time, so each bench's figure is the wall time of its runs, from the time a deck was written to the time its log (and the SNM measurement's log) was last written. signoff ran at most one run a core, so that wall time is close to the CPU time. Each whole-macro run holds about 5,000 sg13_lv devices with the bench's kit cells, and the extracted array adds about 8,000 capacitors.
+
+@@CPUTABLE@@

@@ -35,7 +35,22 @@ The clock may stop in either phase and may run as slowly as the always-on domain
 
 ## Results
 
-@@DSRESULTS@@
+Every figure comes from ngspice with the kit's corner models. "Extracted" means the array extracted from its drawn layout with the periphery as schematic with estimated wire loads; "schematic" means transistors with no layout. "CI" is the signoff run of .ci/run named in the README; "sim" is `signoff sim signoff/rf16x16.toml BENCH --corner C --samples 0` on the same design.
+
+| Figure | Corner | Value | Netlist | Run |
+|---|---|---|---|---|
+| Pattern, wrong bits of 864 checked | tt, ss, ff, sf, fs | 0 at each | extracted | CI, pattern |
+| Pattern at the write-race corner | ff, 1.32 V, 0 C | 0 of 864 | extracted | recorded, doc/records.md |
+| Read access, clk rise to dout at 50 %, slowest bit | ss, 1.08 V, 0 C and 70 C | 1.566 and 1.561 ns | extracted | CI, read_access |
+| Read access, as above | ff, 1.08 V, 0 C and 70 C | 0.971 ns | extracted | crossing, doc/records.md |
+| Active power, 125 MHz, both ports every cycle | tt, 1.2 V | 0.499 mW (vdd 0.495, vdda 0.005) | extracted | CI, power |
+| Array sleep current at 0.6 V | ff, 1.32 V, 70 C | 120.7 nA | extracted | CI, sleep, and the array alone in signoff/rf_array.toml |
+| Hold SNM at 0.6 V, 200 samples, mean | tt / ss / ff / sf / fs | 252.3 / 256.8 / 236.8 / 235.0 / 233.9 mV | schematic | CI, snm |
+| Hold SNM at 0.6 V, 200 samples, sigma | tt / ss / ff / sf / fs | 5.2 / 5.7 / 5.9 / 7.1 / 6.8 mV | schematic | CI, snm |
+| Hold SNM at 0.6 V, nominal | tt | 259.6 mV | schematic | sim, snm at tt |
+| Cell write time, worst of 200 samples | sf, 70 C and ss, 0 C, 1.08 V | 0.328 ns | schematic | CI, cell_write |
+| Read of one stack against the keeper, rwl to dout, worst of 200 samples | ss, 1.08 V, 0 C | 0.603 ns | schematic | CI, rdcol_sense |
+| dout held through a 2 us high phase | ff, 1.32 V, 70 C | 0 wrong bits | extracted | recorded, doc/records.md |
 
 The read access at ss is about nine gate delays: rf_ctrl gives rd_en about 0.55 ns after clk, the decoder adds 0.3 ns, and the read column about 0.55 ns from rwl to dout (rdcol_sense at ss). The recorded runs and the corner crossings are in doc/records.md.
 
