@@ -83,6 +83,12 @@ def launched(levels):
     return [(edge(cycle) + LAUNCH_NS if cycle else 0.0, level) for cycle, level in enumerate(levels)]
 
 
+def driven(pin, points, supply="vdd"):
+    """A kit buffer on supply driving pin, fed through the source impedance from (ns, 0 or 1) levels."""
+    return [f"vs_{pin} s_{pin} 0 {pwl(points)}", f"rs_{pin} s_{pin} a_{pin} {SOURCE_OHMS}",
+            f"xbuf_{pin} {pin} a_{pin} {supply} 0 sg13g2_buf_2"]
+
+
 def pins():
     names = [("rst_n", None), ("ren", None)] + [("raddr", bit) for bit in range(4)] + [("wen", None)]
     names += [("waddr", bit) for bit in range(4)] + [("wdata", bit) for bit in range(BITS)]
@@ -126,9 +132,7 @@ def fixture(bench):
             levels = [(0.0, 0), (edge(1) + LAUNCH_NS, 1)]
             for start, end in bench.reset_low:
                 levels += [(start, 0), (end, 1)]
-        lines.append(f"vs_{pin} s_{pin} 0 {pwl(levels)}")
-        lines.append(f"rs_{pin} s_{pin} a_{pin} {SOURCE_OHMS}")
-        lines.append(f"xbuf_{pin} {pin} a_{pin} tb 0 sg13g2_buf_2")
+        lines += driven(pin, levels, supply="tb")
 
     # Sleep moves after the falling edge, the earliest that the sleep rule allows.
     levels = [(0.0, 0)]
@@ -136,9 +140,7 @@ def fixture(bench):
         levels.append((edge(rise) + PERIOD_NS / 2 + LAUNCH_NS, 1))
         if fall is not None:
             levels.append((edge(fall) + PERIOD_NS / 2 + LAUNCH_NS, 0))
-    lines.append(f"vs_sleep s_sleep 0 {pwl(levels)}")
-    lines.append(f"rs_sleep s_sleep a_sleep {SOURCE_OHMS}")
-    lines.append("xbuf_sleep sleep a_sleep tb 0 sg13g2_buf_2")
+    lines += driven("sleep", levels, supply="tb")
 
     lines.append("\n* MACRO")
     lines.append("xdut clk rst_n sleep ren " + " ".join(f"raddr{bit}" for bit in range(4)) + " wen "
@@ -368,10 +370,6 @@ RWL_ROW_LOAD_FF = 19    # 15 cells x 0.5 um of read select gate, and 6 fF of wir
 BITLINE_WIRE_FF = 5.5
 
 
-def driven(pin, points, cell="sg13g2_buf_2"):
-    """A kit buffer driving pin, fed through the source impedance from (ns, 0 or 1) levels."""
-    return [f"vs_{pin} s_{pin} 0 {pwl(points)}", f"rs_{pin} s_{pin} a_{pin} {SOURCE_OHMS}",
-            f"xbuf_{pin} {pin} a_{pin} vdd 0 {cell}"]
 
 
 def write_times(stop_ns, pulses):
