@@ -52,7 +52,7 @@ pattern: all
 	signoff sim $(CONFIG) pattern --corner tt --samples 0
 
 # RECORDED RUNS AND CROSSINGS, OUTSIDE CI
-# Each run leaves its folder and log under build/; the results are copied into doc/records.md by hand.
+# Each run leaves its folder and log under build/records/; doc/records.md keeps the results.
 RECORDS := build/records
 CROSSING_BENCHES := cell_write rdcol_keeper rdcol_sense read_access
 

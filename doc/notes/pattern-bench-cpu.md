@@ -6,4 +6,4 @@ Three things set its run time: 88 cycles, because every write followed a cycle w
 
 The pattern now writes consecutive rows in consecutive cycles and reads back in each cycle the row written in the cycle before, which is also the sequence that a user runs most. Three writes still follow a cycle with wen low, another waddr and inverted wdata. The bench is 60 cycles long. Pins are driven by kit buffers fed through 1 kOhm from PWL sources, with edges 0.3 ns after the clock source edge, about where a kit flip-flop launched them, and each dout is loaded by a kit inverter and 5 fF. The macro decks integrate with the trapezoidal method. The planted read-latch fault is aimed at read_access (two runs of 2 minutes) instead of the pattern.
 
-The pattern at tt then took 12.4 minutes, with 0 wrong bits of 864 checked.
+The pattern at tt then took 12.4 minutes with the schematic array, with 0 wrong bits of 864 checked. With the extracted array it takes 16 minutes a corner (CPU table in the README).
