@@ -41,7 +41,7 @@ RWL_TRACK = (970, 1170)                   # Metal2
 WWL_TRACK = (2200, 2400)                  # Metal2
 NWELL_BOTTOM = 2340                       # 460 above the 6T diffusion, 460 below the PMOS diffusion
 PSD_BOTTOM = 2480                         # 320 below the PMOS gates (pSD.i)
-WBL_X, WBLB_X, RBL_X = -1200, 1980, 390   # Metal3 bitlines; rbl sits midway, 1.6 um from each write bitline
+WBL_X, WBLB_X, RBL_X = -1200, 1980, 390   # bitline contacts and Metal3 tracks; rbl sits 1.6 um from each write bitline
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -70,7 +70,7 @@ def bitcell():
     box(cell, ACTIV, -1350, 1580, 2130, 1780)
     for x0, x1 in ((-1350, -1050), (-520, 1260), (1830, 2130)):
         box(cell, ACTIV, x0, 1780, x1, 1880)
-    for x in (-1200, -370, 370, 1110, 1980):
+    for x in (WBL_X, -370, 370, 1110, WBLB_X):
         contact(cell, x, 1730)
 
     # PMOS: q | qb | vdda | q | qb, 0.2 um wide under the 0.3 um gates
@@ -116,7 +116,7 @@ def bitcell():
     box(cell, METAL1, 1030, 1600, 1190, 3080)              # qb
     box(cell, METAL1, -110, 2020, 1190, 2180)
     # Contact and via pads hold the least Metal1 area of 0.09 um2.
-    for x in (-1200, 1980):                                # wbl, wblb
+    for x in (WBL_X, WBLB_X):
         box(cell, METAL1, x - 105, 1515, x + 105, 1945)
     box(cell, METAL1, -860, 495, -400, 705)                # rbl
     box(cell, METAL1, -630, 965, -170, 1175)               # rwl
@@ -124,7 +124,7 @@ def bitcell():
     box(cell, METAL1, 1445, 1970, 1655, 2445)
 
     # VIA1 AND METAL2
-    for x, y in ((-1200, 1730), (1980, 1730), (-630, 600), (-400, 1070), (-760, 2300), (1550, 2300)):
+    for x, y in ((WBL_X, 1730), (WBLB_X, 1730), (-630, 600), (-400, 1070), (-760, 2300), (1550, 2300)):
         via(cell, VIA1, x, y)
     box(cell, METAL2, CELL_LEFT, RWL_TRACK[0], CELL_RIGHT, RWL_TRACK[1])
     box(cell, METAL2, CELL_LEFT, WWL_TRACK[0], CELL_RIGHT, WWL_TRACK[1])
