@@ -31,7 +31,7 @@ Every analog block is hand-written SPICE of sg13_lv transistors, and the control
 
 ## Results
 
-Every figure of a transistor row comes from ngspice with the kit's corner models. The array is the netlist that signoff extracts from the drawn layout (capacitance included), and the periphery (rf_ctrl, rf_rowdec, rf_wdrv, rf_rdcol) is schematic with estimated wire loads, as the specification asks. signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM and the mismatch rows run on the schematic cell and blocks alone. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit c42b406, on 8 cores.
+Every figure of a transistor row comes from ngspice with the kit's corner models. The array is the netlist that signoff extracts from the drawn layout (capacitance included), and the periphery (rf_ctrl, rf_rowdec, rf_wdrv, rf_rdcol) is schematic with estimated wire loads, as the specification asks. signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM and the mismatch rows run on the schematic cell and blocks alone. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 7c73801, on 8 cores.
 
 | Row of the specification | Limit | Figure | Netlist | Corner | Run |
 |---|---|---|---|---|---|
@@ -106,17 +106,17 @@ While designing, one bench runs at one corner with `make sim BENCH=read_access C
 
 ## CPU time
 
-Measured on the run of .ci/run on a clean clone of commit c42b406 (8 cores, one ngspice thread a run). The total is the user and system time of the whole run, from /usr/bin/time. signoff's logs carry no CPU time, so each bench's figure is the wall time of its runs, from the time a deck was written to the time its log (and the SNM measurement's log) was last written. signoff ran at most one run a core, so that wall time is close to the CPU time. Each whole-macro run holds about 4,500 sg13_lv devices with the bench's kit cells (4,300 in the macro, 1,400 of them in rf_ctrl), and the extracted array adds about 7,900 capacitors.
+Measured on the run of .ci/run on a clean clone of commit 7c73801 (8 cores, one ngspice thread a run). The total is the user and system time of the whole run, from /usr/bin/time. signoff's logs carry no CPU time, so each bench's figure is the wall time of its runs, from the time a deck was written to the time its log (and the SNM measurement's log) was last written. signoff ran at most one run a core, so that wall time is close to the CPU time. Each whole-macro run holds about 4,500 sg13_lv devices with the bench's kit cells (4,300 in the macro, 1,400 of them in rf_ctrl), and the extracted array adds about 7,900 capacitors.
 
 | Bench | Runs | Wall time each | Total |
 |---|---|---|---|
-| pattern | 5 | 15.8 to 16.5 min | 80.4 min |
-| read_access | 2 | 2.6 and 2.7 min | 5.3 min |
-| power, sleep | 1 each | 2.9 min each | 5.8 min |
-| snm | 1000 | 0.4 to 0.9 s | 9.9 min |
-| cell_write | 400 | 1.5 to 3.1 s | 12.4 min |
-| rdcol_keeper, rdcol_sense | 200 each | 0.9 to 2.0 s | 8.7 min |
-| fault: read_access at ss with the read latch's enables swapped | 2 | 1.9 min each | 3.9 min |
-| signoff/rf_array.toml: drc, lvs, pex, array_sleep, the missing-tap fault | | 11 s for array_sleep, 36 s in all | 0.6 min |
+| pattern | 5 | 13.7 to 14.3 min | 70.3 min |
+| read_access | 2 | 2.1 and 2.2 min | 4.3 min |
+| power, sleep | 1 each | 2.7 min each | 5.4 min |
+| snm | 1000 | 0.4 to 0.8 s | 8.5 min |
+| cell_write | 400 | 1.5 to 3.3 s | 11.6 min |
+| rdcol_keeper, rdcol_sense | 200 each | 0.8 to 1.6 s | 6.2 min |
+| fault: read_access at ss with the read latch's enables swapped | 2 | 1.9 min each | 3.8 min |
+| signoff/rf_array.toml: drc, lvs, pex, array_sleep, the missing-tap fault | | 10 s for array_sleep, about 35 s in all | 0.6 min |
 
-The whole of .ci/run took 19.1 minutes and 127.4 CPU minutes (7,507 s of user and 135 s of system time), with 60 pytest tests passed, SIGNOFF OPEN for rf16x16 (every failing row on the pending list) and SIGNOFF PASS for rf_array. The pattern sets the wall time: its five corners run side by side for 16 minutes, and the read-latch fault adds 2 minutes after them. On 2 cores the same 127 CPU minutes would take about 65 minutes, inside the 120-minute limit of CI. The retention model's runs are still to come, so the pattern, at 63 % of the CPU, is where the next cut would come from.
+The whole of .ci/run took 16.8 minutes and 110.8 CPU minutes (6,536 s of user and 115 s of system time), with 60 pytest tests passed, SIGNOFF OPEN for rf16x16 (every failing row on the pending list) and SIGNOFF PASS for rf_array. An earlier run of the same circuits and benches (commit c42b406) took 19.1 minutes and 127.4 CPU minutes, with the same figures, so the run time varies by about 15 % from run to run on this machine. The pattern sets the wall time: its five corners run side by side for 14 to 16 minutes, and the read-latch fault adds 2 minutes after them. On 2 cores the same 111 to 127 CPU minutes would take 56 to 64 minutes, inside the 120-minute limit of CI. The retention model's runs are still to come, so the pattern, at about 63 % of the CPU, is where the next cut would come from.
