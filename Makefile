@@ -5,9 +5,9 @@ CONFIG := signoff/rf16x16.toml
 BENCH ?= pattern
 CORNER ?= tt
 
-.PHONY: all layout netlists benches tables check-generated test unit signoff sim pattern records crossings clean
+.PHONY: all model layout netlists benches tables check-generated test unit signoff sim pattern records crossings tte-sweep clean
 
-all: rf_ctrl layout check-generated
+all: rf_ctrl layout model check-generated
 
 include logic/logic.mk
 
@@ -16,6 +16,15 @@ layout: build/layout/rf_array.gds
 
 build/layout/rf_array.gds: layout/draw_array.py
 	$(PYTHON) layout/draw_array.py --output $@
+
+# RETENTION MODEL
+# The Poisson kernels are compiled ahead of time, so that each of the tte bench's runs loads them at once.
+MODEL_KERNELS := $(shell $(PYTHON) -c "import sysconfig; print('rf16x16/retention/_kernels' + sysconfig.get_config_var('EXT_SUFFIX'))")
+
+model: $(MODEL_KERNELS)
+
+$(MODEL_KERNELS): rf16x16/retention/kernels.py
+	$(PYTHON) -m rf16x16.retention.kernels
 
 # GENERATED NETLISTS AND BENCHES
 netlists:
@@ -32,7 +41,7 @@ check-generated:
 	$(PYTHON) benches/make_benches.py --check
 
 # TESTS AND SIGN-OFF
-unit:
+unit: model
 	$(PYTHON) -m pytest -q tests
 
 # signoff's last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -80,5 +89,13 @@ crossings: all
 	  signoff sim signoff/rf_array.toml array_sleep --corner $$corner --samples 0 --out $(RECORDS)/crossing_array_sleep_$$corner 2>&1 \
 	    | tee $(RECORDS)/crossing_array_sleep_$$corner.log; done
 
+# TTE against vret and temperature for the worst of 200 samples at 70 C; doc/records.md keeps the table.
+tte-sweep: all
+	mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) tte --corner tt --samples 200 --at temp=70 --out $(RECORDS)/tte_samples > $(RECORDS)/tte_samples.log 2>&1; \
+	  tail -5 $(RECORDS)/tte_samples.log
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m rf16x16.retention.sweep $(RECORDS)/tte_samples/spec/tte $(RECORDS)/tte_sweep \
+		2>&1 | tee $(RECORDS)/tte_sweep.log
+
 clean:
-	rm -rf build
+	rm -rf build $(MODEL_KERNELS)

@@ -61,19 +61,26 @@ def read_curve(path, supply):
     if len(rows) < 3:
         raise CurveError(f"{path}: {len(rows)} points, a sweep needs at least 3")
     table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise CurveError(f"{path}: holds a value that is not finite")
+    return check_curve(table[:, 0], table[:, 1], supply, path)
 
-    drive, response = table[:, 0], table[:, 1]
+
+def check_curve(drive, response, supply, name):
+    """A transfer curve swept from 0 V to the supply, with its output made monotonic."""
+    drive = np.asarray(drive, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if len(drive) < 3 or len(response) != len(drive):
+        raise CurveError(f"{name}: {len(drive)} points, a sweep needs at least 3")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(response))):
+        raise CurveError(f"{name}: holds a value that is not finite")
     if drive[0] != 0 or np.any(np.diff(drive) <= 0):
-        raise CurveError(f"{path}: the input must be swept upwards from 0 V")
+        raise CurveError(f"{name}: the input must be swept upwards from 0 V")
     if abs(drive[-1] - supply) > SUPPLY_MATCH_V:
-        raise CurveError(f"{path}: the sweep ends at {drive[-1]:.7g} V, not on the supply of {supply:g} V")
+        raise CurveError(f"{name}: the sweep ends at {drive[-1]:.7g} V, not on the supply of {supply:g} V")
     if response.min() < -RISE_LIMIT_V or response.max() > supply + RISE_LIMIT_V:
-        raise CurveError(f"{path}: the output leaves the range 0 to {supply:g} V")
+        raise CurveError(f"{name}: the output leaves the range 0 to {supply:g} V")
     rise = np.max(response - np.minimum.accumulate(response))
     if rise > RISE_LIMIT_V:
-        raise CurveError(f"{path}: the output rises by {rise * 1e3:.2f} mV, where an inverter only falls")
+        raise CurveError(f"{name}: the output rises by {rise * 1e3:.2f} mV, where an inverter only falls")
     return drive, np.minimum.accumulate(response)
 
 

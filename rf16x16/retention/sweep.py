@@ -1,0 +1,67 @@
+import re
+import sys
+from pathlib import Path
+
+from rf16x16.retention import bench
+
+SUPPLIES_V = (0.3, 0.4, 0.5, 0.6)
+TEMPERATURES_C = (0, 25, 70)
+FIGURES = ("tte_p10_256_years", "tte_is_bound", "tte_censored_stages", "hold_snm_mv", "drv_butterfly_mv", "drv_error_mv")
+
+
+def figure(log, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)$", log)
+    return float(found[-1]) if found else None
+
+
+def worst_sample(runs):
+    """The sample of the tte runs with the smallest hold SNM; every sample must have printed one."""
+    folders = sorted(path for path in Path(runs).glob("*_sample_*") if path.is_dir())
+    if not folders:
+        raise SystemExit(f"no sample folders in {runs}")
+    snm = {}
+    for folder in folders:
+        value = figure((folder / "command.log").read_text() if (folder / "command.log").is_file() else "", "hold_snm_mv")
+        if value is None:
+            raise SystemExit(f"{folder}: no hold_snm_mv in its command.log")
+        snm[folder] = value
+    return min(snm, key=snm.get), snm
+
+
+def header_at(source, target, temperature):
+    text = Path(source).read_text()
+    text, count = re.subn(r"(?m)^\.temp .*$", f".temp {temperature}", text)
+    if count != 1:
+        raise SystemExit(f"{source}: expected one .temp line")
+    Path(target).write_text(text)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m rf16x16.retention.sweep TTE_RUNS_FOLDER OUT_FOLDER", file=sys.stderr)
+        return 2
+    worst, snm = worst_sample(argv[1])
+    seed = int(worst.name.rsplit("_", 1)[1])
+    out = Path(argv[2])
+    out.mkdir(parents=True, exist_ok=True)
+    print(f"Worst of {len(snm)} samples by hold SNM at 0.6 V: sample {seed}, {snm[worst]:.1f} mV")
+    print("| vret (V) | temp (C) | " + " | ".join(FIGURES) + " |")
+    print("|---|---|" + "---|" * len(FIGURES))
+    failures = 0
+    for temperature in TEMPERATURES_C:
+        for supply in SUPPLIES_V:
+            folder = out / f"vret_{supply:.1f}_temp_{temperature}"
+            folder.mkdir(exist_ok=True)
+            header_at(worst / "header.spice", folder / "header.spice", temperature)
+            try:
+                figures, _ = bench.run(folder, folder / "header.spice", worst / "cells.spice", supply, temperature, seed)
+                row = " | ".join(f"{figures[name]:.4g}" for name in FIGURES)
+            except Exception as error:   # every failure is a row of the record
+                failures += 1
+                row = f"failed: {error}"
+            print(f"| {supply:.1f} | {temperature} | {row} |", flush=True)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
