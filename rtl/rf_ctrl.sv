@@ -41,9 +41,11 @@ module rf_ctrl (
   always_latch
     if (!clk_core) ra = raddr;
 
+  // ren is latched with awake, so that sleep falling in a high phase cannot start a read
+  // with a ren left high in sleep.
   always_latch
     if (!rst_n)         ren_l = 1'b0;
-    else if (!clk_core) ren_l = ren;
+    else if (!clk_core) ren_l = ren & awake;
 
   // READ CLOCK GATE
   // ren_l only moves while clk_core is low, so the gate output is clean.
