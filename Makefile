@@ -5,9 +5,9 @@ CONFIG := signoff/rf16x16.toml
 BENCH ?= pattern
 CORNER ?= tt
 
-.PHONY: all model layout netlists benches tables check-generated test unit signoff sim pattern records crossings tte-sweep clean
+.PHONY: all model layout netlists benches tables check-generated test unit signoff sim pattern records crossings tte-sweep read-setup clean
 
-all: rf_ctrl layout model check-generated
+all: rf_ctrl rf_ctrl_routed layout model check-generated
 
 include logic/logic.mk
 
@@ -88,6 +88,17 @@ crossings: all
 	    | tee $(RECORDS)/crossing_snm_$$corner.log; \
 	  signoff sim signoff/rf_array.toml array_sleep --corner $$corner --samples 0 --out $(RECORDS)/crossing_array_sleep_$$corner 2>&1 \
 	    | tee $(RECORDS)/crossing_array_sleep_$$corner.log; done
+
+# Read setup at the pins, raddr to clk, at ss with 1.08 V and 0 C, down from 1 ns; doc/records.md keeps the table.
+READ_SETUPS := 1.0 0.6 0.4 0.3 0.2 0.1 0.0
+
+read-setup: all
+	mkdir -p $(RECORDS)
+	for setup in $(READ_SETUPS); do \
+	  signoff sim benches/records.toml read_setup --corner ss --at setup=$$setup --samples 0 \
+	    --out $(RECORDS)/read_setup_$$setup > $(RECORDS)/read_setup_$$setup.log 2>&1 & \
+	done; wait
+	grep -h "^read_setup" $(RECORDS)/read_setup_[0-9]*.log
 
 # TTE against vret and temperature for the worst of 200 samples at 70 C; doc/records.md keeps the table.
 tte-sweep: all

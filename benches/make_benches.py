@@ -49,6 +49,7 @@ class Bench:
     reset_low: list = field(default_factory=list) # (ns, ns) windows of rst_n low after the first cycle, in place of the requests'
     held_high: int = None                         # the cycle whose high phase lasts held_ns, to the end of the run
     held_ns: float = 0.0
+    late_raddr: tuple = ()                        # requests whose raddr moves {setup} ns before their rising edge
 
     @property
     def stop_ns(self):
@@ -87,6 +88,24 @@ def driven(pin, points, supply="vdd"):
     """A kit buffer on supply driving pin, fed through the source impedance from (ns, 0 or 1) levels."""
     return [f"vs_{pin} s_{pin} 0 {pwl(points)}", f"rs_{pin} s_{pin} a_{pin} {SOURCE_OHMS}",
             f"xbuf_{pin} {pin} a_{pin} {supply} 0 sg13g2_buf_2"]
+
+
+def late_driven(pin, levels, requests):
+    """driven() with the levels of the given requests moving {setup} ns, a deck parameter, before the
+    rising edge that samples each, in place of LAUNCH_NS after the edge before."""
+    words = [f"0 {{{levels[0][1]}*vdd}}"]
+    level = levels[0][1]
+    for index, (time, new) in enumerate(levels[1:], 1):
+        if new == level:
+            continue
+        moved = edge(index + 1) - EDGE_PS / 2000
+        if index in requests:
+            words += [f"{{({moved:.7g}-setup)*1e-9}} {{{level}*vdd}}", f"{{({moved + EDGE_PS / 1000:.7g}-setup)*1e-9}} {{{new}*vdd}}"]
+        else:
+            words += [f"{time:.7g}n {{{level}*vdd}}", f"{time + EDGE_PS / 1000:.7g}n {{{new}*vdd}}"]
+        level = new
+    return [f"vs_{pin} s_{pin} 0 pwl(" + " ".join(words) + ")", f"rs_{pin} s_{pin} a_{pin} {SOURCE_OHMS}",
+            f"xbuf_{pin} {pin} a_{pin} tb 0 sg13g2_buf_2"]
 
 
 def pins():
@@ -128,6 +147,9 @@ def fixture(bench):
     for name, bit in pins():
         pin = name if bit is None else f"{name}{bit}"
         levels = launched(pin_levels(bench, name, bit))
+        if name == "raddr" and bench.late_raddr:
+            lines += late_driven(pin, levels, bench.late_raddr)
+            continue
         if name == "rst_n" and bench.reset_low:
             levels = [(0.0, 0), (edge(1) + LAUNCH_NS, 1)]
             for start, end in bench.reset_low:
@@ -497,8 +519,28 @@ def reset_in_write():
     return bench
 
 
+def read_setup():
+    """Rows 5 (0x0000) and 10 (0xFFFF) are read in turn, every raddr bit moving {setup} ns before the rising
+    edge that samples it; each read must still return its own row, whichever word discharges rbl."""
+    requests = [Request(rst_n=0), Request(wen=1, waddr=5, wdata=0x0000), Request(wen=1, waddr=10, wdata=0xFFFF),
+                Request(ren=1, raddr=5), Request(ren=1, raddr=10), Request(ren=1, raddr=5), Request()]
+    bench = Bench("rf16x16 read setup: raddr moves late before the rising edge of a read", requests,
+                  checks=[(4, 0x0000, "first"), (5, 0xFFFF, "late"), (6, 0x0000, "late")], late_raddr=(4, 5))
+    # setup at the pins: raddr0 falls from row 5 to row 10 at 50% before clk rises at 50%
+    clock = edge(5) - 2.0
+    lines = error_count(bench).splitlines()
+    lines[1] += " v(raddr0) v(clk)"
+    at = next(index for index, line in enumerate(lines) if line.startswith("tran ")) + 1
+    lines[at:at] = ["let half_vdd = 0.5 * v(vdd)[0]",
+                    f"meas tran t_raddr when v(raddr0)=$&half_vdd fall=1 from={clock:.4g}n",
+                    f"meas tran t_clock when v(clk)=$&half_vdd rise=1 from={clock:.4g}n",
+                    "let setup_at_pins_ns = (t_clock - t_raddr) * 1e9", "print setup_at_pins_ns"]
+    bench.control = "\n".join(lines)
+    return bench
+
+
 BENCHES = {"pattern": pattern, "read_access": read_access, "sleep": sleep, "power": power}
-RECORDED_BENCHES = {"keeper_2us": keeper_2us, "reset_in_write": reset_in_write}
+RECORDED_BENCHES = {"keeper_2us": keeper_2us, "reset_in_write": reset_in_write, "read_setup": read_setup}
 BLOCK_BENCHES = {"array_sleep": array_sleep, "cell_write": cell_write, "rdcol_keeper": rdcol_keeper, "rdcol_sense": rdcol_sense}
 
 

@@ -15,3 +15,28 @@ $(RF_CTRL_BUILD)/rf_ctrl.json: rtl/rf_ctrl.sv logic/synth.tcl
 
 $(RF_CTRL_BUILD)/rf_ctrl.spice: $(RF_CTRL_BUILD)/rf_ctrl.json logic/json2spice.py
 	python3 logic/json2spice.py $< --top rf_ctrl --ports "$(strip $(RF_CTRL_PORTS))" --output $@
+
+# ROUTED RF_CTRL
+# The kit's stock OpenROAD flow places, clocks and routes rf_ctrl; the macro benches simulate its
+# netlist, with each routed net's wire capacitance from the flow's parasitics.
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/rf_ctrl/base
+FLOW_SOURCES := rtl/rf_ctrl.sv $(addprefix logic/flow/,config.mk rf_ctrl.sdc make_tracks.tcl fastroute.tcl \
+	dont_touch.tcl cts_release.tcl run_flow.sh)
+TYP_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+.PHONY: flow rf_ctrl_routed
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
+	bash logic/flow/run_flow.sh $(FLOW_WORK)
+
+rf_ctrl_routed: $(RF_CTRL_BUILD)/rf_ctrl_routed.spice
+
+$(RF_CTRL_BUILD)/rf_ctrl_routed.json: $(FLOW_RESULTS)/6_final.odb
+	mkdir -p $(RF_CTRL_BUILD)
+	yosys -q -p "read_liberty -lib $(TYP_LIBERTY); read_verilog $(FLOW_RESULTS)/6_final.v; hierarchy -check -top rf_ctrl; write_json $@"
+
+$(RF_CTRL_BUILD)/rf_ctrl_routed.spice: $(RF_CTRL_BUILD)/rf_ctrl_routed.json logic/json2spice.py
+	python3 logic/json2spice.py $< --top rf_ctrl --ports "$(strip $(RF_CTRL_PORTS))" \
+		--spef $(FLOW_RESULTS)/6_final.spef --output $@

@@ -31,11 +31,11 @@ module rf_ctrl (
 
   // CLOCK AND SLEEP BUFFERS
   // buf_8 has an 8.6 fF input, so clk_core runs at a fanout of about 14.
-  (* keep, dont_touch = "true" *) sg13g2_buf_8 u_clk_buf   (.X(clk_core), .A(clk));
-  (* keep, dont_touch = "true" *) sg13g2_inv_1 u_awake_inv (.Y(awake), .A(sleep));
+  (* keep *) sg13g2_buf_8 u_clk_buf   (.X(clk_core), .A(clk));
+  (* keep *) sg13g2_inv_1 u_awake_inv (.Y(awake), .A(sleep));
 
   // 16 write drivers and 16 read columns, about 60 fF with wire, fanout 16 on buf_4
-  (* keep, dont_touch = "true" *) sg13g2_buf_4 u_slp_buf   (.X(slp), .A(sleep));
+  (* keep *) sg13g2_buf_4 u_slp_buf   (.X(slp), .A(sleep));
 
   // READ ADDRESS AND ENABLE LATCHES
   always_latch
@@ -53,14 +53,14 @@ module rf_ctrl (
 
   // rd_en drives four NAND3 enable inputs (18 fF, fanout 7 on buf_2), le and pre_b
   // 16 columns (40 fF, fanout 11 on buf_4)
-  (* keep, dont_touch = "true" *) sg13g2_buf_2 u_rd_en_buf (.X(rd_en), .A(rd_gate));
-  (* keep, dont_touch = "true" *) sg13g2_buf_4 u_le_buf    (.X(le),    .A(rd_gate));
+  (* keep *) sg13g2_buf_2 u_rd_en_buf (.X(rd_en), .A(rd_gate));
+  (* keep *) sg13g2_buf_4 u_le_buf    (.X(le),    .A(rd_gate));
 
   // PRECHARGE
   // Take le after its buffer, so precharge never starts before the column latches close.
   logic pre_gate;
   assign pre_gate = clk_core | le | sleep;
-  (* keep, dont_touch = "true" *) sg13g2_buf_4 u_pre_buf   (.X(pre_b), .A(pre_gate));
+  (* keep *) sg13g2_buf_4 u_pre_buf   (.X(pre_b), .A(pre_gate));
 
   // WRITE REGISTERS
   // Address and data clear only at a rising edge, so a write under way finishes on its own row.
@@ -94,12 +94,12 @@ module rf_ctrl (
   // delayed inverted clock. About 6 stages of 50 to 75 ps FO4 (tt to ss) plus the latch.
   // The latch is held transparent, so its D to Q delay stands for the GATE_N to Q delay.
   // awake on the NAND3 holds the clock gate's clock low in sleep.
-  (* keep, dont_touch = "true" *) sg13g2_dllrq_1 u_replica_latch (.Q(replica_q), .D(clk_core), .GATE_N(1'b0), .RESET_B(1'b1));
-  (* keep, dont_touch = "true" *) sg13g2_inv_1   u_replica_inv1  (.Y(replica_1), .A(replica_q));
-  (* keep, dont_touch = "true" *) sg13g2_nand3_1 u_replica_nand  (.Y(replica_2), .A(replica_1), .B(1'b1), .C(awake));
-  (* keep, dont_touch = "true" *) sg13g2_inv_1   u_replica_inv2  (.Y(replica_3), .A(replica_2));
-  (* keep, dont_touch = "true" *) sg13g2_nor2_1  u_replica_nor   (.Y(replica_4), .A(replica_3), .B(1'b0));
-  (* keep, dont_touch = "true" *) sg13g2_inv_1   u_replica_inv3  (.Y(replica_clk_b), .A(replica_4));
+  (* keep *) sg13g2_dllrq_1 u_replica_latch (.Q(replica_q), .D(clk_core), .GATE_N(1'b0), .RESET_B(1'b1));
+  (* keep *) sg13g2_inv_1   u_replica_inv1  (.Y(replica_1), .A(replica_q));
+  (* keep *) sg13g2_nand3_1 u_replica_nand  (.Y(replica_2), .A(replica_1), .B(1'b1), .C(awake));
+  (* keep *) sg13g2_inv_1   u_replica_inv2  (.Y(replica_3), .A(replica_2));
+  (* keep *) sg13g2_nor2_1  u_replica_nor   (.Y(replica_4), .A(replica_3), .B(1'b0));
+  (* keep *) sg13g2_inv_1   u_replica_inv3  (.Y(replica_clk_b), .A(replica_4));
 
   // REPLICA LOADS
   // Dummy inverter inputs (2.9 fF each) give every replica stage the load of the stage it
@@ -110,19 +110,21 @@ module rf_ctrl (
   logic       load_2;
   logic [3:0] load_3;
 
-  for (genvar i = 0; i < 3; i++) begin : g_load_q
-    (* keep, dont_touch = "true" *) sg13g2_inv_1 u_load (.Y(load_q[i]), .A(replica_q));
-  end
-  (* keep, dont_touch = "true" *) sg13g2_inv_1 u_load_1 (.Y(load_1), .A(replica_1));
-  (* keep, dont_touch = "true" *) sg13g2_inv_1 u_load_2 (.Y(load_2), .A(replica_2));
-  for (genvar i = 0; i < 4; i++) begin : g_load_3
-    (* keep, dont_touch = "true" *) sg13g2_inv_1 u_load (.Y(load_3[i]), .A(replica_3));
-  end
+  // Written out, since the flow's netlist reader takes a bracket in an instance name for a bus.
+  (* keep *) sg13g2_inv_1 u_load_q0 (.Y(load_q[0]), .A(replica_q));
+  (* keep *) sg13g2_inv_1 u_load_q1 (.Y(load_q[1]), .A(replica_q));
+  (* keep *) sg13g2_inv_1 u_load_q2 (.Y(load_q[2]), .A(replica_q));
+  (* keep *) sg13g2_inv_1 u_load_1  (.Y(load_1), .A(replica_1));
+  (* keep *) sg13g2_inv_1 u_load_2  (.Y(load_2), .A(replica_2));
+  (* keep *) sg13g2_inv_1 u_load_30 (.Y(load_3[0]), .A(replica_3));
+  (* keep *) sg13g2_inv_1 u_load_31 (.Y(load_3[1]), .A(replica_3));
+  (* keep *) sg13g2_inv_1 u_load_32 (.Y(load_3[2]), .A(replica_3));
+  (* keep *) sg13g2_inv_1 u_load_33 (.Y(load_3[3]), .A(replica_3));
 
   // WRITE CLOCK GATE
   // The gate cell drives wr_en itself (one decoder enable, about 15 fF), so nothing but
   // a clock-gate cell can pulse the write wordline. Its own latch holds the enable through
   // the pulse, so a reset in the low phase lets the write finish.
-  (* keep, dont_touch = "true" *) sg13g2_lgcp_1 u_wr_gate (.GCLK(wr_en), .CLK(replica_clk_b), .GATE(wen_l));
+  (* keep *) sg13g2_lgcp_1 u_wr_gate (.GCLK(wr_en), .CLK(replica_clk_b), .GATE(wen_l));
 
 endmodule

@@ -15,6 +15,7 @@ FORCED, FREE = 1e-3, 1e15
 # tolerance of a microvolt. The rate sweep forces both nodes and keeps ngspice's defaults.
 PRECISE = "option reltol=1e-5 vntol=1e-9 abstol=1e-16"
 DEFAULT = "option reltol=1e-3 vntol=1e-6 abstol=1e-12"
+RAIL_SLACK_V = 10e-6
 GRID_STEP_V = 0.015
 GRID_MARGIN = 2              # grid points beyond each rail
 CAPACITANCE_HZ = 1e6
@@ -148,6 +149,11 @@ class CellRuns:
             swept = self.spice.vector(f"v({forced})")
             if len(response) != points or np.max(np.abs(swept - drive)) > 1e-6:
                 raise SpiceError(f"the butterfly sweep of {forced} at {supply:.4f} V did not follow its grid")
+            # A free node settles up to a few microvolts past a rail (1.5 uV above a 0.4 V supply at 0 C),
+            # which snm would read as a gap between the curves at a stable state; the rails bound it.
+            bounded = np.clip(response, 0.0, supply)
+            if np.max(np.abs(response - bounded)) < RAIL_SLACK_V:
+                response = bounded
             curves.append(snm.check_curve(drive, response, supply, f"butterfly {forced} at {supply:.4f} V"))
         self.spice.command(f"alter vsupply dc = {self.supply}")
         return tuple(curves)

@@ -2,11 +2,14 @@ import re
 import sys
 from pathlib import Path
 
-from rf16x16.retention import bench
+from rf16x16.retention import bench, walk
 
-SUPPLIES_V = (0.3, 0.4, 0.5, 0.6)
+SUPPLIES_V = (0.14, 0.16, 0.18, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6)
+# The walk goes on past the bench's 10^6 years, so that the curve shows the bound at every supply.
+SETTINGS = walk.Settings(stop_years=1e30)
 TEMPERATURES_C = (0, 25, 70)
-FIGURES = ("tte_p10_256_years", "tte_is_bound", "tte_censored_stages", "hold_snm_mv", "drv_butterfly_mv", "drv_error_mv")
+FIGURES = ("tte_p10_256_years", "tte_is_bound", "tte_censored_stages", "tte_stages", "hold_snm_mv", "drv_butterfly_mv",
+           "drv_error_mv")
 
 
 def figure(log, name):
@@ -54,12 +57,13 @@ def main(argv):
             folder.mkdir(exist_ok=True)
             header_at(worst / "header.spice", folder / "header.spice", temperature)
             try:
-                figures, _ = bench.run(folder, folder / "header.spice", worst / "cells.spice", supply, temperature, seed)
+                figures, _ = bench.run(folder, folder / "header.spice", worst / "cells.spice", supply, temperature, seed,
+                                       SETTINGS)
                 row = " | ".join(f"{figures[name]:.4g}" for name in FIGURES)
             except Exception as error:   # every failure is a row of the record
                 failures += 1
                 row = f"failed: {error}"
-            print(f"| {supply:.1f} | {temperature} | {row} |", flush=True)
+            print(f"| {supply:.2f} | {temperature} | {row} |", flush=True)
     return 1 if failures else 0
 
 

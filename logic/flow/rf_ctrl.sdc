@@ -1,0 +1,19 @@
+set clk_period 8.0
+create_clock -name clk -period $clk_period [get_ports clk]
+
+# INPUTS
+# Launched by the user's flip-flops 0.3 ns after the rising edge; up to 1.5 ns with their wiring
+set_input_delay -clock clk -max 1.5 [all_inputs -no_clocks]
+set_input_delay -clock clk -min 0.3 [all_inputs -no_clocks]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs -no_clocks]
+
+# OUTPUTS
+# Loads of the decoders, write drivers and read columns, with wire
+set_load 0.012 [get_ports {ra[*] wa[*]}]
+set_load 0.006 [get_ports {wd[*]}]
+set_load 0.018 [get_ports rd_en]
+set_load 0.040 [get_ports {le pre_b}]
+set_load 0.015 [get_ports wr_en]
+set_load 0.060 [get_ports slp]
+# The read address must settle in the predecoder before rd_en rises at the next rising edge.
+set_output_delay -clock clk -max 1.0 [get_ports {ra[*]}]
