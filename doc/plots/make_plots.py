@@ -50,6 +50,30 @@ def read_waveform(folder, label, out):
     figure.savefig(out)
 
 
+def tte_sweep(log, out):
+    """TTE of 256 bits against vret at each temperature, from the table that rf16x16.retention.sweep prints."""
+    curves = {}
+    for line in Path(log).read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) < 4 or not cells[0][:1].isdigit() or cells[2].startswith("failed"):
+            continue
+        curves.setdefault(int(cells[1]), []).append((float(cells[0]), float(cells[2])))
+    if not curves:
+        raise SystemExit(f"make_plots.py: {log} holds no sweep table")
+    figure, axes = plt.subplots(figsize=(4.6, 3.4), dpi=120)
+    for temperature, points in sorted(curves.items()):
+        points.sort()
+        axes.semilogy([v for v, _ in points], [t for _, t in points], marker="o", markersize=3, label=f"{temperature} C")
+    axes.axhline(10, color="black", linewidth=0.8, linestyle="--")
+    axes.text(0.42, 14, "10 years", fontsize=7)
+    axes.set_xlabel("vret (V)")
+    axes.set_ylabel("10th-percentile TTE of 256 bits (years)")
+    axes.set_title("Worst sample, model, lower bounds (censored stages)", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 # Drawing order and colours of the layers shown, as (layer, datatype): (name, colour)
 LAYERS = {(31, 0): ("NWell", "#e6e6b8"), (1, 0): ("Activ", "#5cb85c"), (14, 0): ("pSD", "#f0ad4e"),
           (5, 0): ("GatPoly", "#d9534f"), (6, 0): ("Cont", "#222222"), (8, 0): ("Metal1", "#337ab7"),
@@ -89,7 +113,9 @@ def main():
     parser.add_argument("--read", type=Path, required=True, help="run folder of the read_access bench")
     parser.add_argument("--read-label", required=True)
     parser.add_argument("--gds", type=Path, default=Path("build/layout/rf_array.gds"), help="the drawn array")
+    parser.add_argument("--tte", type=Path, default=Path("build/records/tte_sweep.log"), help="log of make tte-sweep")
     args = parser.parse_args()
+    tte_sweep(args.tte, HERE / "tte_sweep.png")
     butterfly(args.snm, args.snm_label, HERE / "hold_butterfly.png")
     read_waveform(args.read, args.read_label, HERE / "read_waveform.png")
     layout(args.gds, HERE / "bitcell_layout.png", "rf_bitcell", "rf_bitcell, 3.69 x 3.41 um", (4.6, 3.6))

@@ -22,6 +22,9 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(RF_ROOT)/logic/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(RF_ROOT)/logic/flow/fastroute.tcl
 
+# One tie cell for each constant, as in the mapped netlist; the stock flow puts one beside each of 45 pins.
+export SKIP_REPAIR_TIE_FANOUT = 1
+
 # No decap cells among the fillers
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 

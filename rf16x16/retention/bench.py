@@ -14,6 +14,8 @@ from rf16x16.retention.rates import QB, Q, RateError
 DRV_LOW_V = 0.02
 DRV_RESOLUTION_V = 1e-3
 MODEL_POINTS = 150
+# Butterflies of the DRV search: near the DRV the curves are smooth, and the eyes close by the supply
+DRV_POINTS = 100
 BAND_CORNERS = 10
 
 
@@ -69,8 +71,9 @@ def run(folder, header, netlist, supply, temperature_c, seed, settings=None):
     figures["hold_snm_mv"] = min(snm.lobes(*runs.butterfly(supply))) * 1e3
     low_lobe, high_lobe = snm.lobes(*latch.butterfly(MODEL_POINTS))
     figures["model_snm_mv"] = min(low_lobe, high_lobe) * 1e3
-    butterfly_drv = model.bisect_supply(lambda s: model.bistable(runs.butterfly(s)), DRV_LOW_V, supply, DRV_RESOLUTION_V)
-    model_drv = model.model_drv(cell, DRV_LOW_V, supply, DRV_RESOLUTION_V, MODEL_POINTS)
+    butterfly_drv = model.bisect_supply(lambda s: model.bistable(runs.butterfly(s, DRV_POINTS)), DRV_LOW_V, supply,
+                                        DRV_RESOLUTION_V)
+    model_drv = model.model_drv(cell, DRV_LOW_V, supply, DRV_RESOLUTION_V, DRV_POINTS)
     figures.update(drv_figures(model_drv, butterfly_drv))
 
     # The state with the smaller eye has the lower barrier, and only it is walked.
