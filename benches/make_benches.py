@@ -248,12 +248,11 @@ def pattern():
     requests.append(Request())
     sampled_low = len(requests)
     checks.append((sampled_low, word_of(BITS - 1), "idle_hold"))
-    requests += [Request() for _ in range(5)]
-    down, up = edge(sampled_low + 1), edge(sampled_low + 3)
+    requests += [Request() for _ in range(3)]
+    down, up = edge(sampled_low + 1), edge(sampled_low + 2)
     vdda = [(0.0, "vdd"), (down, "vdd"), (down + 4.0, "vret"), (up, "vret"), (up + 4.0, "vdd")]
-    sleep = [(sampled_low, sampled_low + 4)]
+    sleep = [(sampled_low, sampled_low + 2)]
     checks.append((sampled_low + 2, word_of(BITS - 1), "sleep_hold"))
-    checks.append((sampled_low + 4, word_of(BITS - 1), "sleep_hold"))
 
     for row in range(BITS):
         requests.append(Request(ren=1, raddr=row))

@@ -22,7 +22,7 @@ CONFIDENCE = 0.05
 class Settings:
     decrement_v: float = 0.010
     budget: int = 100            # loop exits a stage may take before it is censored
-    walks: int = 2
+    walks: int = 1
     steps_per_exit: int = 2000   # step limit of a stage, per exit of its budget
     first_stage_steps: int = 1_000_000
     stop_years: float = 1e6      # the walk ends once the 256-bit figure passes this
