@@ -34,32 +34,32 @@ First review
      - An asynchronous reset in a write phase cleared the write address and data registers while wr_en was still high, so row 0 was written with zeros.
      - Loses data
      - rst_n clears the enables at once, and the address and data registers only at a rising edge.
-     - Reset scheme built in rf_ctrl, done. The recorded transistor run is in doc/records.md. The logic bench case is to come.
+     - Reset scheme built in rf_ctrl, done. The logic bench asserts rst_n 1 ns into the write phase of row 6 and checks every row (logic_failures), and the planted fault that clears the write registers at once is caught by it. The recorded transistor run is in doc/records.md.
    * - 5
      - Nothing pinned the retention model's absolute scale, so a capacitance off by 2 pi passes every self-comparison.
      - Untrustworthy figure
      - The model's rms node noise and noise corner must match ngspice .noise within 20 percent.
-     - To come with the retention model.
+     - Done: the tte bench prints both for q and qb on every sample, and the row tte_noise_scale holds them within 20 percent. A unit test holds the ngspice side to a two-node RC network of known capacitances, so a factor of 2 pi fails it.
    * - 6
      - A signed DRV difference passes a model that holds 50 mV below the transistors.
      - False pass
      - drv_error_mv is the absolute difference, drv_offset_mv keeps the sign.
-     - To come with the retention model.
+     - Done: unit test with the model 50 mV above and below the butterfly.
    * - 7
      - The walk's stop at a cell bound of 10^6 years caps the 256-bit figure near 410 years.
      - Target unreachable
      - The walk stops once the printed 256-bit figure passes 10^6 years. The log-normal is fitted only to uncensored runs.
-     - To come with the retention model.
+     - Done: unit tests of the 256-bit quantile on an exponential law and on narrow and wide log-normals, and tte_is_bound on every sample.
    * - 8
      - k censored stages each bounded at 3/B hold together only at 0.95^k.
      - Margin overstated
      - Each censored stage is bounded by -ln(0.05/k)/B.
-     - To come with the retention model.
+     - Done: unit test on a process of known crossing probability, where 1, 3 and 7 bounds hold together in 95 percent of 20,000 chains and 3/B alone does not.
    * - 9
      - Repeated walks over 400 sample runs had no CPU budget and overran CI.
      - CI cannot finish
      - One walk a sample once a stage is censored, and 10 s of CPU a sample.
-     - To come with the retention model.
+     - Done: one walk, about 1.5 s of CPU a sample, in the CPU table of the README.
    * - 10
      - Separate passes for the checkerboard and its inverse made the pattern bench too long for CI.
      - CI misses its aim
@@ -74,7 +74,7 @@ First review
      - A read address that only just meets the latch's setup can still be settling in the predecoder when rd_en rises.
      - Degrades margin
      - The read setup time includes predecoder settling. Benches launch inputs from kit flip-flops on the rising edge.
-     - pattern bench input timing, done. The setup time in the datasheet is to come.
+     - pattern bench input timing, done. The recorded read-setup runs at ss move raddr late before the edge of two reads; the datasheet's setup comes from them (doc/records.md).
 
 Second review
 -------------
@@ -97,7 +97,7 @@ Second review
      - The write ordering is shown on the mapped netlist of rf_ctrl, but clock tree synthesis in the routed flow could delay the write latches and not the replica, so wwl would rise before wa and wd settle.
      - Loses data
      - Simulate the routed netlist with its clock tree in the macro benches, keep the replica cells out of optimisation and balancing, and constrain wr_en to follow wa and wd in the flow.
-     - To come with the logic flow. The replica cells are instantiated and kept in the RTL.
+     - Done: every macro bench simulates the routed netlist with its clock tree and the wire capacitance of each routed net. The replica cells keep their sizes in the flow, and the flow's timing checks the write clock gate's enable and the write address and data against the replica's edge at slow and fast with a 5% derate (logic_setup_slack).
    * - 3
      - No bench showed that data survive sleep and wake-up on the whole circuit, so a wordline pulse on entry or exit could destroy a row with every row of the specification met.
      - Loses data
@@ -133,5 +133,40 @@ The first cut of the whole circuit was read against the specification once it wo
      - Nothing lands
      - Pin drivers are kit buffers from sources with real impedance, the macro decks integrate with the trapezoidal method, the pattern is 60 cycles long, and the planted read-latch fault is aimed at read_access.
      - The CPU table in the README, from the run of .ci/run.
+
+Findings of the logic bench, the flow and the model
+----------------------------------------------------
+
+These were found by running the new parts, not by a reviewer, and no independent review of them has been held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - ren left high through sleep, with sleep falling 0.3 ns after a rising edge, started a short read in that high phase, and dout lost the word it held.
+     - Breaks the hold of dout
+     - The read-enable latch takes ren and awake together.
+     - logic bench, RTL and mapped netlist (doc/notes/ctrl-sleep-exit-read.md).
+   * - L2
+     - A clock tree built by the flow (buf_4, balancing loads and delay buffers) raised the read access at ss from 1.57 to 2.48 ns and the active power at tt from 0.50 to 0.72 mW, over its 0.6 mW row, with 28 hold buffers on the data inputs. Taking the delay buffers out left the replica's edge only 30 ps ahead of wa at the fast corner.
+     - Fails a row
+     - The flow leaves clk_core as the RTL draws it, one buf_8 to about 50 clock pins, and times it at slow and fast.
+     - power and read_access in CI, the logic_flow rows (doc/notes/flow-dont-touch.md).
+   * - L3
+     - The walk with the paper's loop exit at level n-2 and Eq. 4 gave 28 times the mean of direct runs on a synthetic latch at 0.1 V.
+     - Untrustworthy figure
+     - A loop exit is a return to the hold level, and the stages are pooled over walks.
+     - Unit tests: direct and iterative runs, and steps of 10 and 20 mV, agree within 1.5 times (doc/notes/retention-walk-exit-rule.md).
+   * - L4
+     - The model's noise read 16 to 32 percent under ngspice: the kit gives its PMOS 1.85 times the thermal noise, and a shelf above 40 GHz comes from the gate-resistance network.
+     - Model optimistic
+     - PMOS charge moves in packets of 1.85 q, and both rms figures cover the same band to ten times the corner.
+     - tte_noise_scale in CI (doc/notes/retention-noise-shelf.md).
 
 The specification asks for a review of the layout plan, before the array is drawn, by a reviewer who had no part in it. No such reviewer was at hand when the array was drawn, so that review has not been held. The cases that it was to work (matching of the pair, latch-up distances, rbl coupling from the write bitlines, port labels for LVS and probes of q and qb after extraction) are open, and the layout stands on its drc, lvs and pex runs alone.

@@ -22,7 +22,7 @@ $(RF_CTRL_BUILD)/rf_ctrl.spice: $(RF_CTRL_BUILD)/rf_ctrl.json logic/json2spice.p
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/rf_ctrl/base
 FLOW_SOURCES := rtl/rf_ctrl.sv $(addprefix logic/flow/,config.mk rf_ctrl.sdc make_tracks.tcl fastroute.tcl \
-	dont_touch.tcl cts_release.tcl run_flow.sh)
+	dont_touch.tcl run_flow.sh)
 TYP_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 .PHONY: flow rf_ctrl_routed

@@ -14,9 +14,11 @@ export PLACE_DENSITY = 0.30
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# Liberty's fanout limit of 8 binds the clock tree too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The clock is distributed as the RTL draws it, clk_core from one buf_8 to about 50 clock pins, so the
+# tree builder is pointed at the pin's net alone, which it leaves as it is. A built tree (of buf_4 or
+# buf_1, with balancing buffers) added 0.4 to 0.7 ns of latency, hold buffers on every data input, a
+# read access of 2.5 to 3.0 ns at ss, and 0.69 to 0.72 mW of active power against 0.6 mW.
+export CTS_ARGS = -clk_nets clk
 
 # Tracks on the cells' grid and a lighter layer adjustment
 export MAKE_TRACKS = $(RF_ROOT)/logic/flow/make_tracks.tcl
@@ -29,10 +31,7 @@ export SKIP_REPAIR_TIE_FANOUT = 1
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # The replica delay line, its loads, the clock gate and the hand-sized buffers keep their sizes.
-# Those on nets of the clock are let go while the tree is built, which must rewire those nets.
 export PRE_FLOORPLAN_TCL = $(RF_ROOT)/logic/flow/dont_touch.tcl
-export PRE_CTS_TCL = $(RF_ROOT)/logic/flow/cts_release.tcl
-export POST_CTS_TCL = $(RF_ROOT)/logic/flow/dont_touch.tcl
 
 # The outputs leave through the hand-sized buffers, and the inputs come from the user's flip-flops.
 export DONT_BUFFER_PORTS = 1
