@@ -19,7 +19,8 @@ def figure(log, name):
 
 def worst_sample(runs):
     """The sample of the tte runs with the smallest hold SNM; every sample must have printed one."""
-    folders = sorted(path for path in Path(runs).glob("*_sample_*") if path.is_dir())
+    # the runs at the bench's own vret of 0.6 V; those of the stretch row at 0.5 V carry vret in their names
+    folders = sorted(path for path in Path(runs).glob("*_sample_*") if path.is_dir() and "vret" not in path.name)
     if not folders:
         raise SystemExit(f"no sample folders in {runs}")
     snm = {}
