@@ -30,8 +30,8 @@ def noise_check(runs, latch, hold):
     """Model against ngspice .noise at the hold state: rms and corner of q and qb.
 
     Both rms figures cover the sweep up to ten times ngspice's corner. Above some 40 GHz the
-    kit's devices add a shelf of noise from their gate-resistance network that the latch does
-    not follow and the model leaves out; it would add 16 to 32 percent to ngspice's rms to 10 THz.
+    kit's devices add a shelf of noise from their gate-resistance network, which the latch does
+    not follow and the model leaves out, so the two are compared over the same band.
     """
     figures = {}
     errors = []
