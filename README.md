@@ -137,4 +137,4 @@ Measured on the run of .ci/run on a clean clone of commit 538b370 (8 cores, one 
 | fault: logic_bench with the write registers cleared at once | 1 | 0.2 s | under 0.1 min |
 | signoff/rf_array.toml: drc, lvs, pex, array_sleep, the missing-tap fault | | about 35 s in all | 0.6 min |
 
-The whole of .ci/run took 19.6 minutes and 128.6 CPU minutes (7,536 s of user and 180 s of system time), with 122 pytest tests passed and SIGNOFF PASS for rf16x16 and rf_array. The build (the flow's run of rf_ctrl, Yosys, the model's kernels and the array) and the tests take about a minute of it. The pattern sets the wall time: its five corners run side by side for 14 minutes, and the faults add 3.5 minutes after them. On 2 cores the same 129 CPU minutes would take about 65 minutes, inside the 120-minute limit of CI. Before the clock tree was left out of the flow, the routed rf_ctrl with its tree and hold buffers took the pattern to 19 minutes a corner (doc/notes/flow-dont-touch.md), and the run of 530b2cf took 139 CPU minutes with one corner of the pattern stopped early. The run of .ci/run on a clean clone of the last code commit, 528c177 (which changes only comments and the TTE sweep's choice of sample after 538b370), gave the same figures and both SIGNOFF PASS in 19.6 minutes and 127.4 CPU minutes (7,461 s of user and 181 s of system time).
+The whole of .ci/run took 19.6 minutes and 128.6 CPU minutes (7,536 s of user and 180 s of system time), with 122 pytest tests passed and SIGNOFF PASS for rf16x16 and rf_array. The build (the flow's run of rf_ctrl, Yosys, the model's kernels and the array) and the tests take about a minute of it. The pattern sets the wall time: its five corners run side by side for 14 minutes, and the faults add 3.5 minutes after them. On 2 cores the same 129 CPU minutes would take about 65 minutes, inside the 120-minute limit of CI. Before the clock tree was left out of the flow, the routed rf_ctrl with its tree and hold buffers took the pattern to 19 minutes a corner (doc/notes/flow-dont-touch.md), and the run of 530b2cf took 139 CPU minutes with one corner of the pattern stopped early. The run of .ci/run on a clean clone of the last code commit, 528c177 (which after 538b370 changes only documents, comments and the TTE sweep's choice of sample), gave the same figures and both SIGNOFF PASS in 19.6 minutes and 127.4 CPU minutes (7,461 s of user and 181 s of system time).
