@@ -60,13 +60,25 @@ class Bench:
 
 # STIMULUS
 
+@dataclass(frozen=True)
+class BeforeEdge:
+    """A step time {setup} ns, a deck parameter, before ns."""
+    ns: float
+
+
+def stamp(time, offset=0.0):
+    if isinstance(time, BeforeEdge):
+        return f"{{({time.ns + offset:.7g}-setup)*1e-9}}"
+    return f"{time + offset:.7g}n"
+
+
 def pwl(points):
-    """A logic level from the given (ns, 0 or 1) steps, with EDGE_PS ramps."""
+    """A logic level from the given (ns or BeforeEdge, 0 or 1) steps, with EDGE_PS ramps."""
     words, level = [f"0 {{{points[0][1]}*vdd}}"], points[0][1]
     for time, new in points[1:]:
         if new == level:
             continue
-        words += [f"{time:.7g}n {{{level}*vdd}}", f"{time + EDGE_PS / 1000:.7g}n {{{new}*vdd}}"]
+        words += [f"{stamp(time)} {{{level}*vdd}}", f"{stamp(time, EDGE_PS / 1000)} {{{new}*vdd}}"]
         level = new
     return "pwl(" + " ".join(words) + ")"
 
@@ -88,24 +100,6 @@ def driven(pin, points, supply="vdd"):
     """A kit buffer on supply driving pin, fed through the source impedance from (ns, 0 or 1) levels."""
     return [f"vs_{pin} s_{pin} 0 {pwl(points)}", f"rs_{pin} s_{pin} a_{pin} {SOURCE_OHMS}",
             f"xbuf_{pin} {pin} a_{pin} {supply} 0 sg13g2_buf_2"]
-
-
-def late_driven(pin, levels, requests):
-    """driven() with the levels of the given requests moving {setup} ns, a deck parameter, before the
-    rising edge that samples each, in place of LAUNCH_NS after the edge before."""
-    words = [f"0 {{{levels[0][1]}*vdd}}"]
-    level = levels[0][1]
-    for index, (time, new) in enumerate(levels[1:], 1):
-        if new == level:
-            continue
-        moved = edge(index + 1) - EDGE_PS / 2000
-        if index in requests:
-            words += [f"{{({moved:.7g}-setup)*1e-9}} {{{level}*vdd}}", f"{{({moved + EDGE_PS / 1000:.7g}-setup)*1e-9}} {{{new}*vdd}}"]
-        else:
-            words += [f"{time:.7g}n {{{level}*vdd}}", f"{time + EDGE_PS / 1000:.7g}n {{{new}*vdd}}"]
-        level = new
-    return [f"vs_{pin} s_{pin} 0 pwl(" + " ".join(words) + ")", f"rs_{pin} s_{pin} a_{pin} {SOURCE_OHMS}",
-            f"xbuf_{pin} {pin} a_{pin} tb 0 sg13g2_buf_2"]
 
 
 def pins():
@@ -147,9 +141,10 @@ def fixture(bench):
     for name, bit in pins():
         pin = name if bit is None else f"{name}{bit}"
         levels = launched(pin_levels(bench, name, bit))
-        if name == "raddr" and bench.late_raddr:
-            lines += late_driven(pin, levels, bench.late_raddr)
-            continue
+        if name == "raddr":
+            # a late request moves {setup} ns before the rising edge that samples it
+            levels = [(BeforeEdge(edge(index + 1) - EDGE_PS / 2000) if index in bench.late_raddr else time, level)
+                      for index, (time, level) in enumerate(levels)]
         if name == "rst_n" and bench.reset_low:
             levels = [(0.0, 0), (edge(1) + LAUNCH_NS, 1)]
             for start, end in bench.reset_low:
