@@ -17,15 +17,16 @@ $(RF_CTRL_BUILD)/rf_ctrl.spice: $(RF_CTRL_BUILD)/rf_ctrl.json logic/json2spice.p
 	python3 logic/json2spice.py $< --top rf_ctrl --ports "$(strip $(RF_CTRL_PORTS))" --output $@
 
 # ROUTED RF_CTRL
-# The kit's stock OpenROAD flow places, clocks and routes rf_ctrl; the macro benches simulate its
-# netlist, with each routed net's wire capacitance from the flow's parasitics.
+# The kit's stock OpenROAD flow places and routes rf_ctrl; the macro benches simulate its netlist, with
+# each routed net's wire capacitance from the flow's parasitics.
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/rf_ctrl/base
 FLOW_SOURCES := rtl/rf_ctrl.sv $(addprefix logic/flow/,config.mk rf_ctrl.sdc make_tracks.tcl fastroute.tcl \
 	dont_touch.tcl run_flow.sh)
+FLOW_LIBERTY = $(or $(FLOW_HOME),/opt/orfs/flow)/platforms/ihp-sg13g2/lib
 TYP_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: flow rf_ctrl_routed
+.PHONY: flow rf_ctrl_routed pin-timing
 flow: $(FLOW_RESULTS)/6_final.odb
 
 $(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
@@ -40,3 +41,9 @@ $(RF_CTRL_BUILD)/rf_ctrl_routed.json: $(FLOW_RESULTS)/6_final.odb
 $(RF_CTRL_BUILD)/rf_ctrl_routed.spice: $(RF_CTRL_BUILD)/rf_ctrl_routed.json logic/json2spice.py
 	python3 logic/json2spice.py $< --top rf_ctrl --ports "$(strip $(RF_CTRL_PORTS))" \
 		--spef $(FLOW_RESULTS)/6_final.spef --output $@
+
+# Setup and hold of every input at its pins, slow and fast, 5% derate: the datasheet's input timing.
+pin-timing: flow
+	for corner in slow_1p08V_125C fast_1p32V_m40C; do echo $$corner; \
+	  LIBERTY=$(FLOW_LIBERTY)/sg13g2_stdcell_$$corner.lib RESULTS=$(FLOW_RESULTS) SDC=logic/flow/rf_ctrl.sdc \
+	    openroad -no_init -exit logic/flow/pin_timing.tcl | grep setup_ns || exit 1; done

@@ -1,10 +1,6 @@
 # Sign-off timing of the routed rf_ctrl at one corner, with a 5% derate.
 # Environment: LIBERTY (the corner's library), RESULTS (the flow's results), SDC.
-read_liberty $::env(LIBERTY)
-read_db $::env(RESULTS)/6_final.odb
-read_spef $::env(RESULTS)/6_final.spef
-read_sdc $::env(SDC)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] load_routed.tcl]
 
 # REPLICA CLOCK
 # The write clock gate is clocked by the replica of the write path, which starts at the clock net

@@ -91,6 +91,7 @@ While designing, one bench runs at one corner with `make sim BENCH=read_access C
 | `rf_ctrl` | build/rf_ctrl/rf_ctrl.spice, the kit-cell netlist that Yosys maps from rtl/rf_ctrl.sv |
 | `flow` | rf_ctrl placed, clocked and routed by the kit's stock OpenROAD flow (logic/flow/run_flow.sh), in build/flow |
 | `rf_ctrl_routed` | build/rf_ctrl/rf_ctrl_routed.spice, the routed netlist with each net's wire capacitance, which the macro benches simulate |
+| `pin-timing` | setup and hold of every input at its pins, from the routed rf_ctrl at slow and fast with a 5 % derate (the datasheet's input timing) |
 | `model` | the retention model's numba kernels, compiled ahead of time for a generic CPU |
 | `layout` | build/layout/rf_array.gds from layout/draw_array.py (never committed) |
 | `netlists` | ip/rf_array.spice and ip/rf16x16.spice from ip/make_netlists.py |
