@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from rf16x16 import snm
-from rf16x16.retention import model, rates, walk
+from rf16x16.retention import bench, model, rates, sweep, walk
 from rf16x16.retention.cell import CellRuns
 from rf16x16.retention.rates import QB, Q
 
@@ -125,8 +125,12 @@ def test_reversed_mismatch_flips_the_other_node(sign, weak):
     latch = model.Latch(synthetic(tuple(shift))[0], 0.1)
     times = {high: walk.Walker(latch, high, walk.Settings(walks=32), 3).run().mean_s for high in (Q, QB)}
     assert times[weak] < times[1 - weak] / 3
-    low_lobe, high_lobe = snm.lobes(*latch.butterfly(150))
-    assert (Q if high_lobe < low_lobe else QB) == weak
+    assert bench.weak_state(*snm.lobes(*latch.butterfly(bench.MODEL_POINTS))) == weak
+
+
+@pytest.mark.parametrize("low_lobe, high_lobe, weak", [(0.20, 0.12, Q), (0.12, 0.20, QB)])
+def test_the_bench_walks_the_state_with_the_smaller_eye(low_lobe, high_lobe, weak):
+    assert bench.weak_state(low_lobe, high_lobe) == weak
 
 
 # THE CHAIN, ITS BOUND AND THE 256-BIT QUANTILE
@@ -160,24 +164,119 @@ def test_censored_bounds_hold_together_on_a_process_of_known_crossing_probabilit
         assert np.mean(alone.any(axis=1)) > 0.25
 
 
-def test_array_quantile_of_an_exponential_law():
-    mean = 1e9
-    assert walk.array_quantile(mean) == pytest.approx(-math.log(0.9 ** (1 / 256)) * mean, rel=1e-9)
-    assert walk.ARRAY_QUANTILE == pytest.approx(4.115e-4, rel=1e-3)
+# The 0.1 and 4.1e-4 quantiles of an exponential law, as fractions of its mean, and the normal
+# quantile at 4.1e-4
+EXPONENTIAL_CELL_P10 = 0.10536
+EXPONENTIAL_ARRAY_P10 = 4.1156e-4
+NORMAL_ARRAY_P10 = -3.3450
 
 
-@pytest.mark.parametrize("sigma", [0.2, 3.0])
-def test_array_quantile_takes_the_smaller_of_lognormal_and_exponential(sigma):
-    from statistics import NormalDist
-    generator = np.random.default_rng(7)
-    samples = np.exp(generator.normal(math.log(1e6), sigma, size=20000))
-    mean = float(np.mean(samples))
-    exponential = -math.log(1 - walk.ARRAY_QUANTILE) * mean
-    lognormal = math.exp(math.log(1e6) + sigma * NormalDist().inv_cdf(walk.ARRAY_QUANTILE))
-    expected = min(exponential, lognormal)
-    # a narrow log-normal lies above the exponential law; a wide one below it
-    assert (lognormal > exponential) == (sigma < 1)
-    assert walk.array_quantile(mean, list(samples)) == pytest.approx(expected, rel=0.1)
+def test_quantiles_of_the_exponential_law():
+    assert walk.ARRAY_QUANTILE == pytest.approx(4.1148e-4, rel=1e-4)
+    assert walk.array_quantile(1e9) == pytest.approx(EXPONENTIAL_ARRAY_P10 * 1e9, rel=1e-4)
+    assert walk.array_quantile(1e9, quantile=walk.CELL_QUANTILE) == pytest.approx(EXPONENTIAL_CELL_P10 * 1e9, rel=1e-4)
+    # one walk gives no spread, so the exponential law stands alone
+    assert walk.array_quantile(1e9, [3e7]) == pytest.approx(EXPONENTIAL_ARRAY_P10 * 1e9, rel=1e-4)
+
+
+def test_exponential_runs_take_the_exponential_law():
+    # A log-normal fitted to exponential times puts the 256-bit quantile near 7.7e-3 of the mean,
+    # 19 times the law's own.
+    samples = np.random.default_rng(3).exponential(1e6, size=20000)
+    assert walk.array_quantile(1e6, samples) == pytest.approx(EXPONENTIAL_ARRAY_P10 * 1e6, rel=0.05)
+
+
+@pytest.mark.parametrize("sigma, lognormal_is_smaller", [(0.2, False), (3.0, True)])
+def test_lognormal_runs_take_the_smaller_law_in_both_orders(sigma, lognormal_is_smaller):
+    median = 1e6
+    samples = np.exp(np.random.default_rng(7).normal(math.log(median), sigma, size=20000))
+    mean = median * math.exp(sigma ** 2 / 2)
+    exponential = EXPONENTIAL_ARRAY_P10 * mean
+    lognormal = median * math.exp(NORMAL_ARRAY_P10 * sigma)
+    # sigma 0.2: 5.1e5 against 420 s; sigma 3: 44 against 3.7e4 s
+    assert (lognormal < exponential) == lognormal_is_smaller
+    assert walk.array_quantile(mean, samples) == pytest.approx(min(exponential, lognormal), rel=0.15)
+
+
+@pytest.mark.parametrize("mean, samples", [(0.0, None), (float("nan"), None), (-1.0, None), (1e6, [1e5, 0.0, 2e5]),
+                                           (1e6, [1e5, float("inf")]), (1e6, [1e5, -2e5])])
+def test_a_garbled_time_to_error_is_refused(mean, samples):
+    with pytest.raises(ValueError):
+        walk.array_quantile(mean, samples)
+
+
+# WHERE A FIGURE IS A BOUND
+# The walker's stages are scripted, so that which of them cross is known.
+
+CROSS = (True, 1, 1.0)        # crossed after one loop exit, 1 s walked
+CENSOR = (False, 100, 50.0)   # the whole budget of exits, no crossing
+
+
+def scripted_walker(outcomes, walks=1, stop_years=1e6):
+    latch = model.Latch(synthetic()[0], 0.1)
+    walker = walk.Walker(latch, Q, walk.Settings(decrement_v=0.05, walks=walks, stop_years=stop_years), 1)
+    script = iter(outcomes)
+
+    def attempt(start, level, ceiling, seed, budget=None, step_limit=None):
+        crossed, exits, walked = next(script)
+        return crossed, exits, walked, np.array(start, dtype=float)
+
+    walker.attempt = attempt
+    return walker
+
+
+def test_scripted_walks_have_three_levels():
+    assert len(scripted_walker([]).levels) == 3
+
+
+def test_a_walk_with_no_censored_stage_is_an_estimate():
+    result = scripted_walker([CROSS] * 3).run()
+    # t1 = 1, t2 = 2 t1 + 1, t3 = 2 t2 + 1
+    assert result.mean_s == pytest.approx(7.0)
+    assert (result.bound, result.censored_stages, result.stages, result.levels) == (False, 0, 3, 3)
+    assert bench.bound_line(result) == "The time to error is an estimate: 0 of 3 stages censored."
+
+
+def test_a_censored_stage_makes_a_bound():
+    result = scripted_walker([CROSS, CENSOR, CROSS]).run()
+    # the censored stage takes M + 1 = 100 / ln 20 on t1 = 1
+    assert result.mean_s == pytest.approx(2 * 100 / math.log(20) + 1)
+    assert (result.bound, result.censored_stages, result.stages) == (True, 1, 3)
+    assert result.array_p10_s == pytest.approx(EXPONENTIAL_ARRAY_P10 * result.mean_s, rel=1e-4)
+    assert result.cell_p10_s == pytest.approx(EXPONENTIAL_CELL_P10 * result.mean_s, rel=1e-4)
+    assert "lower bound: 1 of 3 stages censored" in bench.bound_line(result)
+
+
+def test_a_stage_censored_in_one_walk_and_crossed_in_another_is_no_bound():
+    # Walk 0 crosses all three stages, walk 1 is censored at stage 2, and the walk that goes on crosses stage 3.
+    result = scripted_walker([CROSS] * 3 + [CROSS, CENSOR] + [CROSS], walks=2).run()
+    # stage 2 pools 102 attempts with one crossing and 51 s: t2 = 102 t1 + 51; t3 = 2 t2 + 1
+    assert result.mean_s == pytest.approx(2 * (102 + 51) + 1)
+    assert (result.bound, result.censored_stages, result.stages) == (False, 0, 3)
+    # no walk of its own reached the flip alone, so the exponential law stands
+    assert result.array_p10_s == pytest.approx(EXPONENTIAL_ARRAY_P10 * result.mean_s, rel=1e-4)
+
+
+def test_a_walk_stopped_short_of_the_flip_is_a_bound():
+    result = scripted_walker([CROSS] * 3 + [CROSS, CENSOR], walks=2, stop_years=0).run()
+    assert (result.bound, result.censored_stages, result.stages, result.levels) == (True, 0, 2, 3)
+    assert bench.bound_line(result) == ("The time to error is a lower bound: 0 of 2 stages censored, "
+                                        "walk stopped at level 2 of 3.")
+
+
+@pytest.mark.parametrize("exits, lognormal_is_smaller", [((0, 1, 2), False), ((0, 30, 3000), True)])
+def test_walks_that_reach_the_flip_take_the_smaller_law(exits, lognormal_is_smaller):
+    # Each walk takes the same number of exits at every stage, so its own time is known.
+    outcomes = [(True, m, 1.0) for m in exits for _ in range(3)]
+    result = scripted_walker(outcomes, walks=3).run()
+    own = [(m + 1) ** 2 + (m + 1) + 1 for m in exits]
+    assert result.samples == pytest.approx(own)
+    logs = np.log(own)
+    lognormal = math.exp(logs.mean() + logs.std(ddof=1) * NORMAL_ARRAY_P10)
+    exponential = EXPONENTIAL_ARRAY_P10 * result.mean_s
+    assert (lognormal < exponential) == lognormal_is_smaller
+    assert not result.bound
+    assert result.array_p10_s == pytest.approx(min(lognormal, exponential), rel=1e-3)
 
 
 # DATA-RETENTION VOLTAGE
@@ -291,3 +390,40 @@ def test_the_bench_fails_on_a_cell_that_does_not_hold(tmp_path):
                           env=environment, timeout=60)
     assert done.returncode != 0
     assert "does not hold q = 1" in done.stderr
+
+
+# THE TTE SWEEP
+
+def sample_folders(tmp_path, logs):
+    for seed, log in logs.items():
+        folder = tmp_path / f"tt_temp_70.0_sample_{seed}"
+        folder.mkdir()
+        if log is not None:
+            (folder / "command.log").write_text(log)
+    return tmp_path
+
+
+@pytest.mark.parametrize("snm_of, worst", [({3: 228.1, 4: 241.0}, 3), ({3: 241.0, 4: 228.1}, 4)])
+def test_the_sweep_takes_the_sample_with_the_smallest_hold_snm(tmp_path, snm_of, worst):
+    runs = sample_folders(tmp_path, {seed: f"hold_snm_mv = {value}\n" for seed, value in snm_of.items()})
+    folder, _ = sweep.worst_sample(runs)
+    assert folder.name == f"tt_temp_70.0_sample_{worst}"
+
+
+@pytest.mark.parametrize("log", [None, "tte_p10_256_years = 1e6\n", "hold_snm_mv = nan\n", "hold_snm_mv = 2x8\n"])
+def test_the_sweep_refuses_a_sample_without_its_hold_snm(tmp_path, log):
+    runs = sample_folders(tmp_path, {3: "hold_snm_mv = 241.0\n", 4: log})
+    with pytest.raises(SystemExit, match="sample_4"):
+        sweep.worst_sample(runs)
+
+
+def sweep_figures(bound, censored, stages):
+    return {"tte_p10_256_years": 4.2e30, "tte_is_bound": bound, "tte_censored_stages": censored, "tte_stages": stages,
+            "tte_levels": 90, "hold_snm_mv": 228.14, "drv_butterfly_mv": 124.02, "drv_error_mv": 0.5}
+
+
+def test_the_sweep_says_whether_a_point_is_an_estimate_or_a_bound():
+    assert sweep.row(sweep_figures(1, 23, 61)) == "4.2e+30 | bound | 23 | 61 of 90 | 228.1 | 124.0 | 0.50"
+    assert sweep.row(sweep_figures(0, 0, 90)).startswith("4.2e+30 | estimate | 0 | 90 of 90 |")
+    with pytest.raises(KeyError):
+        sweep.row({key: value for key, value in sweep_figures(1, 23, 61).items() if key != "tte_levels"})

@@ -57,6 +57,23 @@ def drv_figures(model_drv, butterfly_drv):
             "drv_offset_mv": (model_drv - butterfly_drv) * 1e3, "drv_error_mv": abs(model_drv - butterfly_drv) * 1e3}
 
 
+def weak_state(low_lobe, high_lobe):
+    """The stored state with the smaller eye, which has the lower barrier: Q for q = 1, QB for q = 0."""
+    return Q if high_lobe < low_lobe else QB
+
+
+def bound_line(result):
+    """Whether the figures are estimates or lower bounds, and why."""
+    censored = f"{result.censored_stages} of {result.stages} stages censored"
+    if result.censored_stages:
+        censored += ", bounded at 95% together"
+    if result.stages < result.levels:
+        return f"The time to error is a lower bound: {censored}, walk stopped at level {result.stages} of {result.levels}."
+    if result.censored_stages:
+        return f"The time to error is a lower bound: {censored}."
+    return f"The time to error is an estimate: {censored}."
+
+
 def run(folder, header, netlist, supply, temperature_c, seed, settings=None):
     settings = settings or walk.Settings()
     runs = CellRuns(folder, header, netlist, supply, temperature_c)
@@ -76,8 +93,7 @@ def run(folder, header, netlist, supply, temperature_c, seed, settings=None):
     model_drv = model.model_drv(cell, DRV_LOW_V, supply, DRV_RESOLUTION_V, DRV_POINTS)
     figures.update(drv_figures(model_drv, butterfly_drv))
 
-    # The state with the smaller eye has the lower barrier, and only it is walked.
-    worst = walk.Walker(latch, Q if high_lobe < low_lobe else QB, settings, seed).run()
+    worst = walk.Walker(latch, weak_state(low_lobe, high_lobe), settings, seed).run()
     year = walk.SECONDS_PER_YEAR
     figures.update({
         "tte_p10_256_years": worst.array_p10_s / year,
@@ -86,6 +102,7 @@ def run(folder, header, netlist, supply, temperature_c, seed, settings=None):
         "tte_is_bound": int(worst.bound),
         "tte_censored_stages": worst.censored_stages,
         "tte_stages": worst.stages,
+        "tte_levels": worst.levels,
         "tte_weak_state": 1 if worst.high == Q else 0,
     })
     return figures, worst
@@ -102,8 +119,7 @@ def main():
     except (RateError, SpiceError, model.ModelError, snm.CurveError, ValueError) as error:
         print(f"tte: {error}", file=sys.stderr)
         return 1
-    if worst.bound:
-        print(f"The time to error is a lower bound: {worst.censored_stages} stages censored at 95% together.")
+    print(bound_line(worst))
     print("The node capacitances are those of the schematic cell, without the wiring of the drawn cell.")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -45,10 +45,16 @@ class Result:
     mean_s: float
     cell_p10_s: float
     array_p10_s: float
-    bound: bool
-    censored_stages: int
-    stages: int
+    censored_stages: int         # censored stages of the chain that sets the figures
+    stages: int                  # levels reached or attempted
+    levels: int                  # levels from the hold state to the flip
     samples: list = field(default_factory=list)
+
+    @property
+    def bound(self):
+        """The figures are lower bounds where a stage of their chain was censored, or where the
+        walk stopped short of the flip, since the stages left out only add time."""
+        return self.censored_stages > 0 or self.stages < self.levels
 
 
 def censored_probability(attempts, censored_stages, confidence=CONFIDENCE):
@@ -89,10 +95,20 @@ def chain(stages, previous):
 
 def array_quantile(mean_s, samples=None, quantile=ARRAY_QUANTILE):
     """The cell's time to error at a quantile: the exponential law of a rare escape on the mean,
-    or the log-normal fitted to uncensored runs where there are some, whichever is smaller."""
+    or, given two or more walks that each reached the flip, the smaller of that and the log-normal
+    fitted to their own times.
+
+    The log-normal is never taken alone. Each walk's time is a product of one-draw loop-exit counts
+    (Eq. 4), whose spread follows the decrement and the budget as well as the cell.
+    """
+    if not (math.isfinite(mean_s) and mean_s > 0):
+        raise ValueError(f"the mean time to error must be positive and finite, not {mean_s}")
     exponential = -math.log(1 - quantile) * mean_s
-    if not samples or len(samples) < 2:
+    if samples is None or len(samples) < 2:
         return exponential
+    samples = np.asarray(samples, dtype=float)
+    if not np.all(np.isfinite(samples) & (samples > 0)):
+        raise ValueError("every walk's time to error must be positive and finite")
     logs = np.log(samples)
     lognormal = math.exp(logs.mean() + logs.std(ddof=1) * NormalDist().inv_cdf(quantile))
     return min(exponential, lognormal)
@@ -180,7 +196,7 @@ class Walker:
             stages = [Stage(*np.sum([records[n] for _, records, _ in walks], axis=0)) for n in range(last)]
             mean = chain(stages, 0.0)
             return Result(self.high, mean, array_quantile(mean, samples, CELL_QUANTILE), array_quantile(mean, samples),
-                          False, 0, last, samples)
+                          0, last, last, samples)
 
         # Every walk reached the level before the censored stage, and their mean times start the
         # chain. The censored stage pools the attempts of every walk that made it.
@@ -198,5 +214,7 @@ class Walker:
             stages.append(Stage(exits + int(crossed), int(crossed), walked))
             start = end if crossed else self.latch.quasi_static(self.high, self.levels[n - 1])
             mean = chain(stages, previous)
-        return Result(self.high, mean, array_quantile(mean, quantile=CELL_QUANTILE), array_quantile(mean), True,
-                      sum(stage.censored for stage in stages), n)
+        # Another walk may have crossed the stage that censored this one, so the pooled stage can
+        # hold crossings, and the chain is then an estimate wherever it reached the flip.
+        return Result(self.high, mean, array_quantile(mean, quantile=CELL_QUANTILE), array_quantile(mean),
+                      sum(stage.censored for stage in stages), n, last)
