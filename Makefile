@@ -5,7 +5,7 @@ CONFIG := signoff/rf16x16.toml
 BENCH ?= pattern
 CORNER ?= tt
 
-.PHONY: all model layout netlists benches tables check-generated test unit signoff sim pattern records crossings tte-sweep read-setup clean
+.PHONY: all model layout netlists benches tables line-loads check-generated test unit signoff sim pattern records crossings tte-sweep read-setup power-split clean
 
 all: rf_ctrl rf_ctrl_routed layout model check-generated
 
@@ -36,6 +36,11 @@ benches:
 tables:
 	$(PYTHON) sizing/tables.py
 
+# Wire capacitance of the drawn array's lines, from the extracted netlist that signoff simulates
+line-loads: layout
+	signoff sim signoff/rf_array.toml array_sleep --corner tt --samples 0 --out build/line_loads > build/line_loads.log 2>&1
+	$(PYTHON) sizing/line_loads.py build/line_loads/spec/array_sleep/tt/cells.spice
+
 check-generated:
 	$(PYTHON) ip/make_netlists.py --check
 	$(PYTHON) benches/make_benches.py --check
@@ -63,7 +68,7 @@ pattern: all
 # RECORDED RUNS AND CROSSINGS, OUTSIDE CI
 # Each run leaves its folder and log under build/records/; doc/records.md keeps the results.
 RECORDS := build/records
-CROSSING_BENCHES := cell_write rdcol_keeper rdcol_sense read_access
+CROSSING_BENCHES := cell_write rdcol_keeper rdcol_sense read_access pwrsw wake
 
 records: all
 	mkdir -p $(RECORDS)
@@ -73,6 +78,11 @@ records: all
 		2>&1 | tee $(RECORDS)/keeper_2us.log
 	signoff sim benches/records.toml reset_in_write --corner tt --samples 0 --out $(RECORDS)/reset_in_write \
 		2>&1 | tee $(RECORDS)/reset_in_write.log
+	signoff sim benches/records.toml stretched_retention --corner ff --samples 0 --out $(RECORDS)/stretched_retention \
+		2>&1 | tee $(RECORDS)/stretched_retention.log
+	signoff sim $(CONFIG) sleep --corner tt --samples 0 --out $(RECORDS)/retention_tt 2>&1 | tee $(RECORDS)/retention_tt.log
+	signoff sim benches/records.toml output_hold --corner ff --at temp=0 --samples 0 --out $(RECORDS)/output_hold \
+		2>&1 | tee $(RECORDS)/output_hold.log
 
 # Slow and cold is the ss corner itself (1.08 V, 0 C); fast and hot at low supply is ff at 1.08 V.
 crossings: all
@@ -88,6 +98,16 @@ crossings: all
 	    | tee $(RECORDS)/crossing_snm_$$corner.log; \
 	  signoff sim signoff/rf_array.toml array_sleep --corner $$corner --samples 0 --out $(RECORDS)/crossing_array_sleep_$$corner 2>&1 \
 	    | tee $(RECORDS)/crossing_array_sleep_$$corner.log; done
+
+# The vdd current of the power and sleep benches split by block; doc/records.md keeps the table.
+power-split: all
+	mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) power --corner tt --samples 0 --out $(RECORDS)/power_split > $(RECORDS)/power_split.log 2>&1
+	$(PYTHON) benches/supply_split.py $(RECORDS)/power_split/spec/power/tt --window i_vdd
+	for corner in ff tt; do \
+	  signoff sim $(CONFIG) sleep --corner $$corner --samples 0 --out $(RECORDS)/retention_split_$$corner > $(RECORDS)/retention_split_$$corner.log 2>&1; \
+	  $(PYTHON) benches/supply_split.py $(RECORDS)/retention_split_$$corner/spec/sleep/$$corner --window i_vdd || exit 1; \
+	  $(PYTHON) benches/supply_split.py $(RECORDS)/retention_split_$$corner/spec/sleep/$$corner --window i_vdd_clocked || exit 1; done
 
 # Read setup at the pins, raddr to clk, at ss with 1.08 V and 0 C, down from 1 ns; doc/records.md keeps the table.
 READ_SETUPS := 1.0 0.6 0.4 0.3 0.2 0.1 0.0

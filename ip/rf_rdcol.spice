@@ -1,7 +1,8 @@
 .subckt rf_rdcol rbl pre_b le slp dout vdd vss
 
 * PRECHARGE
-* about 12 fF of rbl from ground to vdd in 1.5 ns takes 9 uA, and 0.6 um gives 73 uA at ss (122 uA/um, gmid.csv)
+* about 16 fF of rbl (11.4 fF of the drawn array's wire, line_loads.csv, and 16 select drains) from ground
+* to vdd in 1.5 ns takes 12 uA, and 0.6 um gives 73 uA at ss (122 uA/um, gmid.csv)
 xpre rbl pre_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * HALF-KEEPER

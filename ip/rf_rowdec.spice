@@ -45,7 +45,7 @@ xnld0 pln3 en nld0a vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xnld1 nld0a a1 nld0b vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xnld2 nld0b a0 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 
-* four row NAND inputs (12.8 fF) and 3.5 fF of wire on each line, fanout 3.4
+* four row NAND inputs (12.8 fF) and 13.6 fF of wire on each line (below), fanout 7
 xplo0 pl0 pln0 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
 xnlo0 pl0 pln0 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xplo1 pl1 pln1 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
@@ -77,7 +77,7 @@ xphd1 phn3 a2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 xnhd0 phn3 a3 nhd0a vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xnhd1 nhd0a a2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 
-* same load as the low predecoder lines, fanout 3.4
+* same load as the low predecoder lines, fanout 7
 xpho0 ph0 phn0 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
 xnho0 ph0 phn0 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xpho1 ph1 phn1 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
@@ -170,8 +170,8 @@ xnr15a wn15 pl3 nr15 vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xnr15b nr15 ph3 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 
 * WORDLINE DRIVERS
-* 16 read-stack gates of 0.5 um or 32 access gates of 0.2 um (about 13 fF) and 5 fF of wire,
-* fanout 3.1 from a 5.8 fF input
+* 16 read-stack gates of 0.5 um or 32 access gates of 0.2 um (about 13 fF) and 14.7 fF (rwl) or
+* 16.4 fF (wwl) of the drawn array's wire (line_loads.csv), fanout 5 from a 5.8 fF input
 xpw0 wl0 wn0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 xnw0 wl0 wn0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xpw1 wl1 wn1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
@@ -204,4 +204,14 @@ xpw14 wl14 wn14 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 xnw14 wl14 wn14 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xpw15 wl15 wn15 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 xnw15 wl15 wn15 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+* PREDECODER LINE WIRE
+* Each line runs past the 16 rows of the array, 55 um at the drawn array's 0.25 fF/um.
+cpl0 pl0 vss 13.6f
+cpl1 pl1 vss 13.6f
+cpl2 pl2 vss 13.6f
+cpl3 pl3 vss 13.6f
+cph0 ph0 vss 13.6f
+cph1 ph1 vss 13.6f
+cph2 ph2 vss 13.6f
+cph3 ph3 vss 13.6f
 .ends rf_rowdec

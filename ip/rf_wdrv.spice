@@ -20,7 +20,8 @@ xnh0 dt dn nh0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xnh1 nh0 slpb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * BITLINE DRIVERS
-* 16 access drains and 3.5 fF of wire, about 8 fF. The NMOS is 4x the 0.2 um access
+* 16 access drains (about 4.5 fF) and up to 15.9 fF of the drawn array's wire (line_loads.csv),
+* about 20 fF. The NMOS is 4x the 0.2 um access
 * device, so the low bitline stays near ground while a cell is written (231 uA/um, ss, gmid.csv).
 xpd0 wbl dn vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 xnd0 wbl dn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1

@@ -1,13 +1,13 @@
 RF_CTRL_BUILD := build/rf_ctrl
 RF_CTRL_PORTS := clk rst_n sleep ren $(foreach i,0 1 2 3,raddr$(i)) wen $(foreach i,0 1 2 3,waddr$(i)) \
 	$(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,wdata$(i)) $(foreach i,0 1 2 3,ra$(i)) rd_en le pre_b \
-	$(foreach i,0 1 2 3,wa$(i)) wr_en $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,wd$(i)) slp
+	$(foreach i,0 1 2 3,wa$(i)) wr_en $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,wd$(i)) slp ready hdr_en ret_en
 
 .PHONY: rf_ctrl
 rf_ctrl: $(RF_CTRL_BUILD)/rf_ctrl.spice
 
 # synth.tcl sets its own TMPDIR, since abc can hang with a long one
-$(RF_CTRL_BUILD)/rf_ctrl.json: rtl/rf_ctrl.sv logic/synth.tcl
+$(RF_CTRL_BUILD)/rf_ctrl.json: rtl/rf_ctrl.sv rtl/rf_pwrseq.sv logic/synth.tcl
 	@test -n "$(PDK_ROOT)" || { echo "rf_ctrl: PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p $(RF_CTRL_BUILD)
 	RF_CTRL_BUILD=$(abspath $(RF_CTRL_BUILD)) yosys -q -c logic/synth.tcl -l $(RF_CTRL_BUILD)/synth.log \
@@ -21,7 +21,7 @@ $(RF_CTRL_BUILD)/rf_ctrl.spice: $(RF_CTRL_BUILD)/rf_ctrl.json logic/json2spice.p
 # each routed net's wire capacitance from the flow's parasitics.
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/rf_ctrl/base
-FLOW_SOURCES := rtl/rf_ctrl.sv $(addprefix logic/flow/,config.mk rf_ctrl.sdc make_tracks.tcl fastroute.tcl \
+FLOW_SOURCES := rtl/rf_ctrl.sv rtl/rf_pwrseq.sv $(addprefix logic/flow/,config.mk rf_ctrl.sdc make_tracks.tcl fastroute.tcl \
 	dont_touch.tcl run_flow.sh)
 FLOW_LIBERTY = $(or $(FLOW_HOME),/opt/orfs/flow)/platforms/ihp-sg13g2/lib
 TYP_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib

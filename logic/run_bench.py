@@ -7,7 +7,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "logic" / "rf_ctrl_tb.sv"
 # The bench runs on the RTL and on the netlist that Yosys maps onto kit cells.
-VIEWS = {"rtl": ROOT / "rtl" / "rf_ctrl.sv", "netlist": ROOT / "build" / "rf_ctrl" / "rf_ctrl.v"}
+VIEWS = {"rtl": [ROOT / "rtl" / "rf_ctrl.sv", ROOT / "rtl" / "rf_pwrseq.sv"],
+         "netlist": [ROOT / "build" / "rf_ctrl" / "rf_ctrl.v"]}
+# The netlist names the sequencer's nets with escaped identifiers, so the bench is told which view it runs.
+DEFINES = {"rtl": [], "netlist": ["-DNETLIST"]}
 FIGURES = ("checks", "failures", "reset_unknowns")
 
 
@@ -20,12 +23,13 @@ def kit_models():
     return models
 
 
-def run(view, source, folder):
-    if not source.is_file():
-        raise SystemExit(f"logic bench: missing {source}; run make rf_ctrl")
+def run(view, sources, folder):
+    for source in sources:
+        if not source.is_file():
+            raise SystemExit(f"logic bench: missing {source}; run make rf_ctrl")
     program = folder / f"{view}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "rf_ctrl_tb", "-o", str(program), str(BENCH), str(source),
-                               *map(str, kit_models())], capture_output=True, text=True)
+    compiled = subprocess.run(["iverilog", "-g2012", *DEFINES[view], "-s", "rf_ctrl_tb", "-o", str(program), str(BENCH),
+                               *map(str, sources), *map(str, kit_models())], capture_output=True, text=True)
     (folder / f"{view}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         # the kit's models draw one warning for each edge-sensitive ifnone path; those are left out
@@ -55,7 +59,7 @@ def read_figures(log, view):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
-    results = {view: run(view, source, folder) for view, source in VIEWS.items()}
+    results = {view: run(view, sources, folder) for view, sources in VIEWS.items()}
     for view, figures in results.items():
         for name, value in figures.items():
             print(f"{view}_{name} = {value}")

@@ -16,10 +16,15 @@ module rf_ctrl (
   output logic [3:0]  wa,
   output logic        wr_en,
   output logic [15:0] wd,
-  output logic        slp
+  output logic        slp,
+  output logic        ready,
+  output logic        hdr_en,
+  output logic        ret_en
 );
 
   logic clk_core;                 // about 50 clock pins, 120 fF
+  logic slp_state;
+  logic slp_core;
   logic awake;
   logic ren_l;
   logic rd_gate;
@@ -29,23 +34,31 @@ module rf_ctrl (
   logic replica_q, replica_1, replica_2, replica_3, replica_4;
   logic replica_clk_b;
 
-  // CLOCK AND SLEEP BUFFERS
-  // buf_8 has an 8.6 fF input, so clk_core runs at a fanout of about 14.
-  (* keep *) sg13g2_buf_8 u_clk_buf   (.X(clk_core), .A(clk));
-  (* keep *) sg13g2_inv_1 u_awake_inv (.Y(awake), .A(sleep));
+  // POWER-MODE SEQUENCER
+  rf_pwrseq u_pwrseq (
+    .clk, .rst_n, .sleep, .clk_core, .slp_state, .ready, .hdr_en, .ret_en
+  );
+
+  // SLEEP CLAMPS
+  // Reset raises slp only once wr_en is low, so a write in its low phase finishes on its own
+  // row. The replica and the read gate take the register alone, since the reset term passes
+  // through wr_en and would close a loop through the write clock gate.
+  assign slp_core = slp_state | ~(rst_n | wr_en);
+
+  (* keep *) sg13g2_inv_1 u_awake_inv (.Y(awake), .A(slp_state));
 
   // 16 write drivers and 16 read columns, about 60 fF with wire, fanout 16 on buf_4
-  (* keep *) sg13g2_buf_4 u_slp_buf   (.X(slp), .A(sleep));
+  (* keep *) sg13g2_buf_4 u_slp_buf   (.X(slp), .A(slp_core));
 
   // READ ADDRESS AND ENABLE LATCHES
   always_latch
     if (!clk_core) ra = raddr;
 
-  // ren is latched with awake, so that sleep falling in a high phase cannot start a read
-  // with a ren left high in sleep.
+  // ren is latched with ready, so a ren left high while the macro was not ready never starts
+  // a read.
   always_latch
     if (!rst_n)         ren_l = 1'b0;
-    else if (!clk_core) ren_l = ren & awake;
+    else if (!clk_core) ren_l = ren & ready;
 
   // READ CLOCK GATE
   // ren_l only moves while clk_core is low, so the gate output is clean.
@@ -59,7 +72,7 @@ module rf_ctrl (
   // PRECHARGE
   // Take le after its buffer, so precharge never starts before the column latches close.
   logic pre_gate;
-  assign pre_gate = clk_core | le | sleep;
+  assign pre_gate = clk_core | le | slp_core;
   (* keep *) sg13g2_buf_4 u_pre_buf   (.X(pre_b), .A(pre_gate));
 
   // WRITE REGISTERS
@@ -75,7 +88,7 @@ module rf_ctrl (
 
   always_ff @(posedge clk_core or negedge rst_n)
     if (!rst_n) wen_r <= 1'b0;
-    else        wen_r <= wen & awake;
+    else        wen_r <= wen & ready;
 
   // WRITE LATCHES
   always_latch
@@ -93,7 +106,8 @@ module rf_ctrl (
   // inverter) and the bitline driver input (NOR2, inverter). Five inversions give the
   // delayed inverted clock. About 6 stages of 50 to 75 ps FO4 (tt to ss) plus the latch.
   // The latch is held transparent, so its D to Q delay stands for the GATE_N to Q delay.
-  // awake on the NAND3 holds the clock gate's clock low in sleep.
+  // awake on the NAND3 holds the clock gate's clock low from the falling edge after E1 to the
+  // falling edge after W0.
   (* keep *) sg13g2_dllrq_1 u_replica_latch (.Q(replica_q), .D(clk_core), .GATE_N(1'b0), .RESET_B(1'b1));
   (* keep *) sg13g2_inv_1   u_replica_inv1  (.Y(replica_1), .A(replica_q));
   (* keep *) sg13g2_nand3_1 u_replica_nand  (.Y(replica_2), .A(replica_1), .B(1'b1), .C(awake));

@@ -27,4 +27,4 @@ def test_an_incomplete_run_fails(log):
 
 def test_a_missing_view_fails(tmp_path):
     with pytest.raises(SystemExit, match="missing"):
-        run_bench.run("netlist", tmp_path / "rf_ctrl.v", tmp_path)
+        run_bench.run("netlist", [tmp_path / "rf_ctrl.v"], tmp_path)

@@ -2,7 +2,7 @@ export DESIGN_NAME = rf_ctrl
 export DESIGN_NICKNAME = rf_ctrl
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(RF_ROOT)/rtl/rf_ctrl.sv
+export VERILOG_FILES = $(RF_ROOT)/rtl/rf_ctrl.sv $(RF_ROOT)/rtl/rf_pwrseq.sv
 export SDC_FILE = $(RF_ROOT)/logic/flow/rf_ctrl.sdc
 
 # The platform's power ring needs a core of at least 100 um, 20 um inside the die.
@@ -14,11 +14,12 @@ export PLACE_DENSITY = 0.30
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# The clock is distributed as the RTL draws it, clk_core from one buf_8 to about 50 clock pins, so the
-# tree builder is pointed at the pin's net alone, which it leaves as it is. A built tree (of buf_4 or
-# buf_1, with balancing buffers) added 0.4 to 0.7 ns of latency, hold buffers on every data input, a
-# read access of 2.5 to 3.0 ns at ss, and 0.69 to 0.72 mW of active power against 0.6 mW.
-export CTS_ARGS = -clk_nets clk
+# The clock is distributed as the RTL draws it, clk_core from the clock gate's inv_8 to about 50 clock
+# pins, so the tree builder is pointed at the net between the gate's NAND2 and inverter, which has one
+# load and is left as it is. A built tree (of buf_4 or buf_1, with balancing buffers) added 0.4 to 0.7 ns
+# of latency, hold buffers on every data input, a read access of 2.5 to 3.0 ns at ss, and 0.69 to
+# 0.72 mW of active power against 0.6 mW.
+export CTS_ARGS = -clk_nets u_pwrseq.clk_core_b
 
 # Tracks on the cells' grid and a lighter layer adjustment
 export MAKE_TRACKS = $(RF_ROOT)/logic/flow/make_tracks.tcl

@@ -15,5 +15,16 @@ set_load 0.018 [get_ports rd_en]
 set_load 0.040 [get_ports {le pre_b}]
 set_load 0.015 [get_ports wr_en]
 set_load 0.060 [get_ports slp]
+# User flip-flop and its wire, and one rf_pwrsw input each with 20 um of wire
+set_load 0.007 [get_ports ready]
+set_load 0.008 [get_ports {hdr_en ret_en}]
 # The read address must settle in the predecoder before rd_en rises at the next rising edge.
 set_output_delay -clock clk -max 1.0 [get_ports {ra[*]}]
+# ready is taken by the user's flip-flop at the next rising edge, through the same wiring as the inputs.
+set_output_delay -clock clk -max 1.5 [get_ports ready]
+set_output_delay -clock clk -min 0.0 [get_ports ready]
+
+# RESET RELEASE
+# The sequencer's slp register, the one flip-flop on the falling edge, takes 0 for at least two cycles
+# after reset whatever the release time, so rst_n is not timed against the falling edge.
+set_false_path -from [get_ports rst_n] -fall_to [get_clocks clk]

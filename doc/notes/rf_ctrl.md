@@ -11,7 +11,7 @@ The read phase is the high phase of clk and the write phase is the low phase.
 - waddr and wdata are registered at the rising edge with a synchronous clear, and wen with an asynchronous clear. Latches open while clk is low then hold wa, wd and the write enable through the high phase, while the write wordline falls.
 - wr_en is driven by the kit clock gate sg13g2_lgcp_1 and by nothing else. Its clock is the inverted clock delayed by a replica of the write path: one sg13g2_dllrq_1 held transparent, then an inverter, a NAND3 and an inverter for the predecoder, and a NOR2 and an inverter for the bitline driver input. Dummy inverter inputs give each replica stage the load of the stage it copies (12 fF on the latch output, about 6 fF on the complement and the NAND3, 16 fF on the predecoder line). wr_en is high from about the clk fall plus the replica delay to the clk rise plus the replica delay.
 - rst_n clears ren_l, wen_r and wen_l at once. The address and data registers clear only at a rising edge. A write pulse in flight when rst_n falls is held by the clock gate's own latch, so it finishes on its own row with its own data.
-- sleep holds rd_en and le low through the AND3, holds the clock gate's clock low through the replica NAND3, blocks wen at the register input, turns precharge off and drives slp.
+- The power-mode sequencer rf_pwrseq sits inside rf_ctrl (doc/notes/rf_pwrseq.md). Its slp register holds rd_en and le low through the AND3, holds the clock gate's clock low through the replica NAND3 and turns precharge off, and ready gates ren and wen at their latch and register. slp goes out to the write drivers and read columns, and reset raises it too once wr_en is low.
 
 The replica cells and their loads, the clock gate and every output buffer are instantiated in the RTL with keep and dont_touch attributes. The synthesis script fails when any of them is missing from the mapped netlist, when wr_en has a driver other than the GCLK pin of the one clock gate, or when any unmapped cell is left.
 
@@ -27,7 +27,7 @@ The replica cells and their loads, the clock gate and every output buffer are in
 | pre_b | sg13g2_buf_4 | 40 fF (16 precharge devices, wire) |
 | slp | sg13g2_buf_4 | 60 fF (16 write drivers, 16 clamps, two wire runs) |
 
-clk enters through one sg13g2_buf_8 that drives about 50 latch and flop clock pins, so the clk pin carries 8.6 fF (typical Liberty).
+clk enters through the sequencer's clock gate, a NAND2 and an inv_8 that drive about 50 latch and flop clock pins, and a buf_2 for the sequencer's own registers.
 
 ## Build
 
@@ -35,7 +35,7 @@ clk enters through one sg13g2_buf_8 that drives about 50 latch and flop clock pi
 
 ## Timing on transistors
 
-Figures from the rf_ctrl timing deck (benches/blocks), with the schematic of the kit's standard-cell transistors, inputs driven through kit buffers from 100 ps edges and the loads above. The write order margin is the time from the last wa or wd bit reaching 90 % of its swing to wr_en at 50 %, taken at two clk falls where every wa and wd bit turns over.
+Figures from the rf_ctrl timing deck of the first rf_ctrl, before rf_pwrseq, which drove sleep as a level. The deck was retired with the sequencer, and the whole-macro benches and the logic bench now cover its checks. It ran with the schematic of the kit's standard-cell transistors, inputs driven through kit buffers from 100 ps edges and the loads above. The write order margin is the time from the last wa or wd bit reaching 90 % of its swing to wr_en at 50 %, taken at two clk falls where every wa and wd bit turns over.
 
 | Figure (ps) | tt, 1.2 V, 25 C | ss, 1.08 V, 0 C | ff, 1.32 V, 70 C | sf, 1.08 V, 70 C | fs, 1.08 V, 70 C | ff, 1.32 V, 0 C |
 |---|---|---|---|---|---|---|
