@@ -251,8 +251,12 @@ def wake_figures(bench, enter, wake, droop=None, header=HEADER_CURRENT):
               f"meas tran t_w0 when v(clk)=$&half rise=1 td={w0 - 1.0:.7g}n",
               "meas tran t_ready when v(ready)=$&half rise=1 td=$&t_w0",
               "let t_setup = t_ready + 0.1e-9",
-              "meas tran t_first when v(clk)=$&half rise=1 td=$&t_setup",
-              f"let wake_cycles = floor((t_first - t_w0) / {PERIOD_NS:g}e-9 + 0.5)"]
+              "meas tran t_first when v(clk)=$&half rise=1 td=$&t_setup"]
+
+    # count the bench's own edges up to t_first, since the clock may pause after W0
+    later = [bench.edge(cycle) for cycle in range(wake + 1, len(bench.requests) + 1)]
+    lines.append(f"let wake_cycles = 1e9 * (t_first gt {bench.stop_ns:.7g}e-9)")
+    lines += [f"let wake_cycles = wake_cycles + (t_first gt {ns - PERIOD_NS / 4:.7g}e-9)" for ns in later]
 
     # vdda when slp falls, the header's inrush and the vdd pin's peak up to W1, and vdda in retention
     lines += ["let t_slp = 1", "meas tran t_slp when v(xdut.slp)=$&half fall=1 td=$&t_w0",
@@ -351,11 +355,12 @@ def pattern():
 def access_times(bench, falling, rising, probes=()):
     """Clock rise at the pin to dout at 50% for every bit, falling in one execution cycle and rising in the other.
     Probes, if given, are saved and written to read_waveform.txt with clk and dout0 for the datasheet's plot."""
-    saved = " ".join(f"v({probe})" for probe in probes)
-    lines = [".control", "save v(clk) v(vdd) " + (saved + " " if probes else "") + " ".join(f"v(dout{bit})" for bit in range(BITS)),
+    stages = [vector for _, vector, _ in SPLIT[1:-1] if vector[2:-1] not in probes]
+    saved = " ".join([f"v({probe})" for probe in probes] + stages)
+    lines = [".control", "save v(clk) v(vdd) " + (saved + " " if saved else "") + " ".join(f"v(dout{bit})" for bit in range(BITS)),
              f"tran {STEP_PS}p {bench.stop_ns:.7g}n{bench.largest_step}"]
     if probes:
-        lines.append(f"wrdata read_waveform.txt v(clk) {saved} v(dout0)")
+        lines.append("wrdata read_waveform.txt v(clk) " + " ".join(f"v({probe})" for probe in probes) + " v(dout0)")
     lines += ["meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level / 2"]
     for cycle, direction in ((falling, "fall"), (rising, "rise")):
         names = []
@@ -479,8 +484,7 @@ def read_access():
                                  Request(ren=1, raddr=0), Request(ren=1, raddr=1), Request(ren=1, raddr=0), Request()]
     bench = Bench("rf16x16 read access: clock rise at the pin to dout at 50%, slowest bit and edge", requests)
     # Execution cycle 5 reads row 1 after row 0, and cycle 6 row 0 after row 1.
-    bench.control = access_times(bench, falling=5, rising=6,
-                                 probes=("xdut.rwl0", "xdut.rwl1", "xdut.rbl0", "xdut.rd_en", "xdut.xrcol0.sn", "xdut.xrcol0.lx"))
+    bench.control = access_times(bench, falling=5, rising=6, probes=("xdut.rwl0", "xdut.rwl1", "xdut.rbl0"))
     return bench
 
 

@@ -81,7 +81,8 @@ def main():
         sys.exit(f"supply_split.py: {deck} runs no transient")
     text = re.sub(r"(?ms)^\.control.*?^\.endc", lambda _: control(transient.group(0), span), text, count=1)
     (args.run / "split.sp").write_text(text)
-    init = next((folder for folder in (args.run, *args.run.parents) if (folder / "spice" / ".spiceinit").is_file()), None)
+    run = args.run.resolve()
+    init = next((folder for folder in (run, *run.parents) if (folder / "spice" / ".spiceinit").is_file()), None)
     environment = dict(os.environ)
     if init is not None:
         environment["SPICE_USERINIT_DIR"] = str(init / "spice")

@@ -10,6 +10,7 @@ import make_benches as benches  # noqa: E402
 
 VDD = 1.2
 NUMBER = r"[-+]?\d+\.?\d*(?:e[-+]?\d+)?"
+ERROR = r"(?i)\berror\b"   # the word alone, not the figure errors
 
 
 def simulate(folder, sources, control):
@@ -31,6 +32,12 @@ def word_source(bit, steps):
             points += [f"{time}n {VDD * level}", f"{time + 0.1}n {VDD * new}"]
             level = new
     return f"vdout{bit} dout{bit} 0 pwl({' '.join(points)})"
+
+
+def ramp(centre_ns, rising):
+    """100 ps between the rails, so the 10% and 90% points lie 40 ps either side of the centre."""
+    start, end = (0, VDD) if rising else (VDD, 0)
+    return f"{centre_ns - 0.05:.4f}n {start} {centre_ns + 0.05:.4f}n {end}"
 
 
 # ERROR COUNT
@@ -78,7 +85,7 @@ def test_dead_or_floating_output_never_reads_zero(tmp_path, level, expected):
 def test_missing_output_counts_as_wrong(tmp_path):
     sources = outputs(STEPS)[:-1]
     figures, log = simulate(tmp_path, sources, checks_bench(CHECKS))
-    assert figures["errors"] == 2 and re.search(r"(?i)error", log), log
+    assert figures["errors"] == 2 and re.search(ERROR, log), log
 
 
 # ACCESS TIME
@@ -95,9 +102,30 @@ def clock_and_edges(fall_delays, rise_delays, falling=1, rising=2):
     return lines
 
 
-def access(tmp_path, fall_delays, rise_delays):
-    control = benches.access_times(benches.edge(4), falling=1, rising=2)
-    return simulate(tmp_path, clock_and_edges(fall_delays, rise_delays), control)
+# Bit 0's stages in the read of cycle 1, as (node, ns after the clock at 50%, rising); dout0 falls last, at DOUT0_NS.
+STAGES = (("xdut.rd_en", 0.35, True), ("xdut.rwl1", 0.55, True), ("xdut.rbl0", 1.0, False),
+          ("xdut.xrcol0.sn", 1.1, True), ("xdut.xrcol0.lx", 1.25, True))
+DOUT0_NS = 1.5
+# as read_access() passes them
+PROBES = ("xdut.rwl0", "xdut.rwl1", "xdut.rbl0", "xdut.rd_en", "xdut.xrcol0.sn", "xdut.xrcol0.lx")
+ACCESS_BENCH = benches.Bench("test", [benches.Request() for _ in range(4)])
+
+
+def stage_sources(missing=None):
+    """Every stage moves at its time and back 3 ns later, so a measure of the wrong edge reads 3 ns late."""
+    lines = ["vrwl0 xdut.rwl0 0 0"]
+    for node, delay, rising in STAGES:
+        if node == missing:
+            continue
+        centre = benches.edge(1) + delay
+        points = f"0 {0 if rising else VDD} {ramp(centre, rising)} {ramp(centre + 3.0, not rising)}"
+        lines.append(f"v{node.replace('.', '_')} {node} 0 pwl({points})")
+    return lines
+
+
+def access(tmp_path, fall_delays, rise_delays, missing=None):
+    control = benches.access_times(ACCESS_BENCH, falling=1, rising=2, probes=PROBES)
+    return simulate(tmp_path, clock_and_edges(fall_delays, rise_delays) + stage_sources(missing), control)
 
 
 # The slowest bit sets each edge's figure, and the slower edge sets the whole, in either order.
@@ -117,24 +145,46 @@ def test_access_takes_the_slowest_bit_of_the_slower_edge(tmp_path, slow_fall, sl
 def test_output_that_never_falls_reads_one_second(tmp_path):
     lines = clock_and_edges([0.9] * 16, [0.6] * 16)
     lines[-1] = f"vdout15 dout15 0 {VDD}"
-    figures, log = simulate(tmp_path, lines, benches.access_times(benches.edge(4), falling=1, rising=2))
+    lines += stage_sources()
+    control = benches.access_times(ACCESS_BENCH, falling=1, rising=2, probes=PROBES)
+    figures, log = simulate(tmp_path, lines, control)
     assert figures["t_access_ns"] == pytest.approx(1e9) and re.search(r"(?i)failed", log), log
+
+
+def test_access_split_of_known_stage_delays(tmp_path):
+    figures, log = access(tmp_path, [DOUT0_NS] + [0.9] * 15, [0.6] * 16)
+    assert not re.search(ERROR, log), log
+    assert figures["t_access_fall_ns"] == pytest.approx(DOUT0_NS, abs=0.01), log
+    expected = {"clk_to_rd_en_ns": 0.35, "rd_en_to_rwl_ns": 0.2, "rwl_to_rbl_ns": 0.45, "rbl_to_sense_ns": 0.1,
+                "sense_to_latch_ns": 0.15, "latch_to_dout_ns": 0.25}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.01), (name, log)
+
+
+# A missing stage reads 1 s, so the stage into it is about 1e9 ns and the stage out of it about -1e9 ns.
+@pytest.mark.parametrize("index", range(len(STAGES)))
+def test_access_split_with_a_missing_stage_fails(tmp_path, index):
+    figures, log = access(tmp_path, [DOUT0_NS] + [0.9] * 15, [0.6] * 16, missing=STAGES[index][0])
+    names = ["clk_to_rd_en_ns", "rd_en_to_rwl_ns", "rwl_to_rbl_ns", "rbl_to_sense_ns", "sense_to_latch_ns",
+             "latch_to_dout_ns"]
+    assert re.search(ERROR, log), log
+    assert figures[names[index]] > 1e8 and figures[names[index + 1]] < -1e8, log
 
 
 # SUPPLY POWER AND ARRAY CURRENT
 
 def test_power_of_known_loads_and_their_shares(tmp_path):
-    sources = [f"vvdd vdd 0 {VDD}", "rperiphery vdd 0 1k", f"vvdda vdda 0 {VDD}", "rarray vdda 0 4k"]
-    figures, log = simulate(tmp_path, sources, benches.supply_power(20, 5, 15))
+    sources = [f"vvdd vdd 0 {VDD}", "rperiphery vdd 0 1k", "vvret vret 0 0.6", "rretention vret 0 2k"]
+    figures, log = simulate(tmp_path, sources, benches.supply_power(ACCESS_BENCH, 5, 15))
     assert figures["p_vdd_mw"] == pytest.approx(1.44, rel=0.01), log
-    assert figures["p_vdda_mw"] == pytest.approx(0.36, rel=0.01)
-    assert figures["p_active_mw"] == pytest.approx(1.80, rel=0.01)
+    assert figures["p_vret_mw"] == pytest.approx(0.18, rel=0.01)
+    assert figures["p_active_mw"] == pytest.approx(1.62, rel=0.01)
 
 
-def test_power_without_the_array_supply_fails(tmp_path):
+def test_power_without_the_retention_supply_fails(tmp_path):
     sources = [f"vvdd vdd 0 {VDD}", "rperiphery vdd 0 1k"]
-    figures, log = simulate(tmp_path, sources, benches.supply_power(20, 5, 15))
-    assert "p_active_mw" not in figures and re.search(r"(?i)error", log)
+    figures, log = simulate(tmp_path, sources, benches.supply_power(ACCESS_BENCH, 5, 15))
+    assert "p_active_mw" not in figures and "p_vret_mw" not in figures and re.search(ERROR, log), log
 
 
 def test_array_current_of_a_known_leak(tmp_path):
@@ -143,13 +193,245 @@ def test_array_current_of_a_known_leak(tmp_path):
     assert figures["i_array_na"] == pytest.approx(600, rel=0.01), log
 
 
+# WAKE-UP AND RETENTION OF THE ENTRY
+
+# E2 starts cycle 2 at 18 ns and the clock stops 40 ns after its falling edge, so W0 is at 66 ns, W1 at 74 ns
+# and W2 at 82 ns; the droop window runs from 82 to 98 ns.
+WAKE_BENCH = benches.Bench("test", [benches.Request() for _ in range(8)], checks=[(1, FIRST, "words")],
+                           pauses=((2, 40.0),))
+ENTER, WAKE, DROOP = 2, 3, (5, 6)
+WAKE_SAVES = tuple("i(vheader)" if save == benches.HEADER_CURRENT else save for save in benches.WAKE_SAVES)
+
+
+def clock_source(bench, cycles):
+    """v(clk) rising at 50% on bench.edge(cycle) of every cycle, and falling half a period later."""
+    points = ["0 0"]
+    for cycle in range(cycles):
+        points += [ramp(bench.edge(cycle), True), ramp(bench.edge(cycle) + benches.PERIOD_NS / 2, False)]
+    return f"vclk clk 0 pwl({' '.join(points)})"
+
+
+def triangles(peaks):
+    """A PWL of 1 ns wide triangles, zero elsewhere, from (ns, peak) pairs in time order."""
+    points = ["0 0"]
+    for centre, peak in peaks:
+        points += [f"{centre - 0.5}n 0", f"{centre}n {peak}", f"{centre + 0.5}n 0"]
+    return f"pwl({' '.join(points)})"
+
+
+def wake_sources(ready_ns=69.0, vdda_at_slp=VDD - 0.03, header=((60.0, 5e-3), (68.0, 3e-3), (71.0, 2e-3), (80.0, 6e-3)),
+                 missing=None):
+    """ready rises at 5 ns, falls at E2 and rises again at ready_ns, or never; slp rises at E2 and falls at
+    67.5 ns with vdda at vdda_at_slp. vdda dips to 0.4 V before E2, to 0.585 V at 43 ns in retention, to
+    VDD - 20 mV at 94 ns in the droop window and to VDD - 50 mV either side of it. The vdd pin gives 9 mA at
+    50 ns, 4 mA at 69 ns, 7 mA at 90 ns in the droop window and 8 mA either side of it."""
+    ready = f"pwl(0 0 {ramp(5.0, True)} {ramp(20.0, False)}" + (f" {ramp(ready_ns, True)})" if ready_ns else ")")
+    vdda = (f"pwl(0 {VDD} 9n {VDD} 10n 0.4 11n {VDD} 20n {VDD} 30n 0.61 40n 0.61 43n 0.585 46n 0.61 66.2n 0.61 "
+            f"67.2n {vdda_at_slp} 68n {vdda_at_slp} 69n {VDD} 78n {VDD} 79n {VDD - 0.05} 80n {VDD} 92n {VDD} "
+            f"94n {VDD - 0.02} 96n {VDD} 100n {VDD} 101n {VDD - 0.05} 102n {VDD})")
+    lines = outputs([(0, FIRST)]) + [
+        "vvret vret 0 0.6", clock_source(WAKE_BENCH, 8), f"vready ready 0 {ready}",
+        f"vslp xdut.slp 0 pwl(0 0 {ramp(20.0, True)} {ramp(67.5, False)})", f"vvdda xdut.vdda 0 {vdda}",
+        f"iheader 0 header {triangles(header)}", "vheader header 0 0",
+        f"iload vdd 0 {triangles([(50.0, 9e-3), (69.0, 4e-3), (79.0, 8e-3), (90.0, 7e-3), (101.0, 8e-3)])}"]
+    return [line for line in lines if not (missing and line.split()[1] == missing)]
+
+
+def wake(tmp_path, **sources):
+    figures = benches.wake_figures(WAKE_BENCH, ENTER, WAKE, droop=DROOP, header="i(vheader)")
+    control = benches.error_count(WAKE_BENCH, WAKE_SAVES, figures)
+    return simulate(tmp_path, wake_sources(**sources), control)
+
+
+def test_wake_figures_of_known_signals(tmp_path):
+    figures, log = wake(tmp_path)
+    assert not re.search(ERROR, log) and figures["errors"] == 0, log
+    expected = {"wake_cycles": 1, "vdda_shortfall_mv": 30, "peak_header_ma": 3, "peak_vdd_ma": 4, "vdda_retention_v": 0.61,
+                "vdda_below_vret_mv": 15, "vdda_droop_mv": 20, "peak_active_vdd_ma": 7}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-3), (name, log)
+
+
+# ready must have been high for 0.1 ns at a rising edge for that edge to count.
+@pytest.mark.parametrize("ready_ns, cycles", [(69.0, 1), (73.7, 1), (73.95, 2), (75.0, 2)])
+def test_wake_cycles_count_the_edges_up_to_ready(tmp_path, ready_ns, cycles):
+    figures, log = wake(tmp_path, ready_ns=ready_ns)
+    assert figures["wake_cycles"] == cycles, log
+
+
+def test_ready_that_never_rises_fails_the_wake_up(tmp_path):
+    figures, log = wake(tmp_path, ready_ns=None)
+    assert figures["wake_cycles"] > 1e6 and re.search(r"(?i)failed", log), log
+
+
+@pytest.mark.parametrize("vdda_at_slp, shortfall_mv", [(VDD - 0.03, 30), (VDD + 0.012, -12)])
+def test_shortfall_keeps_its_sign(tmp_path, vdda_at_slp, shortfall_mv):
+    figures, log = wake(tmp_path, vdda_at_slp=vdda_at_slp)
+    assert figures["vdda_shortfall_mv"] == pytest.approx(shortfall_mv, abs=0.1), log
+
+
+# Peaks before W0 - 0.5 ns and after W1 must not count; the larger of two inside counts in either order.
+@pytest.mark.parametrize("header, peak_ma", [
+    (((60.0, 5e-3), (68.0, 3e-3), (71.0, 2e-3), (80.0, 6e-3)), 3),
+    (((60.0, 5e-3), (68.0, 2e-3), (71.0, 3.5e-3), (80.0, 6e-3)), 3.5),
+    (((64.9, 6e-3), (70.0, 0.5e-3), (74.6, 6e-3)), 0.5),
+])
+def test_header_peak_inside_the_wake_window(tmp_path, header, peak_ma):
+    figures, log = wake(tmp_path, header=header)
+    assert figures["peak_header_ma"] == pytest.approx(peak_ma, abs=0.01), log
+
+
+@pytest.mark.parametrize("missing, figure", [("xdut.slp", "vdda_shortfall_mv"), ("header", "peak_header_ma"),
+                                             ("vret", "vdda_below_vret_mv"), ("xdut.vdda", "vdda_retention_v")])
+def test_wake_figure_of_a_missing_node_is_not_printed(tmp_path, missing, figure):
+    figures, log = wake(tmp_path, missing=missing)
+    assert figure not in figures and re.search(ERROR, log), log
+
+
+# RETENTION CURRENTS
+
+# vdda sits at 0.5 V on 2 MOhm to ground, fed 200 nA from vdd through the header's 3.5 MOhm and 50 nA from
+# vret through the retention switch's 2 MOhm; the periphery draws 600 nA from vdd, and from 17 ns on 3 uA
+# more from vdd and 1 uA more from vret.
+RETENTION_BENCH = benches.Bench("test", [benches.Request() for _ in range(4)])
+STOPPED, CLOCKED = (5.0, 15.0), (20.0, 30.0)
+
+
+def retention_sources(smallest, header_reversed=False, missing=None):
+    """Every cell holds q at 0.5 V and qb at 0; each (row, column, q - qb) of smallest holds that
+    difference up to 15.5 ns, the end of the stopped window, and 5 mV from 16.5 ns on."""
+    header = "vheader header_out vdd 0" if header_reversed else "vheader vdd header_out 0"
+    lines = [f"vvdd vdd 0 {VDD}", "vvret vret 0 0.6", header, "rheader header_out xdut.vdda 3.5meg",
+             "rretention vret xdut.vdda 2meg", "rarray xdut.vdda 0 2meg", "rperiphery vdd 0 2meg",
+             "iclock vdd 0 pwl(0 0 17n 0 18n 3u)", "iclockret vret 0 pwl(0 0 17n 0 18n 1u)"]
+    held = {(row, column): difference for row, column, difference in smallest}
+    for row in range(16):
+        for column in range(benches.BITS):
+            q = f"xdut.xarray.q_{row}_{column}"
+            q_volts = f"pwl(0 {held[row, column]} 15.5n {held[row, column]} 16.5n 0.005)" if (row, column) in held else 0.5
+            lines += [f"vq_{row}_{column} {q} 0 {q_volts}", f"vqb_{row}_{column} xdut.xarray.qb_{row}_{column} 0 0"]
+    return [line for line in lines if not (missing and line.split()[1] == missing)]
+
+
+def retention(tmp_path, smallest=((2, 5, 0.02), (11, 9, 0.035)), **options):
+    control = benches.retention_currents(RETENTION_BENCH, STOPPED, CLOCKED, header="i(vheader)")
+    return simulate(tmp_path, retention_sources(smallest, **options), control)
+
+
+@pytest.mark.parametrize("header_reversed", [False, True])
+def test_retention_currents_of_known_resistors(tmp_path, header_reversed):
+    figures, log = retention(tmp_path, header_reversed=header_reversed)
+    assert not re.search(ERROR, log), log
+    expected = {"i_array_na": 250, "v_array": 0.5, "i_vret_na": 50, "i_vdd_na": 800, "i_retention_ua": 0.85,
+                "i_retention_clocked_ua": 4.85, "min_cell_diff_mv": 20}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=0.01), (name, log)
+
+
+# q below qb in one of the two cells, so a difference without its magnitude would read negative.
+@pytest.mark.parametrize("smallest, expected_mv", [
+    (((2, 5, 0.02), (11, 9, -0.035)), 20),
+    (((2, 5, -0.035), (11, 9, 0.02)), 20),
+    (((0, 0, 0.3), (15, 15, 0.04)), 40),
+])
+def test_smallest_cell_difference_in_either_cell(tmp_path, smallest, expected_mv):
+    figures, log = retention(tmp_path, smallest=smallest)
+    assert figures["min_cell_diff_mv"] == pytest.approx(expected_mv, abs=0.1), log
+
+
+# A missing cell after the first leaves an error in the log; the smallest of the others is still printed.
+@pytest.mark.parametrize("missing", ["xdut.xarray.qb_0_0", "xdut.xarray.q_7_3", "vret"])
+def test_retention_with_a_missing_node_fails(tmp_path, missing):
+    figures, log = retention(tmp_path, missing=missing)
+    assert re.search(ERROR, log), log
+
+
+@pytest.mark.parametrize("statement", [".ic", ".nodeset"])
+def test_cell_states_follow_the_word_of_each_row(statement):
+    lines = benches.cell_states("xdut.xarray.", "vret", lambda row: 0x0006 if row == 1 else 0, statement)
+    states = {}
+    for line in lines:
+        pattern = r" v\(xdut\.xarray\.q_(\d+)_(\d+)\)=\{(\d)\*vret\} v\(xdut\.xarray\.qb_(\d+)_(\d+)\)=\{(\d)\*vret\}"
+        row, column, q, same_row, same_column, qb = re.fullmatch(re.escape(statement) + pattern, line).groups()
+        assert (row, column) == (same_row, same_column)
+        states[int(row), int(column)] = (int(q), int(qb))
+    assert len(states) == 256
+    assert {cell for cell, (q, _) in states.items() if q} == {(1, 1), (1, 2)}
+    assert all(q + qb == 1 for q, qb in states.values())
+
+
+# OUTPUT HOLD
+
+# The read of cycle 7 starts with the clock's rise at 58 ns; dout reads 0x0000 up to 67 ns and 0xFFFF after.
+HOLD_BENCH = benches.output_hold()
+
+
+def hold(tmp_path, glitches, drop=None):
+    """Each (bit, start ns, peak volts) glitch rises from 0 over 0.2 ns and falls back over 0.2 ns."""
+    lines = outputs([(0, 0x0000), (67.0, 0xFFFF)]) + [clock_source(HOLD_BENCH, len(HOLD_BENCH.requests) + 1)]
+    for bit, start, peak in glitches:
+        lines[1 + bit] = (f"vdout{bit} dout{bit} 0 pwl(0 0 {start}n 0 {start + 0.2:.4f}n {peak} {start + 0.4:.4f}n 0 "
+                          f"67n 0 67.1n {VDD})")
+    lines = [line for line in lines if not (drop and line.split()[1] == drop)]
+    return simulate(tmp_path, lines, HOLD_BENCH.control)
+
+
+# The first crossing of 10% lies 0.2 ns * 0.12 V / peak after the glitch starts.
+@pytest.mark.parametrize("glitches, hold_ns, peak_v", [
+    ([(5, 58.5, 0.6)], 0.54, 0.6),
+    ([(5, 58.5, 0.6), (12, 58.2, 0.3)], 0.28, 0.6),
+    ([(12, 58.5, 0.6), (5, 58.2, 0.3)], 0.28, 0.6),
+    ([(5, 58.5, 0.3), (12, 58.2, 0.6)], 0.24, 0.6),
+    ([], 9.01, 0.0),
+])
+def test_output_hold_of_known_glitches(tmp_path, glitches, hold_ns, peak_v):
+    figures, log = hold(tmp_path, glitches)
+    assert not re.search(ERROR, log) and figures["errors"] == 0, log
+    assert figures["output_hold_ns"] == pytest.approx(hold_ns, abs=0.01), log
+    assert figures["glitch_peak_v"] == pytest.approx(peak_v, abs=0.01), log
+
+
+def test_output_hold_without_the_clock_fails(tmp_path):
+    figures, log = hold(tmp_path, [(5, 58.5, 0.6)], drop="clk")
+    assert "output_hold_ns" not in figures and re.search(ERROR, log), log
+
+
+# The other outputs are still read, so the failure is the error in the log.
+def test_output_hold_without_an_output_fails(tmp_path):
+    figures, log = hold(tmp_path, [(5, 58.5, 0.6)], drop="dout5")
+    assert re.search(ERROR, log), log
+
+
+# CLOCK EDGES
+
+def test_pause_moves_only_the_later_edges():
+    pauses = ((1, 100.0),)
+    assert [benches.edge(cycle, pauses) for cycle in range(4)] == [2.0, 10.0, 118.0, 126.0]
+    assert benches.edge(3, ((1, 100.0), (2, 50.0))) == 176.0
+    bench = benches.Bench("test", [benches.Request() for _ in range(4)], pauses=pauses)
+    assert bench.edge(3) == 126.0 and bench.stop_ns == pytest.approx(134.2)
+    assert bench.largest_step == " 0 2n"
+    assert benches.Bench("test", [benches.Request()], pauses=((0, 5000.0),)).largest_step == " 0 20n"
+
+
+def test_clock_source_stops_low_through_a_pause():
+    bench = benches.Bench("test", benches.out_of_reset() + [benches.Request() for _ in range(3)], pauses=((1, 100.0),))
+    line = next(line for line in benches.fixture(bench).splitlines() if line.startswith("vclk "))
+    points = [(float(ns), int(level)) for ns, level in re.findall(r"([\d.]+)n \{(\d)\*vdd\}", line)]
+    # a ramp ends at each point whose level differs from the one before it
+    rises = [ns - 0.05 for (_, before), (ns, level) in zip(points, points[1:]) if level > before]
+    falls = [ns - 0.05 for (_, before), (ns, level) in zip(points, points[1:]) if level < before]
+    assert rises == pytest.approx([bench.edge(cycle) for cycle in range(5)])
+    assert falls == pytest.approx([bench.edge(cycle) + benches.PERIOD_NS / 2 for cycle in range(5)])
+
+
+def test_reset_is_released_in_the_first_cycle():
+    bench = benches.Bench("test", benches.out_of_reset() + [benches.Request() for _ in range(3)])
+    line = next(line for line in benches.fixture(bench).splitlines() if line.startswith("vs_rst_n "))
+    assert line == "vs_rst_n s_rst_n 0 pwl(0 {0*vdd} 2.5n {0*vdd} 2.6n {1*vdd})"
+
+
 # WRITE TIME OF A CELL
-
-def ramp(centre_ns, rising):
-    """100 ps between the rails, so the 10% and 90% points lie 40 ps either side of the centre."""
-    start, end = (0, VDD) if rising else (VDD, 0)
-    return f"{centre_ns - 0.05:.4f}n {start} {centre_ns + 0.05:.4f}n {end}"
-
 
 def write_sources(zero_ns, one_ns, one_flips=True):
     """wl0 pulses at 1 and 6 ns; q falls and qb rises zero_ns after the first, and back one_ns after the second."""
