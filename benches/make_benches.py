@@ -312,7 +312,8 @@ def enter_retention(requests, last, pause_ns, wake=True):
 
 def pattern():
     """Checkerboard written back to back with each row read in the next cycle, same-address read during write
-    of the inverse, retention through the sequencer with the clock stopped, then the inverse read back."""
+    of the inverse with sleep requested with the last of them, retention through the sequencer with the clock
+    stopped, then the inverse read back."""
     requests = out_of_reset()
     checks = []
 
@@ -325,21 +326,22 @@ def pattern():
         requests.append(Request(ren=int(row > 0), raddr=max(row - 1, 0), wen=1, waddr=row, wdata=word_of(row)))
         if row > 0:
             checks.append((len(requests), word_of(row - 1), "checkerboard"))
-    requests.append(Request(ren=1, raddr=BITS - 1))
-    checks.append((len(requests), word_of(BITS - 1), "checkerboard"))
 
-    # The read phase comes first, so a same-address read returns the old word.
+    # The read phase comes first, so a same-address read returns the old word. Row 15's checkerboard is
+    # read here for the first time.
     first_both = len(requests) + 1
-    for row in range(BITS):
+    for row in range(BITS - 1):
         requests.append(Request(ren=1, raddr=row, wen=1, waddr=row, wdata=inverse(word_of(row))))
         checks.append((len(requests), word_of(row), "read_during_write"))
-    last_both = len(requests)
 
-    # Sleep comes with an idle cycle, so dout must hold through it, through the ignored read and write of E1,
-    # and through retention.
-    pauses, e0, e2, wake = enter_retention(requests, Request(), RETENTION_NS)
-    checks += [(e0, word_of(BITS - 1), "idle_hold"), (e0 + 1, word_of(BITS - 1), "sleep_hold"),
-               (wake, word_of(BITS - 1), "sleep_hold")]
+    # Sleep is requested with the last read and write, which must both be executed. dout must then hold
+    # through the ignored read and write of E1 and through retention.
+    last = BITS - 1
+    pauses, e0, e2, wake = enter_retention(requests, Request(ren=1, raddr=last, wen=1, waddr=last,
+                                                             wdata=inverse(word_of(last))), RETENTION_NS)
+    last_both = e0
+    checks += [(e0, word_of(last), "read_during_write"), (e0 + 1, word_of(last), "idle_hold"),
+               (wake, word_of(last), "sleep_hold")]
 
     for row in range(BITS):
         requests.append(Request(ren=1, raddr=row))
@@ -490,7 +492,7 @@ def read_access():
 
 SETTLE_NS = 400          # vdda from vdd down to vret through the retention switch
 STOPPED_WINDOW_NS = 50
-CLOCKED_CYCLES = 6
+CLOCKED_CYCLES = 4
 
 
 def sleep():

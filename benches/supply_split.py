@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Splits the vdd current of a whole-macro run by block. It takes a run folder that signoff left, feeds each
-block of rf16x16 from vdd through its own 0 V source, runs the deck again in ngspice and prints each block's
-average current over the window given."""
+block of rf16x16 from a vdd source of its own at the same voltage, runs the deck again in ngspice and prints
+each block's average current over the window of one of the deck's own measures."""
 
 import argparse
 import os
@@ -16,7 +16,8 @@ BLOCKS = (("xctrl", "rf_ctrl"), ("xrdec", "read decoder"), ("xwdec", "write deco
 
 
 def split_top(deck):
-    """The deck with every block's vdd pin on a net of its own, fed from vdd through a 0 V source."""
+    """The deck with every block's vdd pin on a net of its own, fed by a source of its own at vdd. A 0 V
+    source in series with each block left the operating point singular in the array."""
     match = re.search(r"(?ms)^\.subckt rf16x16 .*?^\.ends rf16x16", deck)
     if not match:
         raise ValueError("the deck holds no subcircuit rf16x16")
@@ -33,7 +34,7 @@ def split_top(deck):
     for prefix, _ in BLOCKS:
         if not any(f"vdd_{prefix}" in line for line in lines):
             raise ValueError(f"no instance {prefix} on vdd in rf16x16")
-        sources.append(f"vsplit_{prefix} vdd vdd_{prefix} 0")
+        sources.append(f"vsplit_{prefix} vdd_{prefix} vss {{vdd}}")
     lines[1:1] = sources
     return deck.replace(top, "\n".join(lines))
 

@@ -17,7 +17,7 @@ def test_every_block_on_its_own_source():
     assert "xwdrv1 d slp wbl1 wblb1 vdd_xwdrv vss rf_wdrv" in split
     assert "xrcol0 rbl pre le slp dout vdd_xrcol vss rf_rdcol" in split
     for prefix, _ in supply_split.BLOCKS:
-        assert f"vsplit_{prefix} vdd vdd_{prefix} 0" in split
+        assert f"vsplit_{prefix} vdd_{prefix} vss {{vdd}}" in split
     # the bench's own supply stays as it was
     assert "vvdd vdd 0 1.2" in split and "cclk clk vss 1f" in split
 
