@@ -41,10 +41,10 @@ def split_top(deck):
 
 def control(transient, window_ns):
     first, last = window_ns
-    lines = [".control", "save i(vvdd) i(vvret) " + " ".join(f"i(xdut.vsplit_{prefix})" for prefix, _ in BLOCKS)]
+    lines = [".control", "save i(vvdd) i(vvret) " + " ".join(f"i(v.xdut.vsplit_{prefix})" for prefix, _ in BLOCKS)]
     lines.append(transient)
     for prefix, _ in BLOCKS:
-        lines.append(f"meas tran split_{prefix} avg i(xdut.vsplit_{prefix}) from={first:g}n to={last:g}n")
+        lines.append(f"meas tran split_{prefix} avg i(v.xdut.vsplit_{prefix}) from={first:g}n to={last:g}n")
     lines += [f"meas tran split_vdd avg i(vvdd) from={first:g}n to={last:g}n",
               f"meas tran split_vret avg i(vvret) from={first:g}n to={last:g}n", ".endc"]
     return "\n".join(lines)
@@ -81,19 +81,21 @@ def main():
     if not transient:
         sys.exit(f"supply_split.py: {deck} runs no transient")
     text = re.sub(r"(?ms)^\.control.*?^\.endc", lambda _: control(transient.group(0), span), text, count=1)
-    (args.run / "split.sp").write_text(text)
+    deck_name = f"split_{args.window}.sp"
+    (args.run / deck_name).write_text(text)
     run = args.run.resolve()
     init = next((folder for folder in (run, *run.parents) if (folder / "spice" / ".spiceinit").is_file()), None)
     environment = dict(os.environ)
     if init is not None:
         environment["SPICE_USERINIT_DIR"] = str(init / "spice")
-    done = subprocess.run(["ngspice", "-b", "split.sp"], cwd=args.run, capture_output=True, text=True, env=environment)
-    (args.run / "split.log").write_text(done.stdout + done.stderr)
+    done = subprocess.run(["ngspice", "-b", deck_name], cwd=args.run, capture_output=True, text=True, env=environment)
+    log = args.run / f"split_{args.window}.log"
+    log.write_text(done.stdout + done.stderr)
     figures = dict(re.findall(r"(?m)^(split_\w+)\s*=\s*(\S+)", done.stdout))
     names = [f"split_{prefix}" for prefix, _ in BLOCKS] + ["split_vdd", "split_vret"]
     missing = [name for name in names if name not in figures]
     if done.returncode or missing:
-        sys.exit(f"supply_split.py: ngspice failed or left out {', '.join(missing) or 'nothing'}; see {args.run / 'split.log'}")
+        sys.exit(f"supply_split.py: ngspice failed or left out {', '.join(missing) or 'nothing'}; see {log}")
     for prefix, label in BLOCKS:
         print(f"{label}: {-float(figures['split_' + prefix]) * 1e6:.4g} uA")
     print(f"vdd pin: {-float(figures['split_vdd']) * 1e6:.4g} uA")

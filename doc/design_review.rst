@@ -92,7 +92,7 @@ Second review
      - A write in cycle A and an idle cycle B, with sleep raised at the edge ending B, ground both write bitlines while the write wordline of A is still high, because the decoder path is slower than the bitline driver. The word just written is lost.
      - Loses data
      - The sleep rule is defined by clock edges: sleep may rise no earlier than the falling edge of clk that follows the rising edge sampling ren and wen low.
-     - pattern bench, done: the last write is followed by one idle cycle, and sleep rises at exactly that falling edge.
+     - Superseded by the sequencer (P2 below): sleep is now a request, and slp rises at the falling edge after E1, after the wordline of a write sampled together with sleep has fallen. The pattern requests sleep with its last write, at every corner.
    * - 2
      - The write ordering is shown on the mapped netlist of rf_ctrl, but clock tree synthesis in the routed flow could delay the write latches and not the replica, so wwl would rise before wa and wd settle.
      - Loses data
@@ -170,3 +170,113 @@ These were found by running the new parts, not by a reviewer, and no independent
      - tte_noise_scale in CI (doc/notes/retention-noise-shelf.md).
 
 The specification asks for a review of the layout plan, before the array is drawn, by a reviewer who had no part in it. No such reviewer was at hand when the array was drawn, so that review has not been held. The cases that it was to work (matching of the pair, latch-up distances, rbl coupling from the write bitlines, port labels for LVS and probes of q and qb after extraction) are open, and the layout stands on its drc, lvs and pex runs alone.
+
+Review of the power-modes plan
+------------------------------
+
+The power-modes section of the plan (vret and vdda switched inside the macro, the sequencer, a one-cycle wake-up) was read against the specification and the design as built by one reviewer who had no part in it, working cases by arithmetic. P8 was found on the landed design, the others in the plan. Each fix below is built, and "done" names the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Break-before-make by clock edges leaves vdda driven by neither switch for a whole period. At ff and 70 C the array's 121 nA on 0.5 to 1 pF takes vdda below the worst sample's DRV in 2 to 5 us, so a 32 kHz clock loses all 256 bits. At 125 MHz the droop is about 1 mV and no bench at full speed sees it.
+     - Loses data
+     - rf_pwrsw makes break-before-make itself, without the clock: each switch's driver turns it on only once the other switch's gate is sensed at its off level (0.9 vdd on the header's gate, 0.2 vdd on the retention switch's), so both switches move on one edge.
+     - Done: the pwrsw bench prints both gaps at every corner (row pwrsw_switch_shortfall). The recorded run with 30 us clock periods across every step of the entry and the wake-up at ff, 70 C is in doc/records.md.
+   * - P2
+     - ready was high before E0, promising the request sampled at E0, while requests sampled with sleep high were ignored, so a write issued together with sleep was dropped.
+     - Loses data
+     - The requests sampled at E0 are executed, ready falls after E0, and slp rises at the falling edge after E1.
+     - Done: the wake bench writes a word together with the sleep request and reads it back at W1 (rows wake_errors_ss and wake_errors_ff), and the pattern requests sleep with an idle cycle and sends a read and a write at E1, which must both be ignored. The logic bench covers the same cases on the RTL and the mapped netlist.
+   * - P3
+     - A one-cycle sleep pulse made E1 also W0, so E2 turned the retention switch on while W1 turned the header on, and vdd fed vret. Sleep rising during a wake-up did the same.
+     - Damages supplies
+     - One state machine samples sleep only in ACTIVE and in RET, and hdr_en and ret_en both come from its one RET bit. rf_pwrsw lets the header win if both were ever requested.
+     - Done: the logic bench starts sleep pulses of one to three cycles in every state and asserts throughout that hdr_en and ret_en are never both high (logic_failures).
+   * - P4
+     - vret present before vdd forward-biases a PMOS retention switch whose n-well is on vdd, an estimated 10 to 85 uA from vret into vdd.
+     - Breaks the supply rule
+     - The retention switch is an NMOS whose gate is driven from vdd, so it is off while vdd is absent.
+     - Done: the pwrsw bench ramps vdd from 0 to 1.32 V in 10 us with vret at 0.6 V (row pwrsw_vret_powerup, under 1 uA at ff, 70 C).
+   * - P5
+     - With vdda internal, the vret pin reads the array's current less the header's leakage, and the vdd pin in retention carries the periphery's leakage, so neither pin measures the array.
+     - Row loses its meaning
+     - The sleep bench takes the current into the array as the retention switch's current (the vret pin feeds nothing else) plus the header's channel current, and prints the vret and vdd pins beside it. The header's leakage is taken on rf_pwrsw alone.
+     - Done: sleep bench (sleep_current, and the pin currents printed), pwrsw bench (pwrsw_header_leakage), and signoff/rf_array.toml for the array alone.
+   * - P6
+     - A three-cycle wake-up needs vdda within 24 mV of vdd about 4 ns after the header turns on at ss and 0 C, which a 150 uA header misses.
+     - Budget missed
+     - A 12 um header whose gate driver sets its turn-on edge, with a 1.9 pF MIM reservoir on vdda, so the wake-up is one cycle.
+     - Done: wake bench at ss, 0 C (wake_shortfall) and ff, 1.32 V, 0 C (wake_peak_current), pattern at every corner (wake_up_cycles).
+   * - P7
+     - Reset raising slp without a clock grounds both write bitlines through three stages of rf_wdrv while the wordline falls only after about nine, so the row being written sees 0.3 ns of both bitlines low.
+     - Loses data
+     - rst_n raises slp only once wr_en is low. The reset term does not feed the write clock's replica, so no combinational loop runs through the clock gate.
+     - Done: logic bench (reset in a write phase, in a wake-up and in retention). The recorded transistor run of rst_n in a write phase, checking the written row and the others, is in doc/records.md.
+   * - P8
+     - With the clock running in sleep, rf_ctrl's clock buffer, flip-flops and latches draw 130 uA at tt and 161 uA at ff, 70 C, against 1.31 uA of leakage with the clock stopped.
+     - Budget missed
+     - In RET the sequencer stops clk_core through a latch and NAND2 clock gate, so only its own flip-flops see the clock.
+     - Done: row retention_current_clocked (sleep bench at ff, 1.32 V, 70 C, 20 uA or less), with the clock-stopped figure printed beside it.
+
+Review of the last landing
+--------------------------
+
+These were found by runs and a reading of the landed design (before the power modes) at a design review, and each is mended as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4
+     - The block benches of the mismatch rows loaded their lines with 5.5 to 6 fF of typed wire, and the sizing comments assumed 3.5 to 5 fF, while the drawn array extracts 11.4 fF on rbl, up to 15.9 fF on the write bitlines, 14.7 fF on rwl and 16.4 fF on wwl. rdcol_sense at ss went from 0.560 to 0.669 ns with the extracted loads.
+     - Figures optimistic
+     - sizing/line_loads.py takes every line's capacitance from the extracted netlist that signoff simulates, the block benches load their lines from that table, undrawn wires are estimated at 0.25 fF/um (the predecoder lines of rf_rowdec among them), and the sizing comments of rf_rowdec, rf_wdrv and rf_rdcol give the extracted loads.
+     - Done: cell_write, rdcol_keeper and rdcol_sense in CI with the extracted loads, and a unit test of the table's reader.
+   * - R5
+     - The datasheet's split of the read access put bench buffers inside the interval.
+     - Misleading figure
+     - The read_access bench measures the split itself, stage by stage from the clk pin, on bit 0.
+     - Done: read_access in CI prints each stage, and the datasheet quotes that run.
+   * - R6
+     - dout glitches high during a read of 0 after a 0, because the output latch opens onto the precharged rbl before rwl rises.
+     - Undocumented output behaviour
+     - The glitch is kept, since closing the latch until rbl is valid would add its own delay to every read. The datasheet gives the output hold time at ff, 1.32 V, 0 C and draws the glitch.
+     - Done: recorded run output_hold (doc/records.md).
+   * - R7
+     - The datasheet said that ren gates no decoder, but ren makes rd_en and le.
+     - Untested setup
+     - The read-setup run moves ren late together with raddr, after an idle cycle.
+     - Done: make read-setup (doc/records.md).
+   * - R8
+     - The sleep bench started all 512 storage nodes at the metastable point.
+     - False figure possible
+     - Every macro deck starts each cell in a defined state, and the sleep bench prints the smallest |q - qb| of the 256 cells when it measures.
+     - Done: sleep in CI.
+   * - R9
+     - The pattern ran 14 minutes a corner against a time-out of 40, and CI took 129 CPU minutes, so a slower or shared machine timed out.
+     - Nothing lands
+     - Quiet stretches take a 2 ns largest step, pins are driven through a source impedance without kit buffers, reset ends in the first cycle, the wake bench runs at the one corner the pattern does not cover, and every bench's time-out is at least four times its run.
+     - Time-outs done: the pattern's is 100 minutes against 17.4 minutes a run. The CPU budget is not met: the run of .ci/run of a49c61c took 164.9 CPU minutes against 130, listed in signoff/pending as ci_cpu_budget, with the table in the README.
+   * - R10
+     - The retention model marked a figure as a bound whenever any walk was censored, its 256-bit law was not stated, the TTE sweep ordered 0 C below 70 C at 0.4 V, and the weak-state selection was untested.
+     - Untrustworthy figure
+     - A figure is a bound only where a stage of its own chain was censored, and the bench prints how many. The exponential law and its reason are stated. The sweep allows the budget its steps and prints bound or estimate at every point, and the order at 0.4 V is shown to come from the bounds. The weak-state selection is tested through the bench's own code.
+     - Done: unit tests, tte in CI, and the TTE sweep in doc/records.md.
+   * - R11
+     - With the clock running in sleep the macro drew 130 to 161 uA.
+     - Budget missed
+     - See P8.
+     - Done: retention_current_clocked in CI.

@@ -50,6 +50,32 @@ def read_waveform(folder, label, out):
     figure.savefig(out)
 
 
+def wake_waveform(folder, label, out):
+    """The wake-up of the wake bench: W0 is the first rising clock edge after the clock has stopped."""
+    data = columns(folder / "wake_waveform.txt")
+    time = data[:, 0] * 1e9
+    clock = data[:, 1]
+    rising = time[1:][(clock[1:] > clock.max() / 2) & (clock[:-1] <= clock.max() / 2)]
+    gaps = np.diff(rising)
+    if not len(gaps) or gaps.max() < 100:
+        raise SystemExit(f"make_plots.py: {folder / 'wake_waveform.txt'} shows no stopped clock")
+    w0 = rising[1:][np.argmax(gaps)]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.0, 4.2), dpi=120, sharex=True,
+                                          gridspec_kw={"height_ratios": [2, 1]})
+    for column, name in ((1, "clk"), (13, "sleep"), (5, "ready"), (7, "slp"), (9, "vdda")):
+        upper.plot(time - w0, data[:, column], label=name, linewidth=1)
+    lower.plot(time - w0, data[:, 15] * 1e3, linewidth=1, label="header current")
+    upper.set_xlim(-3, 13)
+    upper.set_ylabel("V")
+    lower.set_ylabel("mA")
+    lower.set_xlabel("time from W0 (ns)")
+    upper.set_title(f"Wake-up from retention, {label}", fontsize=9)
+    upper.legend(fontsize=7, ncol=5, loc="upper center", bbox_to_anchor=(0.5, -0.02))
+    lower.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def tte_sweep(log, out):
     """TTE of 256 bits against vret at each temperature, from the table that rf16x16.retention.sweep prints."""
     curves = {}
@@ -112,12 +138,15 @@ def main():
     parser.add_argument("--snm-label", required=True)
     parser.add_argument("--read", type=Path, required=True, help="run folder of the read_access bench")
     parser.add_argument("--read-label", required=True)
+    parser.add_argument("--wake", type=Path, required=True, help="run folder of the wake bench")
+    parser.add_argument("--wake-label", required=True)
     parser.add_argument("--gds", type=Path, default=Path("build/layout/rf_array.gds"), help="the drawn array")
     parser.add_argument("--tte", type=Path, default=Path("build/records/tte_sweep.log"), help="log of make tte-sweep")
     args = parser.parse_args()
     tte_sweep(args.tte, HERE / "tte_sweep.png")
     butterfly(args.snm, args.snm_label, HERE / "hold_butterfly.png")
     read_waveform(args.read, args.read_label, HERE / "read_waveform.png")
+    wake_waveform(args.wake, args.wake_label, HERE / "wake_waveform.png")
     layout(args.gds, HERE / "bitcell_layout.png", "rf_bitcell", "rf_bitcell, 3.69 x 3.41 um", (4.6, 3.6))
     layout(args.gds, HERE / "array_layout.png", "rf_array", "rf_array, 16 x 16 cells and three tap columns", (6.0, 4.6))
 

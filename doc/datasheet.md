@@ -1,6 +1,6 @@
 # rf16x16 datasheet
 
-rf16x16 is a 16-word by 16-bit register file with one write port and one read port, a hard macro for the always-on domain of a microcontroller on IHP SG13G2, built from sg13_lv MOS. The periphery runs from vdd (1.08 to 1.32 V) at up to 125 MHz from 0 to 70 C. The array has a supply of its own (vdda), equal to vdd in operation and lowered to 0.6 V in sleep, when it alone holds the data. The cell is an 8T cell: a cross-coupled pair sized for sleep leakage and hold margin, two write access devices on complementary write bitlines, and a two-transistor read stack that never loads the storage nodes. The read port precharges each read bitline and senses it with a skewed inverter behind a half-keeper, and each output bit has a latch.
+rf16x16 is a 16-word by 16-bit register file with one write port and one read port, a hard macro for the always-on domain of a microcontroller on IHP SG13G2, built from sg13_lv MOS. The periphery runs from vdd (1.08 to 1.32 V) at up to 125 MHz from 0 to 70 C. The array has a supply of its own (vdda), switched inside the macro between vdd in operation and the retention supply vret (0.6 V) in retention, when it alone holds the data. A sequencer turns the sleep pin into a plain request and answers on ready, and the macro wakes up in one cycle. The cell is an 8T cell: a cross-coupled pair sized for sleep leakage and hold margin, two write access devices on complementary write bitlines, and a two-transistor read stack that never loads the storage nodes. The read port precharges each read bitline and senses it with a skewed inverter behind a half-keeper, and each output bit has a latch.
 
 ## Pins
 
@@ -10,19 +10,21 @@ rf16x16 is a 16-word by 16-bit register file with one write port and one read po
 | rst_n | in | Reset, active low |
 | ren, raddr[3:0] | in | Read request, sampled at the rising edge of clk |
 | wen, waddr[3:0], wdata[15:0] | in | Write request, sampled at the rising edge of clk |
-| sleep | in | Retention, a level: no access, wordlines and bitlines at ground |
+| sleep | in | Retention request, a level sampled at the rising edge of clk like any request |
 | dout[15:0] | out | Read data, valid an access time after the rising edge, held until the next read |
+| ready | out | High at a rising edge when the requests sampled at that edge will be executed |
 | vdd | supply | Periphery and control, 1.08 to 1.32 V |
-| vdda | supply | Array, equal to vdd when active, 0.6 V in sleep |
+| vret | supply | Retention supply of the array, 0.6 V, from the always-on domain; it may be present while vdd is absent |
 | vss | ground | |
+
+vdda, the array's supply, is an internal net of the macro and has no pin.
 
 ## Operating conditions
 
 | Quantity | Range |
 |---|---|
 | vdd | 1.08 to 1.32 V |
-| vdda, active | equal to vdd |
-| vdda, sleep | 0.6 V (held to the ten-year figure below; 0.5 V is the stretch target, also met by the model) |
+| vret | 0.6 V (held to the ten-year figure below; 0.5 V is the stretch target, also met by the model) |
 | Temperature | 0 to 70 C |
 | Clock | up to 125 MHz (8 ns); it may stop in either phase and run as slowly as the always-on domain needs |
 | dout load | a flip-flop input and about 5 fF of wire, as in every bench |
@@ -47,50 +49,117 @@ The input timing is given at the pins, against clk rising at 50 % of vdd.
 
 | Input | Setup | Hold | Source |
 |---|---|---|---|
-| ren, raddr[3:0] | 0.3 ns | 0.15 ns | Setup: read-setup runs of the whole macro at ss, 1.08 V, 0 C, where raddr moves late before two reads; every read was right down to the smallest setup run, 0.09 ns at the pins, so the predecoder has settled (doc/records.md). ren was not moved late; it passes a latch of the same kind and gates no decoder. Hold: flow timing of the routed rf_ctrl, slow and fast, 5 % derate (0.11 ns at most). |
-| wen, waddr[3:0], wdata[15:0] | 0.2 ns | 0.1 ns | Flow timing of the routed rf_ctrl, slow and fast corners, 5 % derate (0.17 and 0.09 ns at most) |
-| rst_n (recovery and removal) | 0.9 ns | 0.15 ns | As above (0.90 and 0.11 ns at most) |
-| sleep | by the sleep sequence below | | |
+| ren, raddr[3:0] | 0.3 ns | 0.25 ns | Setup: read-setup runs of the whole macro at ss, 1.08 V, 0 C, where ren and raddr move late before two reads (doc/records.md). Hold: flow timing of the routed rf_ctrl, slow and fast, 5 % derate (0.22 ns at most, raddr at slow). |
+| wen, waddr[3:0], wdata[15:0] | 0.2 ns | 0.25 ns | Flow timing of the routed rf_ctrl, slow and fast corners, 5 % derate (0.07 and 0.22 ns at most) |
+| sleep | 0.3 ns | 0.15 ns | As above (0.29 and 0.15 ns at most) |
+| rst_n (recovery and removal) | 0.9 ns | 0.15 ns | As above (0.83 and 0.10 ns at most) |
 
-rst_n clears the read and write enables at once. The write address and data registers clear only at the next rising edge, so a write already in its low phase completes on its own row. Contents are undefined after power-up. The write clock gate's latch has no reset, so a write pulse can occur before the first high phase of clk unless sleep is held high during power-up.
+rst_n clears the read and write enables at once. The write address and data registers clear only at the next rising edge, so a write already in its low phase completes on its own row. Reset and power-up are described under Power modes.
 
-## Sleep
+## Power modes
 
-The sleep sequence is defined by clock edges:
+The macro has two modes. In the active mode vdda is on vdd through a PMOS header, and every request sampled with ready high is executed. In retention vdda is on vret through an NMOS retention switch, every wordline and bitline is held at ground, the periphery stays on vdd, and only the sequencer's few flip-flops see the clock. The sequencer takes sleep as a request like ren and wen and answers on ready, so no rule of clock edges is left to the integrator.
 
-1. A cycle with ren and wen low is sampled at a rising edge of clk.
-2. sleep may rise no earlier than the falling edge of clk that follows that rising edge. The last write's wordline has then fallen, because it falls a replica delay after the rising edge.
-3. vdda is lowered to 0.6 V only after sleep has risen.
-4. On wake-up vdda returns to vdd before sleep falls, and the first access request follows one cycle after sleep has fallen.
+| Edge | What happens |
+|---|---|
+| E0, the rising edge that samples sleep high while ready is high | The requests sampled at E0 are executed, including a write issued together with sleep. ready falls after E0. |
+| E1 | Requests are ignored. slp rises at the falling edge after E1, after the wordline of the E0 write has fallen, and grounds the wordlines and bitlines. |
+| E2 | rf_pwrsw moves vdda from the header to the retention switch, with break-before-make inside the block. clk may stop from here, in either phase, for any time. |
+| W0, the rising edge that samples sleep low in retention | rf_pwrsw moves vdda back to the header, and vdda rises to vdd. ready rises after W0. slp falls at the falling edge after W0. |
+| W1 | ready is high, and the requests sampled at W1 are executed. |
 
-ren and wen may be left high during sleep. A ren latched in sleep is taken with the sleep state, so sleep falling in a high phase starts no read. dout holds its word through sleep, since vdd stays on.
+```
+clk      __/~~\__/~~\__/~~\__/~~\________ stopped ________/~~\__/~~\__/~~\__
+edge       E0     E1     E2                              W0     W1
+sleep    _/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_______________________
+ready    ~~~~~~\___________________________________________________/~~~~~~~~~~~~~
+slp      ____________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\__________
+vdda     ~vdd~~~~~~~~~~~~~~~~~\__________ vret ___________________/~~ vdd ~~~~~~~~
+requests  done   ignored ignored                          ignored  done
+```
+
+![Wake-up at ff, 1.32 V, 0 C: clk, sleep, ready, slp and vdda, and the header's current, extracted array (CI, wake)](plots/wake_waveform.png)
+
+The wake-up therefore takes one cycle from W0. sleep may rise or fall in any cycle and for any number of cycles, because the sequencer samples it only when the macro is active or in retention, and the two switches are never requested together. sleep sampled high at W1 starts a new entry with W1 as E0. dout holds its word through retention, since vdd stays on.
+
+| Figure | Value | Corner | Source | Run |
+|---|---|---|---|---|
+| Wake-up, W0 to the first edge whose requests are executed | 1 cycle | every corner | extracted array | CI, pattern |
+| vdda below vdd when slp falls after W0 | 4.9 mV | ss, 1.08 V, 0 C | extracted array | CI, pattern |
+| Largest current through the header between W0 and W1 | 3.30 mA | ff, 1.32 V, 0 C | extracted array | CI, wake |
+| vdda below vdd with both ports every cycle | 12.2 mV at ss; 14.8 and 15.9 mV at ff, 0 and 70 C | ss, 0 C; ff, 1.32 V, 0 and 70 C | extracted array | CI, pattern and wake |
+| vdda below vret at any time from E2 to W0 | 0.05 mV | ff, 1.32 V, 70 C | extracted array | CI, pattern |
+| vdda below vret with 30 us clock periods across every step of the entry and the wake-up | 2.3 mV, 0 wrong bits | ff, 1.32 V, 70 C | extracted array | recorded, doc/records.md |
+
+### Retention current
+
+The array's own current is the specification's sleep row. The integrator's supplies carry more: vret carries the array less the header's leakage, and vdd carries the periphery's leakage and, with the clock running, the sequencer's clock.
+
+| Current at 0.6 V on vret | ff, 1.32 V, 70 C | tt, 1.2 V, 25 C | Source | Run |
+|---|---|---|---|---|
+| Into the array (vdda) | 120.5 nA | 1.89 nA | extracted array | CI, sleep (ff); recorded, sleep at tt (tt) |
+| vret pin | 104.1 nA | 1.64 nA | extracted array | as above |
+| vdd pin, clock stopped | 1.534 uA | 0.057 uA | extracted array | as above |
+| Whole, clock stopped | 1.64 uA | 0.059 uA | extracted array | as above |
+| Whole, clock running at 125 MHz | 8.96 uA | 6.60 uA | extracted array | as above |
+
+At the entry vdda gives the charge of the array and of its 1.9 pF reservoir back into vret, about 2 pC from 1.32 V, settling within 400 ns at ss, 0 C (pwrsw bench), so the retention supply must sink current as well as source it.
+
+### Supplies and reset
+
+vret may be present while vdd is absent or ramping. The retention switch is an NMOS whose gate comes from vdd, so it is off without vdd and no junction conducts from vret (0.0098 uA from vret while vdd ramps from 0 to 1.32 V in 10 us at ff, 70 C, schematic switch and extracted array, CI pwrsw). The array holds no data without vdd.
+
+rst_n low turns the header on, the retention switch off and ready low at once. It raises slp only once wr_en is low, so a write already in its low phase completes on its own row. When rst_n rises, ready rises at the next rising edge of clk, and requests are executed from the edge after that. Contents are undefined after power-up. The write clock gate's latch has no reset, so with rst_n low a latch that powered up set can pulse one wordline with an unknown word until the first rising edge of clk; no data are lost, since none are held yet, and no rule on sleep is needed at power-up.
 
 ## Results
 
-Every figure comes from ngspice with the kit's corner models, or from the retention model, as the table says. "Extracted" means the array extracted from its drawn layout with rf_ctrl as the flow routed it (with the wire capacitance of each routed net) and the other periphery as schematic with estimated wire loads; "schematic" means transistors with no layout. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 538b370; "recorded" runs are in doc/records.md.
+Every figure comes from ngspice with the kit's corner models, or from the retention model, as the table says. "Extracted" means the array extracted from its drawn layout with rf_ctrl and rf_pwrseq as the flow routed them (with the wire capacitance of each routed net) and the other periphery as schematic with wire loads at 0.25 fF/um; "schematic" means transistors with no layout. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit a49c61c; "recorded" runs are in doc/records.md. The figures of the power modes are in their section above.
 
 | Figure | Limit | Corner | Value | Source | Run |
 |---|---|---|---|---|---|
-| Pattern, wrong bits of 848 checked | 0 | tt, ss, ff, sf, fs | 0 at each | extracted | CI, pattern |
-| Read access, clk rise to dout at 50 %, slowest bit | 3.5 ns (stretch 2.5) | ss, 1.08 V, 0 C and 70 C | 1.674 and 1.655 ns | extracted | CI, read_access |
-| Active power, 125 MHz, both ports every cycle | 0.6 mW | tt, 1.2 V | 0.517 mW (vdd 0.512, vdda 0.005) | extracted | CI, power |
-| Array sleep current at 0.6 V | 500 nA | ff, 1.32 V, 70 C | 120.7 nA | extracted | CI, sleep, and the array alone in signoff/rf_array.toml |
+| Pattern, wrong bits of 832 checked | 0 | tt, ss, ff, sf, fs | 0 at each | extracted | CI, pattern |
+| Read access, clk rise to dout at 50 %, slowest bit | 3.5 ns (stretch 2.5) | ss, 1.08 V, 0 C and 70 C | 1.836 ns and 1.824 ns | extracted | CI, read_access |
+| Active power, 125 MHz, both ports every cycle | 0.6 mW | tt, 1.2 V | 0.566 mW (all from vdd; vret under 1 nW) | extracted | CI, power |
+| Array sleep current at 0.6 V | 500 nA | ff, 1.32 V, 70 C | 120.5 nA | extracted | CI, sleep, and the array alone in signoff/rf_array.toml |
 | Hold SNM at 0.6 V, mean minus 4 sigma of 200 samples | 50 mV | worst mean fs, worst sigma sf | 205.5 mV (233.9 - 4 x 7.10) | schematic | CI, snm |
 | Hold SNM at 0.6 V, 200 samples, mean | | tt / ss / ff / sf / fs | 252.3 / 256.8 / 236.8 / 235.0 / 233.9 mV | schematic | CI, snm |
-| 10th-percentile TTE of 256 bits at 0.6 V, worst of 200 samples | 10 years | tt, 70 C | at least 1.02e6 years (a bound: censored stages) | model | CI, tte |
+| 10th-percentile TTE of 256 bits at 0.6 V, worst of 200 samples | 10 years | tt, 70 C | at least 1.02e6 years (a bound) | model | CI, tte |
 | The same at 0.5 V (stretch) | 10 years | tt, 70 C | at least 1.00e6 years (a bound) | model | CI, tte |
 | Model DRV against the DC butterfly, worst of 200 samples | 20 mV | tt, 70 C | 0.57 mV | model and schematic | CI, tte |
-| Model noise against ngspice .noise, worst error of rms and corner of q and qb | 20 % | tt, 70 C, 200 samples | 8.1 % | model and schematic | CI, tte |
-| Logic bench failures, unknown outputs after reset | 0, 0 | zero-delay | 0, 0 (118 checks on the RTL and on the mapped netlist) | RTL and kit cells in Icarus | CI, logic_bench |
-| Setup and hold slack of the routed rf_ctrl, 5 % derate | 0 ns or more | slow 1.08 V 125 C, fast 1.32 V -40 C | 0.107 and 0.155 ns | routed | CI, logic_flow |
+| Model noise against ngspice .noise, worst error of rms and corner of q and qb | 20 % | tt, 70 C, 200 samples | 8.1 % (4.9 to 8.1) | model and schematic | CI, tte |
+| Logic bench failures, unknown outputs after reset | 0, 0 | zero-delay | 0, 0 (19,371 checks on the RTL and on the mapped netlist) | RTL and kit cells in Icarus | CI, logic_bench |
+| Setup and hold slack of the routed rf_ctrl, 5 % derate | 0 ns or more | slow 1.08 V 125 C, fast 1.32 V -40 C | 0.105 ns and 0.078 ns | routed | CI, logic_flow |
 | Router and antenna violations of the routed rf_ctrl | 0 | | 0 | routed | CI, logic_flow |
-| Cell write time, worst of 200 samples | 1.0 ns (design budget) | sf, 70 C and ss, 0 C, 1.08 V | 0.328 ns | schematic | CI, cell_write |
-| Read of one stack against the keeper, rwl to dout, worst of 200 samples | 1.0 ns (design budget) | ss, 1.08 V, 0 C | 0.603 ns | schematic | CI, rdcol_sense |
-| rbl droop under the keeper with 16 stacks leaking, worst of 200 samples | 100 mV (design budget) | ff, 1.32 V, 70 C | 1.48 mV | schematic | CI, rdcol_keeper |
-| Pattern at the write-race corner | 0 | ff, 1.32 V, 0 C | 0 of 864 | extracted, mapped rf_ctrl | recorded, doc/records.md |
-| dout held through a 2 us high phase | 0 | ff, 1.32 V, 70 C | 0 wrong bits | extracted, mapped rf_ctrl | recorded, doc/records.md |
+| Cell write time, worst of 200 samples | 1.0 ns (design budget) | sf, 70 C and ss, 0 C, 1.08 V | 0.358 ns (400 samples, 0.255 to 0.358) | schematic, line loads of the drawn array | CI, cell_write |
+| Read of one stack against the keeper, rwl to dout, worst of 200 samples | 1.0 ns (design budget) | ss, 1.08 V, 0 C | 0.728 ns (0.615 to 0.728) | schematic, as above | CI, rdcol_sense |
+| rbl droop under the keeper with 16 stacks leaking, worst of 200 samples | 100 mV (design budget) | ff, 1.32 V, 70 C | 1.13 mV (0.71 to 1.13) | schematic, as above | CI, rdcol_keeper |
+| Pattern at the write-race corner | 0 | ff, 1.32 V, 0 C | 0 of 864 | extracted | recorded, doc/records.md |
+| dout held through a 2 us high phase | 0 | ff, 1.32 V, 70 C | 0 wrong bits | extracted | recorded, doc/records.md |
 
-The read access at ss is rf_ctrl giving rd_en about 0.5 ns after clk, the decoder about 0.3 ns, and the read column about 0.55 ns from rwl to dout, with the rest in the clock and pin buffers of the bench.
+The read bench splits the access of bit 0 at ss, 1.08 V, 0 C (a read of zeros after ones) at the 50 % point of each stage, from the macro's clk pin:
+
+| Stage | Time |
+|---|---|
+| clk pin to rd_en (sequencer's clock gate, clk_core, read clock gate, buffer) | 0.719 ns |
+| rd_en to rwl (predecoder, row NAND2, wordline driver) | 0.426 ns |
+| rwl to rbl at 50 % | 0.292 ns |
+| rbl to the sense output | 0.141 ns |
+| Sense output to the latch node | 0.075 ns |
+| Latch node to dout | 0.184 ns |
+| Read access, clk to dout | 1.836 ns |
+
+The plan's target was 1.5 ns. The access is 0.34 ns over it and well inside the 2.5 ns stretch row. rf_ctrl takes the largest share, and about 0.09 ns of it is the sequencer's clock gate on clk_core.
+
+The output latch opens when rd_en rises, before rwl, onto the precharged rbl. A read of a 0 after a 0 therefore pulses dout high until rbl has discharged (a full swing to 1.33 V at ff, 1.32 V, 0 C), and a read of a 1 after a 1 leaves dout still. dout may change from the output hold time after the clock, 0.078 ns at ff, 1.32 V, 0 C (recorded run output_hold, doc/records.md), and is valid from the access time on. A latch held closed until rbl were valid would add that wait to every read, so the glitch is kept and specified:
+
+```
+clk        ____/~~~~~~~~~~~~~~~~\________
+rwl        _______/~~~~~~~~~~~~~~~\______
+dout (0,0) ______/~~\___________________   pulse between the hold time and the access time
+dout (1,1) ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+             |<-hold->|
+             |<----access---->|
+```
 
 ![Hold butterfly of one cell at 0.6 V, tt, nominal](plots/hold_butterfly.png)
 
@@ -98,9 +167,11 @@ The read access at ss is rf_ctrl giving rd_en about 0.5 ns after clk, the decode
 
 ## Retention
 
-The time to error is judged by a thermal-noise model after "Thermal Noise-Induced Error Simulation Framework for Subthreshold CMOS SRAM" (Sections II and III). For every mismatch sample ngspice sweeps the six devices of the latch in sleep, and each device's current becomes a forward and a reverse Poisson flow of charge (Eqs. 2 and 3). The node capacitances come from a small-signal run of the same cell; they are those of the schematic cell and leave out the wiring of the drawn cell. The walk moves the node difference of the weaker stored state down in 10 mV steps from the hold state and chains the stage times by Eq. 4. A stage that takes its whole budget of loop exits with no crossing is censored, and bounded so that every censored stage of a chain holds together at 95 %. At 0.6 V every stage past the first is censored, so the figure is a lower bound, and the walk stops once it passes 10^6 years. The model's noise is held to ngspice's .noise of the same sample, and its data-retention voltage to the transistors' DC butterfly, on every sample.
+The time to error is judged by a thermal-noise model after "Thermal Noise-Induced Error Simulation Framework for Subthreshold CMOS SRAM" (Sections II and III). For every mismatch sample ngspice sweeps the six devices of the latch in sleep, and each device's current becomes a forward and a reverse Poisson flow of charge (Eqs. 2 and 3). The node capacitances come from a small-signal run of the same cell; they are those of the schematic cell and leave out the wiring of the drawn cell. The walk moves the node difference of the weaker stored state down in 10 mV steps from the hold state and chains the stage times by Eq. 4. A stage that uses its whole budget of loop exits with no crossing is censored. Every censored stage of a chain is bounded so that all of them hold together at 95 %. At 0.6 V nearly every stage is censored, so the figure is a lower bound, and the walk stops once it passes 10^6 years. The 256-bit figure is the exponential law of a rare escape on the model's mean time to error (4.1e-4 times the mean). The paper's log-normal is used only as the smaller of the two, where several walks of a sample reach the flip, and the bench's single walk never does.
 
-The curve below is the worst of 200 samples at 70 C (by hold SNM), walked on past 10^6 years to show the bound at each supply. At 70 C the bound passes ten years between 0.18 and 0.20 V, and the data-retention voltage of this sample, from its butterfly, is 0.124 V.
+The model's mean current equals the current that ngspice swept at every point of its rate grid. Its data-retention voltage therefore meets the DC butterfly's by construction, to 0.57 mV, one step of the bisection, on all 200 samples (model and schematic cell, CI tte). The row drv_agreement checks the rate table and the list of devices that carry current in sleep, and a device left out shows up (the read select device moved to qb gave 36.8 mV). The noise is tied to the transistors only at the hold state, by the row tte_noise_scale against ngspice's .noise of the same sample.
+
+The curve below is the worst of 200 samples at 70 C (by hold SNM), walked on past 10^6 years to show the bound at each supply (model, the TTE sweep in doc/records.md). Every point is a lower bound, so two curves do not order by temperature where both are bounds. At 70 C the bound passes ten years between 0.18 and 0.20 V, and the data-retention voltage of this sample, from its butterfly, is 0.124 V.
 
 ![TTE of 256 bits against vret for the worst sample](plots/tte_sweep.png)
 
@@ -112,4 +183,4 @@ The array is 62.64 by 54.56 um: 16 rows of 16 cells of 3.69 by 3.41 um, and thre
 
 ![rf_array](plots/array_layout.png)
 
-The plots are drawn by doc/plots/make_plots.py from the run folders of signoff (snm at tt, read_access at ss), the log of `make tte-sweep` and build/layout/rf_array.gds.
+The plots are drawn by doc/plots/make_plots.py from the run folders of signoff (snm at tt, nominal; read_access at ss, 0 C and wake at ff, 0 C, both of the CI run of a49c61c), the log of `make tte-sweep` and build/layout/rf_array.gds.

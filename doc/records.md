@@ -1,62 +1,91 @@
 # Recorded runs and corner crossings
 
-These runs are too long for CI, or lie outside its corners, so they are made by hand and their results kept here, failures too. The recorded runs of the design review and the corner crossings are `signoff sim` on the design of commit a113aff, with the array extracted from its drawn layout and the periphery, rf_ctrl as mapped by Yosys among it, as schematic with estimated wire loads. They were not run again on the routed rf_ctrl. The read-setup runs and the TTE sweep are on the design of commit 538b370, with rf_ctrl as routed by the flow. None of the runs below failed.
+These runs are too long for CI, or lie outside its corners, so they are made by hand and their results kept here, failures too. All of them are `signoff sim` on the design of commit 128893a, whose blocks, rf_ctrl and rf_pwrseq are unchanged through a49c61c (the later commits change benches, tests and documents only). The array is extracted from its drawn layout, rf_ctrl with rf_pwrseq is the netlist routed by the flow with its wire capacitance, and the other periphery is schematic with wire loads at 0.25 fF/um. The decks are those of the commit named beside each run. None of the runs below failed unless the table says so.
 
 ## Recorded runs of the design review
 
-`make records` makes all three, each in its own folder under build/records/.
+`make records` makes them, each in its own folder under build/records/.
 
-| Case | Command | Corner | Result |
+| Case | Bench and corner | Deck of | Result |
 |---|---|---|---|
-| Write race: the pattern with back-to-back writes to consecutive rows, adjacent rows holding opposite words | `signoff sim signoff/rf16x16.toml pattern --corner ff --at temp=0 --samples 0` | ff, 1.32 V, 0 C | 0 wrong bits of 864 (checkerboard back to back, read during write, idle and sleep hold, read back after sleep) |
-| Keeper: row 0 (all ones) read with the clock held high for 2 us, while rows 1 to 15 hold zeros, so 15 read stacks leak onto every rbl | `signoff sim benches/records.toml keeper_2us --corner ff --samples 0` | ff, 1.32 V, 70 C | 0 wrong bits of 16, dout read 2 us into the high phase |
-| Reset in a write phase: rst_n falls 1 ns into the write phase of row 6 and stays low over the next rising edge; then all 16 rows are read | `signoff sim benches/records.toml reset_in_write --corner tt --samples 0` | tt, 1.2 V, 25 C | 0 wrong bits of 256: row 6 holds the word of the interrupted write and every other row is unchanged |
+| Write race: the pattern with back-to-back writes to consecutive rows, adjacent rows holding opposite words | pattern, ff, 1.32 V, 0 C | 128893a | 0 wrong bits of 864, wake-up in 1 cycle, vdda 16.2 mV below vdd at most with both ports every cycle, 0.02 mV below vdd when slp falls |
+| Keeper: row 0 (all ones) read with the clock held high for 2 us, while rows 1 to 15 hold zeros, so 15 read stacks leak onto every rbl | keeper_2us, ff, 1.32 V, 70 C | 128893a | 0 wrong bits of 16, dout read 2 us into the high phase |
+| Reset in a write phase: rst_n falls 1 ns into the write phase of row 6 and stays low over the next rising edge; slp rises only once wr_en has fallen; then all 16 rows are read | reset_in_write, tt, 1.2 V, 25 C | ff109c3 | 0 wrong bits of 256: row 6 holds the word of the interrupted write and every other row is unchanged |
+| Entry and wake-up with 30 us clock periods at every step from E0 to W1, a word written with the sleep request and another before it | stretched_retention, ff, 1.32 V, 70 C | ff109c3 | 0 wrong bits of 32 (both words read back from W1), wake-up in 1 cycle, vdda at most 2.3 mV below vret from E0 to W0, header inrush 3.2 mA. The bench's vdda_retention_v printed 0 because its 9 ns window before W0 held no time point at the 20 ns largest step; vdda's lowest point over the whole retention was 0.598 V. |
+| Retention current at the typical corner, clock stopped and running | sleep, tt, 1.2 V, 25 C | a49c61c | Into the array 1.89 nA; vret pin 1.64 nA and vdd pin 57.3 nA with the clock stopped (59.0 nA in all); 6.60 uA in all with the clock running at 125 MHz; every cell at least 600 mV from its metastable point |
+| Output hold: a read of 0 after 0 and of 1 after 1 | output_hold, ff, 1.32 V, 0 C | a49c61c | 0 wrong bits of 64; in the read of 0 after 0 the first dout bit leaves 10 % 0.401 ns after clk at 50 %, and the pulse reaches 1.33 V before the read pulls it back |
 
 ## Corner crossings
 
-`make crossings` runs each block's shortest bench at slow and cold (the ss corner, 1.08 V and 0 C) and fast and hot at low supply (the ff corner at 70 C, with vdd lowered to 1.08 V). The hold SNM and the array's sleep current are taken at vret, which no vdd sets, so their hot crossing is the ff corner itself. No block stopped working or missed a row at either crossing.
+`make crossings` runs each block's shortest bench at slow and cold (the ss corner, 1.08 V and 0 C) and fast and hot at low supply (the ff corner at 70 C, with vdd lowered to 1.08 V), on the decks of 128893a. The hold SNM and the array's sleep current are taken at vret, which no vdd sets, so their hot crossing is the ff corner itself. No block stopped working or missed a row at either crossing.
 
 | Block | Bench and figure | ss, 1.08 V, 0 C | ff, 1.08 V, 70 C | Row |
 |---|---|---|---|---|
 | rf_bitcell | snm: hold SNM at 0.6 V, nominal | 264.0 mV | 244.7 mV (ff at 1.32 V) | 50 mV or more |
-| rf_bitcell, rf_wdrv | cell_write: wordline to the cell settled, slower of 0 and 1 | 0.294 ns | 0.213 ns | 1.0 ns or less |
-| rf_rdcol | rdcol_keeper: rbl droop in a 200 ns high phase, 16 stacks leaking | 0.39 mV | 0.87 mV | 100 mV or less |
-| rf_rdcol | rdcol_sense: rwl to dout, one stack against the keeper | 0.560 ns | 0.324 ns | 1.0 ns or less |
-| rf_rowdec, rf_ctrl, whole macro | read_access: clock to dout, slowest bit, at 0 and 70 C | 1.566 ns | 0.971 ns | 3.5 ns or less (stretch 2.5) |
+| rf_bitcell, rf_wdrv | cell_write: wordline to the cell settled, slower of 0 and 1 | 0.319 ns | 0.228 ns | 1.0 ns or less |
+| rf_rdcol | rdcol_keeper: rbl droop in a 200 ns high phase, 16 stacks leaking | 0.23 mV | 0.58 mV | 100 mV or less |
+| rf_rdcol | rdcol_sense: rwl to dout, one stack against the keeper | 0.671 ns | 0.384 ns | 1.0 ns or less |
+| rf_rowdec, rf_ctrl, whole macro | read_access: clock to dout, slowest bit, at 0 and 70 C | 1.836 ns | 1.132 ns | 3.5 ns or less (stretch 2.5) |
 | rf_array (extracted) | array_sleep: vdda current at 0.6 V | 0.037 nA | 120.7 nA (ff at 1.32 V) | 500 nA or less |
+| rf_pwrsw | pwrsw: vdda below the lower supply at either switchover; break-before-make gaps at entry and wake-up | 2.11 mV; 176 and 302 ps | 2.56 mV; 102 and 147 ps | 10 mV or less; both gaps positive |
+| rf_pwrsw | pwrsw: header leakage; largest vret current while vdd ramps | 0.004 nA; 0.0001 uA | 13.5 nA; 0.010 uA | 50 nA and 1 uA or less |
+| rf_pwrseq, rf_pwrsw, whole macro | wake: wake-up cycles; vdda below vdd when slp falls; header inrush; droop with both ports; wrong bits | 1; 5.8 mV; 1.18 mA; 9.5 mV; 0 | 1; 0.08 mV; 1.77 mA; 10.1 mV; 0 | 1 cycle; 24 mV; 5 mA; 20 mV; 0 |
 
-The macro uses no resistor or capacitor of the kit, so there is no crossing of passives against transistors. Its only capacitors and resistors are the estimated wire loads of the schematic periphery and the source impedances of the benches.
+The wake bench's ff crossing in `make crossings` ran at 0 C, because its rows at ff are taken at 0 C and signoff applied that temperature to the crossing too (1 cycle, 0.01 mV, 1.87 mA, 10.0 mV, 0 wrong bits at ff, 1.08 V, 0 C). The hot crossing was run again by hand, `signoff sim signoff/rf16x16.toml wake --corner ff --at temp=70 --at vdd=1.08 --samples 0`, on the decks of a49c61c, and the table gives that run.
+
+The macro's only component of the kit other than transistors is the MIM reservoir on vdda (cap_cmim), which runs with the capacitor corner of each corner (cap_wcs at ss, cap_bcs at ff, so its low corner with fast transistors). The crossing of that capacitor against the transistors the other way round (its high corner with fast transistors, its low corner with slow ones) was not run. Its share is small: the switchover dip and the droop are set by the header's gate coupling and the array's own 0.84 pF as much as by the reservoir's 1.9 pF. The other resistors and capacitors are the estimated wire loads of the schematic periphery and the source impedances of the benches.
 
 ## Read setup
 
-`make read-setup` runs benches/read_setup.sp at ss (1.08 V, 0 C) at seven values of its parameter setup. Rows 5 (0x0000) and 10 (0xFFFF) are read in turn, and in the last two reads every raddr bit moves setup ns before the source clock edge that samples it, so that a late address would pulse a wordline of the old row while rd_en rises. The setup at the pins is measured from raddr0 at 50 % to clk at 50 %. ren was not moved.
+`make read-setup` runs benches/read_setup.sp at ss (1.08 V, 0 C) at seven values of its parameter setup. Rows 5 (0x0000) and 10 (0xFFFF) are read, row 10 after an idle cycle. In the last two reads ren and every raddr bit move setup ns before the source clock edge that samples them, so a late address would pulse a wordline of the old row while rd_en rises, and a late ren would start no read or a late one. The setups at the pins are measured from raddr0 and ren at 50 % to clk at 50 %.
 
-| setup (parameter) | Setup at the pins | Wrong bits of 48 |
-|---|---|---|
-| 1.0 ns | 1.091 ns | 0 |
-| 0.6 ns | 0.690 ns | 0 |
-| 0.4 ns | 0.486 ns | 0 |
-| 0.3 ns | 0.387 ns | 0 |
-| 0.2 ns | 0.288 ns | 0 |
-| 0.1 ns | 0.187 ns | 0 |
-| 0.0 ns | 0.090 ns | 0 |
+| setup (parameter) | raddr0 setup at the pins | ren setup at the pins | Wrong bits of 48 |
+|---|---|---|---|
+| 1.0 ns | 1.207 ns | 1.208 ns | 0 |
+| 0.6 ns | 0.808 ns | 0.809 ns | 0 |
+| 0.4 ns | 0.608 ns | 0.609 ns | 0 |
+| 0.3 ns | 0.511 ns | 0.512 ns | 0 |
+| 0.2 ns | 0.409 ns | 0.410 ns | 0 |
+| 0.1 ns | 0.307 ns | 0.308 ns | 0 |
+| 0.0 ns | 0.208 ns | 0.209 ns | 0 |
 
-Every read was right, so the setup at which the read fails lies below 0.09 ns at this corner; the datasheet gives 0.3 ns. On the routed rf_ctrl with the flow's clock tree (commit b9308e5, before the tree was left out), the same runs gave 16 wrong bits at 0.09 ns and none from 0.19 ns up.
+Every read was right, so at this corner the setup at which a read fails lies below 0.21 ns for ren and raddr alike; the datasheet gives 0.3 ns. These runs are on the decks of a49c61c, whose pins are driven through 1 kOhm from 100 ps edges with no kit buffer, so the pin edges now lead the clock pin by 0.2 ns more at the same parameter than in the runs before the power modes (0.09 ns at a parameter of 0).
+
+## Supply current by block
+
+`make power-split` runs the power bench at tt and the sleep bench at ff and tt, then runs each deck again with every block of rf16x16 fed from a vdd source of its own at the same voltage (benches/supply_split.py), and averages each source over the bench's own window.
+
+The power bench is the run at tt of a49c61c's deck, and the sleep bench the runs at ff and tt of the same deck. "rf_pwrsw and the array" is the vdd current of rf_pwrsw, which in the active mode carries the array's own current through the header and in retention only the header's leakage and its drivers'. Each split adds up to the vdd pin's current of the same run.
+
+| Block | Active, tt, 1.2 V, both ports every cycle | Retention, ff, 70 C, clock stopped | Retention, ff, clock at 125 MHz | Retention, tt, clock stopped | Retention, tt, clock at 125 MHz |
+|---|---|---|---|---|---|
+| rf_ctrl with rf_pwrseq | 320.6 uA (0.385 mW) | 937 nA | 8.26 uA | 41.0 nA | 6.58 uA |
+| Read decoder | 13.3 uA (0.016 mW) | 146 nA | 146 nA | 4.2 nA | 4.1 nA |
+| Write decoder | 14.0 uA (0.017 mW) | 145 nA | 145 nA | 4.1 nA | 4.1 nA |
+| Write drivers | 60.7 uA (0.073 mW) | 165 nA | 165 nA | 5.0 nA | 4.8 nA |
+| Read columns | 59.9 uA (0.072 mW) | 104 nA | 104 nA | 2.4 nA | 2.4 nA |
+| rf_pwrsw and the array | 3.0 uA (0.004 mW) | 37 nA | 37 nA | 0.7 nA | 0.7 nA |
+| vdd pin | 471.4 uA (0.566 mW) | 1.534 uA | 8.86 uA | 57.3 nA | 6.60 uA |
+| vret pin | under 1 pA | 104 nA | 104 nA | 1.6 nA | 1.6 nA |
+
+rf_ctrl takes two thirds of the active power, its clock pins and registers most of it. In retention with the clock stopped the periphery's leakage on vdd is 15 times the array's own current at ff, 70 C (1.53 uA against 0.12 uA), and with the clock running the sequencer's clock adds 7.3 uA at ff, 70 C, inside the 20 uA of its row.
 
 ## TTE against the array supply
 
-`make tte-sweep` runs the tte bench on 200 samples at tt and 70 C, takes the sample with the smallest hold SNM at 0.6 V (sample 77, 228.1 mV), and runs the retention model on it at nine array supplies and three temperatures. Here the walk goes on until the 256-bit figure passes 10^30 years, where the bench stops at 10^6. Every figure is a lower bound, since at least five stages were censored at each point. The model's DRV met the butterfly's within 0.9 mV at every point.
+`make tte-sweep` runs the tte bench on 200 samples at tt and 70 C. It takes the sample with the smallest hold SNM at 0.6 V (sample 77, 228.1 mV) and runs the retention model on it at nine array supplies and three temperatures. Here the walk goes on until the 256-bit figure passes 10^30 years, where the bench stops at 10^6. It allows 20,000 steps for each loop exit of a stage's budget, where the bench allows 2,000, so that no censored stage near the saddle runs out of steps before its budget. Each cell gives the model's 10th-percentile TTE of 256 bits and, in parentheses, the censored stages of the stages walked. Every figure is a lower bound. The walk reaches the flip at every point up to 0.4 V. At 0.5 and 0.6 V it stopped at 10^30 years, after 41 of 75 and 42 of 90 levels. The model's DRV met the butterfly's within 0.9 mV at every point. The sweep was run on commit c7e8c8b, whose rf_bitcell is unchanged since 717c4dc.
 
 | vret | 0 C | 25 C | 70 C | Hold SNM at 70 C |
 |---|---|---|---|---|
-| 0.14 V | 1.4e-5 years | 2.4e-4 years | 9.6e-10 years | 8.3 mV |
-| 0.16 V | 9.4 years | 0.12 years | 4.8e-4 years | 18.2 mV |
-| 0.18 V | 214 years | 0.86 years | 0.13 years | 28.0 mV |
-| 0.20 V | 7.8e3 years | 5.4e3 years | 122 years | 37.8 mV |
-| 0.25 V | 5.5e10 years | 1.6e10 years | 5.7e7 years | 62.2 mV |
-| 0.30 V | 9.2e14 years | 4.9e14 years | 9.4e12 years | 86.5 mV |
-| 0.40 V | 7.5e20 years | 7.9e22 years | 1.0e25 years | 134.8 mV |
-| 0.50 V | 3.2e29 years | 3.0e30 years | 4.2e30 years | 182.3 mV |
-| 0.60 V | 4.8e30 years | 4.4e30 years | 3.9e30 years | 228.1 mV |
+| 0.14 V | 1.4e-5 years (7 of 21) | 2.4e-4 years (6 of 20) | 9.6e-10 years (5 of 20) | 8.3 mV |
+| 0.16 V | 9.4 years (9 of 24) | 0.12 years (9 of 24) | 4.8e-4 years (9 of 23) | 18.1 mV |
+| 0.18 V | 214 years (12 of 27) | 0.86 years (12 of 27) | 0.13 years (11 of 27) | 28.0 mV |
+| 0.20 V | 7.8e3 years (14 of 30) | 5.4e3 years (14 of 30) | 122 years (13 of 30) | 37.8 mV |
+| 0.25 V | 5.5e10 years (19 of 38) | 1.6e10 years (19 of 38) | 5.7e7 years (19 of 38) | 62.2 mV |
+| 0.30 V | 2.4e15 years (24 of 45) | 7.1e14 years (24 of 45) | 9.4e12 years (24 of 45) | 86.5 mV |
+| 0.40 V | 3.9e24 years (34 of 60) | 8.0e24 years (34 of 60) | 2.7e25 years (34 of 60) | 134.8 mV |
+| 0.50 V | 6.4e30 years (40 of 41) | 2.0e30 years (40 of 41) | 4.8e30 years (40 of 41) | 182.3 mV |
+| 0.60 V | 4.8e30 years (42 of 42) | 4.4e30 years (42 of 42) | 3.9e30 years (42 of 42) | 228.1 mV |
 
-The butterfly's DRV of this sample is 110 mV at 0 C, 115 mV at 25 C and 124 mV at 70 C. A bound rests on one walk a point, so neighbouring points can cross (0.18 V at 0 and 25 C); above 0.4 V the walk reaches 10^30 years and stops, and the figures there show where it stopped, not a trend. The first sweep picked its sample among the runs at 0.5 V as well, and by chance picked the same one.
+The butterfly's DRV of this sample is 110 mV at 0 C, 115 mV at 25 C and 124 mV at 70 C. A censored stage enters Eq. 4 with at least 100 / ln(20 k) more loop exits, about 15 for k = 34, whatever the temperature. So where most stages are censored, the bound counts censored stages and says little about the cell. At 0.4 V the three temperatures have the same 34 censored stages. The 70 C figure lies above the 0 C one only because of one draw: stage 36 crossed after 27 loop exits at 70 C and at its first attempt at 0 C. Where both figures are bounds their order says nothing about temperature, and neighbouring points can cross for the same reason (0.18 V at 0 and 25 C). Above 0.4 V the figures show where the walk stopped, not a trend.
+
+The first sweep allowed 2,000 steps for each exit. The deepest censored stages then ran out of steps before their budget, 11 at 0 C and 3 at 70 C at 0.4 V, and that sweep gave 7.5e20 years at 0 C against 1.0e25 at 70 C. The first sweep picked its sample among the runs at 0.5 V as well, and by chance picked the same one.

@@ -49,25 +49,25 @@ The header's off level is taken as 0.9 vdd and the retention switch's as 0.2 vdd
 
 ## Results
 
-All figures are from the pwrsw bench with the extracted rf_array and rf_pwrsw as schematic, run with `signoff sim build/pwrsw_dev.toml pwrsw --corner C --samples 0` (a configuration outside signoff/ that includes the specification's limits). vret_powerup_ua is the larger of the two directions; vret_out_ua and vret_in_ua give each.
+The figures below are from the pwrsw bench in CI (run of .ci/run on a clean clone of a49c61c), with the extracted rf_array and rf_pwrsw as schematic. vret_powerup_ua is the larger of the two directions; vret_out_ua and vret_in_ua give each.
 
-| Figure | tt, 1.2 V, 25 C | ss, 1.08 V, 0 C | ff, 1.32 V, 70 C | sf, 1.08 V, 70 C | fs, 1.08 V, 70 C | ff, 1.32 V, 0 C | ff, 1.08 V, 70 C |
-|---|---|---|---|---|---|---|---|
-| header_leak_na | 0.252 | 0.003 | 16.5 | 5.11 | 0.583 | 0.905 | 13.5 |
-| vret_powerup_ua | 0.00004 (in) | 0.00007 (in) | 0.0054 (out) | 0.00034 (out) | 0.00024 (out) | 0.00008 (out) | 0.0055 (out) |
-| switch_shortfall_mv | 8.72 | 8.95 | 8.59 | 6.79 | 8.09 | 9.41 | 7.09 |
-| wake_rise_ns | 0.966 | 1.326 | 0.771 | 1.067 | 1.205 | 0.708 | 0.918 |
-| peak_vdd_ma | 1.61 | 0.92 | 2.53 | 1.20 | 1.03 | 2.70 | 1.40 |
-| bbm_entry_ps | 87 | 149 | 60 | 114 | 110 | 57 | 83 |
-| bbm_wake_ps | 168 | 298 | 109 | 204 | 233 | 109 | 164 |
-| vdda_retained_mv | 0.00 | 0.04 | -0.15 | -0.08 | -0.17 | -0.01 | -0.42 |
+| Figure | tt, 1.2 V, 25 C | ss, 1.08 V, 0 C | ff, 1.32 V, 70 C | sf, 1.08 V, 70 C | fs, 1.08 V, 70 C |
+|---|---|---|---|---|---|
+| header_leak_na | 0.265 | 0.004 | 16.6 | 5.11 | 0.593 |
+| vret_powerup_ua | 0.00012 (in) | 0.00014 (in) | 0.0098 (out) | 0.0013 (out) | 0.0002 (out) |
+| switch_shortfall_mv | 2.63 | 2.11 | 3.52 | 2.09 | 2.42 |
+| wake_rise_ns | 2.13 | 3.01 | 1.64 | 2.28 | 2.68 |
+| peak_vdd_ma | 1.95 | 1.12 | 3.12 | 1.53 | 1.22 |
+| bbm_entry_ps | 106 | 176 | 73 | 135 | 134 |
+| bbm_wake_ps | 159 | 302 | 93 | 184 | 228 |
+| vdda_retained_mv | 0.00 | 0.04 | -0.05 | -0.02 | -0.05 |
 
-In the design run at tt the lowest vdda came at the wake-up (8.7 mV below vret), with vdda floating between the two switches, and the entry took it 1.9 mV below vret (see the note on the wake-up dip). The peak current from vdd includes the two input buffers. A run takes 39 to 55 s of CPU.
+The crossings are in doc/records.md. The first cut, without the reservoir and with a 2 um retention switch, dipped 6.8 to 9.4 mV below vret at the wake-up (9.4 mV at ff, 1.32 V, 0 C) and rose to vdd in 0.7 to 1.3 ns; the reservoir brings the dip to 2.1 to 3.5 mV and the wake-up to 1.6 to 3.0 ns, which the macro's one-cycle wake-up still allows (vdda 4.9 mV below vdd when slp falls at ss, 0 C, in the pattern). The peak current from vdd includes the two input buffers. A run takes 45 to 55 s of CPU.
 
-By the charge that vret takes back at the entry, the extracted array with rf_pwrsw's own junctions holds 0.84 pF on vdda between 0.6 and 1.2 V at tt (design run of the same deck). Its extracted wire capacitance on vdda is 199 fF, of which 26 fF is to ground and 113 fF to the storage nodes; the rest is the transistors. The extraction holds no n-well junction, so the drawn array holds more than this.
+By the charge that vret takes back at the entry, the extracted array with rf_pwrsw's own junctions held 0.84 pF on vdda between 0.6 and 1.2 V at tt before the reservoir (design run of the same deck). Its extracted wire capacitance on vdda is 199 fF, of which 26 fF is to ground and 113 fF to the storage nodes; the rest is the transistors. The extraction holds no n-well junction, so the drawn array holds more than this.
 
-At the entry, vdda gives its charge back into vret, about 0.6 pC from 1.32 V with a peak of 150 uA into vret at ff, 0 C (45 uA at tt), so the retention supply must sink current for some ns.
+At the entry, vdda gives its charge back into vret, about 2 pC from 1.32 V with the reservoir, so the retention supply must sink current for some hundred ns.
 
 ## Not run
 
-The droop of vdda under the header with both ports every cycle, the stretched-clock run at 30 us periods and the whole-macro wake bench need rf_pwrseq and the top level, and were not run here. No mismatch samples were run.
+No mismatch samples were run on rf_pwrsw. The droop under writes, the run with 30 us clock periods and the macro's wake-up are whole-macro runs, in CI and doc/records.md.
