@@ -68,7 +68,7 @@ pattern: all
 # RECORDED RUNS AND CROSSINGS, OUTSIDE CI
 # Each run leaves its folder and log under build/records/; doc/records.md keeps the results.
 RECORDS := build/records
-CROSSING_BENCHES := cell_write rdcol_keeper rdcol_sense read_access pwrsw wake
+CROSSING_BENCHES := cell_write rdcol_keeper rdcol_sense read_access pwrsw
 
 records: all
 	mkdir -p $(RECORDS)
@@ -98,6 +98,10 @@ crossings: all
 	    | tee $(RECORDS)/crossing_snm_$$corner.log; \
 	  signoff sim signoff/rf_array.toml array_sleep --corner $$corner --samples 0 --out $(RECORDS)/crossing_array_sleep_$$corner 2>&1 \
 	    | tee $(RECORDS)/crossing_array_sleep_$$corner.log; done
+	# The wake bench's rows at ff are taken at 0 C, so its hot crossing names its temperature.
+	signoff sim $(CONFIG) wake --corner ss --samples 0 --out $(RECORDS)/crossing_wake_ss 2>&1 | tee $(RECORDS)/crossing_wake_ss.log
+	signoff sim $(CONFIG) wake --corner ff --at temp=70 --at vdd=1.08 --samples 0 --out $(RECORDS)/crossing_wake_ff_1v08_70c 2>&1 \
+	  | tee $(RECORDS)/crossing_wake_ff_1v08_70c.log
 
 # The vdd current of the power and sleep benches split by block; doc/records.md keeps the table.
 power-split: all

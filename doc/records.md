@@ -31,7 +31,7 @@ These runs are too long for CI, or lie outside its corners, so they are made by 
 | rf_pwrsw | pwrsw: header leakage; largest vret current while vdd ramps | 0.004 nA; 0.0001 uA | 13.5 nA; 0.010 uA | 50 nA and 1 uA or less |
 | rf_pwrseq, rf_pwrsw, whole macro | wake: wake-up cycles; vdda below vdd when slp falls; header inrush; droop with both ports; wrong bits | 1; 5.8 mV; 1.18 mA; 9.5 mV; 0 | 1; 0.08 mV; 1.77 mA; 10.1 mV; 0 | 1 cycle; 24 mV; 5 mA; 20 mV; 0 |
 
-The wake bench's ff crossing in `make crossings` ran at 0 C, because its rows at ff are taken at 0 C and signoff applied that temperature to the crossing too (1 cycle, 0.01 mV, 1.87 mA, 10.0 mV, 0 wrong bits at ff, 1.08 V, 0 C). The hot crossing was run again by hand, `signoff sim signoff/rf16x16.toml wake --corner ff --at temp=70 --at vdd=1.08 --samples 0`, on the decks of a49c61c, and the table gives that run.
+The wake bench's ff crossing first ran at 0 C, because its rows at ff are taken at 0 C and signoff applied that temperature to the crossing too (1 cycle, 0.01 mV, 1.87 mA, 10.0 mV, 0 wrong bits at ff, 1.08 V, 0 C). `make crossings` now names 70 C for it, and the table gives that run, `signoff sim signoff/rf16x16.toml wake --corner ff --at temp=70 --at vdd=1.08 --samples 0`, on the decks of a49c61c.
 
 The macro's only component of the kit other than transistors is the MIM reservoir on vdda (cap_cmim), which runs with the capacitor corner of each corner (cap_wcs at ss, cap_bcs at ff, so its low corner with fast transistors). The crossing of that capacitor against the transistors the other way round (its high corner with fast transistors, its low corner with slow ones) was not run. Its share is small: the switchover dip and the droop are set by the header's gate coupling and the array's own 0.84 pF as much as by the reservoir's 1.9 pF. The other resistors and capacitors are the estimated wire loads of the schematic periphery and the source impedances of the benches.
 
