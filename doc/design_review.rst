@@ -269,7 +269,7 @@ These were found by runs and a reading of the landed design (before the power mo
      - The pattern ran 14 minutes a corner against a time-out of 40, and CI took 129 CPU minutes, so a slower or shared machine timed out.
      - Nothing lands
      - Quiet stretches take a 2 ns largest step, pins are driven through a source impedance without kit buffers, reset ends in the first cycle, the wake bench runs at the one corner the pattern does not cover, and every bench's time-out is at least four times its run.
-     - Time-outs done: the pattern's is 100 minutes against 17.4 minutes a run. The CPU budget is not met: the run of .ci/run of a49c61c took 164.9 CPU minutes against 130, listed in signoff/pending as ci_cpu_budget, with the table in the README.
+     - Time-outs done: the pattern's is 100 minutes against at most 17.4 minutes a run. The CPU budget is not met: the run of .ci/run of 3622dbb took 154.6 CPU minutes against 130, listed in signoff/pending as ci_cpu_budget, with the table in the README.
    * - R10
      - The retention model marked a figure as a bound whenever any walk was censored, its 256-bit law was not stated, the TTE sweep ordered 0 C below 70 C at 0.4 V, and the weak-state selection was untested.
      - Untrustworthy figure

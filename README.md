@@ -32,7 +32,7 @@ Every analog block is hand-written SPICE of sg13_lv transistors. The control log
 
 ## Results
 
-Every transistor figure comes from ngspice with the kit's corner models. "Extracted" is the array extracted from its drawn layout with rf_ctrl (rf_pwrseq inside it) as routed by the flow and the other periphery as schematic; signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM, the retention model and the mismatch rows run on the schematic cell and blocks. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit a49c61c, on 8 cores, which ended in SIGNOFF PASS for both configurations.
+Every transistor figure comes from ngspice with the kit's corner models. "Extracted" is the array extracted from its drawn layout with rf_ctrl (rf_pwrseq inside it) as routed by the flow and the other periphery as schematic; signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM, the retention model and the mismatch rows run on the schematic cell and blocks. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 3622dbb, on 8 cores, which ended in SIGNOFF PASS for both configurations. The run of a49c61c before it, whose design and benches are the same, gave the same figures.
 
 | Row of the specification | Limit | Figure | Source | Corner | Run |
 |---|---|---|---|---|---|
@@ -145,22 +145,22 @@ While designing, one bench runs at one corner with `make sim BENCH=read_access C
 
 ## CPU time
 
-Measured on the run of .ci/run on a clean clone of commit a49c61c (8 cores, one ngspice thread a run, nothing else running on the machine). The total is the user and system time of the whole run, from /usr/bin/time. signoff's logs carry no CPU time, so each bench's figure is the wall time of its runs, from the time a deck was written to the time its log was last written, to the second. signoff ran at most one run a core, so that wall time is close to the CPU time. Each whole-macro run holds about 4,700 sg13_lv devices (1,776 of them in the routed rf_ctrl with rf_pwrseq), and the extracted array and the routed wires add about 8,200 capacitors.
+Measured on the run of .ci/run on a clean clone of commit 3622dbb (8 cores, one ngspice thread a run, nothing else running on the machine). The total is the user and system time of the whole run, from /usr/bin/time. signoff's logs carry no CPU time, so each bench's figure is the wall time of its runs, from the time a deck was written to the time its log was last written, to the second. signoff ran at most one run a core, so that wall time is close to the CPU time. Each whole-macro run holds about 4,700 sg13_lv devices (1,776 of them in the routed rf_ctrl with rf_pwrseq), and the extracted array and the routed wires add about 8,200 capacitors.
 
 | Bench | Runs | Wall time each | Total |
 |---|---|---|---|
-| pattern | 5 | 15.4 to 17.4 min | 83.0 min |
-| read_access | 2 | 2.0 min each | 4.1 min |
-| power, sleep, wake | 1 each | 3.4, 2.8 and 4.4 min | 10.6 min |
-| pwrsw | 5 | 0.8 to 0.9 min | 4.3 min |
-| snm | 1000 | under 1 s | 4.5 min (to the second, so a floor) |
-| tte | 400 | 1 to 5 s | 15.7 min |
-| cell_write | 400 | 1 to 4 s | 13.5 min |
-| rdcol_keeper, rdcol_sense | 200 each | 1 to 2 s | 7.9 min |
+| pattern | 5 | 15.1 to 16.6 min | 79.0 min |
+| read_access | 2 | 2.4 min each | 4.7 min |
+| power, sleep, wake | 1 each | 2.9, 2.9 and 4.1 min | 9.9 min |
+| pwrsw | 5 | 35 to 45 s | 3.5 min |
+| snm | 1000 | under 1 s | 5.1 min (to the second, so a floor) |
+| tte | 400 | 1 to 5 s | 15.0 min |
+| cell_write | 400 | 1 to 3 s | 10.6 min |
+| rdcol_keeper, rdcol_sense | 200 each | under 2 s | 6.4 min |
 | logic_bench, logic_flow | 1 each | about 1 s | under 0.1 min |
-| the four faults of signoff/rf16x16.toml | | | 4.3 min of wall time on 8 cores |
+| the four faults of signoff/rf16x16.toml | | | 4.5 min of wall time on 8 cores |
 | signoff/rf_array.toml: drc, lvs, pex, array_sleep, the missing-tap fault | | about 40 s in all | 0.7 min |
 
-The whole of .ci/run took 28.5 minutes and 164.9 CPU minutes (9,676 s of user and 216 s of system time), with 201 pytest tests passed and SIGNOFF PASS for rf16x16 and rf_array. This is over the budget of 130 CPU minutes, and it stays open in signoff/pending as ci_cpu_budget. On a machine 1.75 times slower it would take about 50 minutes on 8 cores, and on 2 cores about 83 minutes, but 144 minutes on 2 cores of the slower machine, over CI's 120.
+The whole of .ci/run took 27.0 minutes and 154.6 CPU minutes (9,055 s of user and 219 s of system time), with 201 pytest tests passed and SIGNOFF PASS for rf16x16 and rf_array. This is over the budget of 130 CPU minutes, and it stays open in signoff/pending as ci_cpu_budget. The run of a49c61c before it took 28.5 minutes and 164.9 CPU minutes with the same benches. On a machine 1.75 times slower the run would take about 47 minutes on 8 cores, and on 2 cores about 77 minutes, but about 135 minutes on 2 cores of the slower machine, over CI's 120.
 
 The pattern sets both the wall time and most of the CPU time. With the sequencer it has 56 cycles and a 400 ns retention with the clock stopped, against 58 cycles before, and a whole-macro Newton iteration costs about 20 % more than before the power modes (31 against 26 ms on one core). We cut what we could without easing a row: the quiet stretches take a 2 ns largest step (doc/notes/ngspice-quiet-step.md), the array's state is led by .nodeset, which made each iteration 36 % cheaper than .ic (doc/notes/bench-array-metastable-start.md), pins are driven without kit buffers, reset ends in the first cycle, the pattern requests sleep with its last access and drops a redundant read, and the wake bench runs at the one corner that the pattern does not cover. Running the eight simulations of CI side by side costs about 10 % against one at a time (82 against 74 s of device evaluation on a 40 ns cut of the pattern), so fewer cores would not cut the total. The first run of this version, with other runs of ours on the machine, took 34 minutes and 170 CPU minutes.

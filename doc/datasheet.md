@@ -113,7 +113,7 @@ rst_n low turns the header on, the retention switch off and ready low at once. I
 
 ## Results
 
-Every figure comes from ngspice with the kit's corner models, or from the retention model, as the table says. "Extracted" means the array extracted from its drawn layout with rf_ctrl and rf_pwrseq as the flow routed them (with the wire capacitance of each routed net) and the other periphery as schematic with wire loads at 0.25 fF/um; "schematic" means transistors with no layout. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit a49c61c; "recorded" runs are in doc/records.md. The figures of the power modes are in their section above.
+Every figure comes from ngspice with the kit's corner models, or from the retention model, as the table says. "Extracted" means the array extracted from its drawn layout with rf_ctrl and rf_pwrseq as the flow routed them (with the wire capacitance of each routed net) and the other periphery as schematic with wire loads at 0.25 fF/um; "schematic" means transistors with no layout. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 3622dbb; "recorded" runs are in doc/records.md. The figures of the power modes are in their section above.
 
 | Figure | Limit | Corner | Value | Source | Run |
 |---|---|---|---|---|---|
@@ -183,4 +183,4 @@ The array is 62.64 by 54.56 um: 16 rows of 16 cells of 3.69 by 3.41 um, and thre
 
 ![rf_array](plots/array_layout.png)
 
-The plots are drawn by doc/plots/make_plots.py from the run folders of signoff (snm at tt, nominal; read_access at ss, 0 C and wake at ff, 0 C, both of the CI run of a49c61c), the log of `make tte-sweep` and build/layout/rf_array.gds.
+The plots are drawn by doc/plots/make_plots.py from the run folders of signoff (snm at tt, nominal; read_access at ss, 0 C and wake at ff, 0 C, both of the CI run of 3622dbb), the log of `make tte-sweep` and build/layout/rf_array.gds.

@@ -49,7 +49,7 @@ The header's off level is taken as 0.9 vdd and the retention switch's as 0.2 vdd
 
 ## Results
 
-The figures below are from the pwrsw bench in CI (run of .ci/run on a clean clone of a49c61c), with the extracted rf_array and rf_pwrsw as schematic. vret_powerup_ua is the larger of the two directions; vret_out_ua and vret_in_ua give each.
+The figures below are from the pwrsw bench in CI (run of .ci/run on a clean clone of 3622dbb), with the extracted rf_array and rf_pwrsw as schematic. vret_powerup_ua is the larger of the two directions; vret_out_ua and vret_in_ua give each.
 
 | Figure | tt, 1.2 V, 25 C | ss, 1.08 V, 0 C | ff, 1.32 V, 70 C | sf, 1.08 V, 70 C | fs, 1.08 V, 70 C |
 |---|---|---|---|---|---|
