@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Types out the whole-macro benches pattern.sp, read_access.sp, sleep.sp, power.sp and wake.sp, the recorded
-benches, and the block benches array_sleep.sp, cell_write.sp, rdcol_keeper.sp and rdcol_sense.sp, beside this script."""
+benches, and the block benches array_sleep.sp, cell_write.sp, rdcol_keeper.sp, rdcol_sense.sp and pwrsw.sp, beside this script."""
 
 import argparse
 import csv
@@ -543,29 +543,132 @@ def wake():
     return bench
 
 
+def held_array(level):
+    """rf_array with every wordline and bitline held low through 1 kOhm, as the periphery holds them in
+    sleep, and each cell started in a checkerboard state at level."""
+    ports = [f"{name}{index}" for name in ("wwl", "rwl") for index in range(16)]
+    ports += [f"{name}{index}" for name in ("wbl", "wblb", "rbl") for index in range(BITS)]
+    lines = ["* LINES HELD LOW"] + [f"r{port} {port} 0 1k" for port in ports]
+    lines += ["", "* ARRAY", f"xarray {' '.join(ports)} vdda 0 rf_array", "", "* CHECKERBOARD"]
+    return lines + cell_states("xarray.", level, lambda row: CHECKERBOARD[(row + 1) % 2])
+
+
 def array_sleep():
     """rf_array alone at vret with every wordline and bitline held low, holding a checkerboard."""
     lines = ["rf_array sleep current at vret, wordlines and bitlines low, checkerboard held", GENERATED]
     lines.append(".include ../ip/rf_array.spice\n")
     lines.append("* SUPPLY")
-    lines.append("vvdda vdda 0 {vret}")
-
-    # The periphery holds every line low in sleep, here through 1 kOhm.
-    lines.append("\n* LINES HELD LOW")
-    ports = [f"{name}{index}" for name in ("wwl", "rwl") for index in range(16)]
-    ports += [f"{name}{index}" for name in ("wbl", "wblb", "rbl") for index in range(BITS)]
-    for port in ports:
-        lines.append(f"r{port} {port} 0 1k")
-
-    lines.append("\n* ARRAY")
-    lines.append(f"xarray {' '.join(ports)} vdda 0 rf_array")
-
-    # A symmetric latch would start from its metastable point, so the operating point starts every cell in a state.
-    lines.append("\n* CHECKERBOARD")
-    lines += cell_states("xarray.", "vret", lambda row: CHECKERBOARD[(row + 1) % 2])
-
+    lines.append("vvdda vdda 0 {vret}\n")
+    lines += held_array("vret")
     lines.append("\n" + array_current(20.0, 10.0, 20.0))
     return "\n".join(lines)
+
+
+# The switch's bench is written by hand but for the array it drives, which is typed out here.
+PWRSW_TITLE = 'rf_pwrsw switchover and power-up with the array on vdda, and its header leakage alone'
+PWRSW_HEAD = """
+.include ../ip/rf_array.spice
+.include ../ip/rf_pwrsw.spice
+
+* Gear at reltol 1e-3 keeps a run under a minute. trtol=1 keeps the steps short while vdda settles after the
+* entry, where the default tolerance let vdda fall 12 mV below vret in error. Trapezoidal integration rang there.
+.option klu method=gear reltol=1e-3 trtol=1
+
+* SUPPLIES
+* vdd falls after the wake-up, stays off, then ramps back in 10 us with vret present.
+vvdd vdd 0 pwl(0 {vdd} 425n {vdd} 525n 0 1u 0 11u {vdd})
+vvret vret 0 {vret}
+
+* SWITCH ENABLES
+* Entry at 5 ns and wake-up at 405 ns, each on one edge. hdr_en then follows vdd, as the sequencer holds it in reset.
+vs_hdr_en s_hdr_en 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 405n 0 405.1n {vdd} 425n {vdd} 525n 0 1u 0 11u {vdd})
+rs_hdr_en s_hdr_en a_hdr_en 1k
+xbuf_hdr_en hdr_en a_hdr_en vdd 0 sg13g2_buf_2
+vs_ret_en s_ret_en 0 pwl(0 0 5n 0 5.1n {vdd} 405n {vdd} 405.1n 0)
+rs_ret_en s_ret_en a_ret_en 1k
+xbuf_ret_en ret_en a_ret_en vdd 0 sg13g2_buf_2
+
+* SWITCH
+xsw hdr_en ret_en vdd vret vdda 0 rf_pwrsw"""
+PWRSW_TAIL = """
+* HEADER LEAKAGE
+* A second rf_pwrsw held in retention with vdda and vret both on vhold, so the retention switch has no
+* voltage across it and vhold takes the header's leakage alone.
+rs_hdr_en_leak a_hdr_en_leak 0 1k
+xbuf_hdr_en_leak hdr_en_leak a_hdr_en_leak vdd 0 sg13g2_buf_2
+rs_ret_en_leak a_ret_en_leak vdd 1k
+xbuf_ret_en_leak ret_en_leak a_ret_en_leak vdd 0 sg13g2_buf_2
+xleak hdr_en_leak ret_en_leak vdd held held 0 rf_pwrsw
+vhold held 0 {vret}
+
+.control
+save v(vdd) v(vret) v(vdda) v(hdr_en) v(xsw.hdr_gate) v(xsw.ret_gate) i(vvdd) i(vvret) i(vhold)
+tran 10p 11.2u 0 50n
+meas tran vdd_level find v(vdd) at=4n
+meas tran vret_level find v(vret) at=4n
+let half = vdd_level / 2
+let ready = vdd_level - 0.024
+let header_off = 0.9 * vdd_level
+let retention_off = 0.2 * vdd_level
+
+* HEADER LEAKAGE
+let i_hold = 1
+meas tran i_hold avg i(vhold) from=100n to=400n
+let header_leak_na = 1e9 * i_hold
+
+* ENTRY
+* Each gate's off level is 0.9 vdd for the header and 0.2 vdd for the retention switch, whose source sits at vret.
+let t_header_off = 1
+let t_retention_on = 0
+meas tran t_header_off when v(xsw.hdr_gate)=$&header_off rise=1 td=5n
+meas tran t_retention_on when v(xsw.ret_gate)=$&retention_off rise=1 td=5n
+let bbm_entry_ps = 1e12 * (t_retention_on - t_header_off)
+let vdda_retained = 0
+meas tran vdda_retained find v(vdda) at=404n
+let vdda_retained_mv = 1e3 * (vdda_retained - vret_level)
+
+* WAKE-UP
+let t_retention_off = 1
+let t_header_on = 0
+meas tran t_retention_off when v(xsw.ret_gate)=$&retention_off fall=1 td=404n
+meas tran t_header_on when v(xsw.hdr_gate)=$&header_off fall=1 td=404n
+let bbm_wake_ps = 1e12 * (t_header_on - t_retention_off)
+let t_enable = 0
+let t_ready = 1
+meas tran t_enable when v(hdr_en)=$&half rise=1 td=404n
+meas tran t_ready when v(vdda)=$&ready rise=1 td=404n
+let wake_rise_ns = 1e9 * (t_ready - t_enable)
+let i_vdd_peak = 0
+meas tran i_vdd_peak min i(vvdd) from=404n to=415n
+let peak_vdd_ma = -1e3 * i_vdd_peak
+
+* SHORTFALL
+* From the entry edge to the end of the wake-up, against the lower of the two supplies
+let vdda_low = 0
+meas tran vdda_low min v(vdda) from=5n to=415n
+let supply_low = (vdd_level + vret_level - abs(vdd_level - vret_level)) / 2
+let shortfall_mv = 1e3 * (supply_low - vdda_low)
+let switch_shortfall_mv = (shortfall_mv + abs(shortfall_mv)) / 2
+
+* POWER-UP
+* i(vvret) is positive into vret, so out of vret is its negative.
+let i_vret_low = -1
+let i_vret_high = 1
+meas tran i_vret_low min i(vvret) from=1u to=11u
+meas tran i_vret_high max i(vvret) from=1u to=11u
+let vret_out_ua = -1e6 * i_vret_low
+let vret_in_ua = 1e6 * i_vret_high
+let vret_powerup_ua = (abs(i_vret_low) + abs(i_vret_high) + abs(abs(i_vret_low) - abs(i_vret_high))) / 2 * 1e6
+
+print header_leak_na vret_powerup_ua vret_out_ua vret_in_ua switch_shortfall_mv shortfall_mv wake_rise_ns peak_vdd_ma bbm_entry_ps bbm_wake_ps vdda_retained_mv
+.endc
+"""
+
+
+def pwrsw():
+    """rf_pwrsw at its switchovers and at power-up with the extracted array on vdda, and its header alone."""
+    lines = [PWRSW_TITLE, GENERATED.rstrip("\n"), PWRSW_HEAD.rstrip("\n"), ""] + held_array("vdd")
+    return "\n".join(lines) + "\n" + PWRSW_TAIL.rstrip("\n")
 
 
 # BLOCK BENCHES UNDER MISMATCH
@@ -782,7 +885,8 @@ def stretched_retention():
 BENCHES = {"pattern": pattern, "read_access": read_access, "sleep": sleep, "power": power, "wake": wake}
 RECORDED_BENCHES = {"keeper_2us": keeper_2us, "reset_in_write": reset_in_write, "read_setup": read_setup,
                     "stretched_retention": stretched_retention, "output_hold": output_hold}
-BLOCK_BENCHES = {"array_sleep": array_sleep, "cell_write": cell_write, "rdcol_keeper": rdcol_keeper, "rdcol_sense": rdcol_sense}
+BLOCK_BENCHES = {"array_sleep": array_sleep, "cell_write": cell_write, "rdcol_keeper": rdcol_keeper, "rdcol_sense": rdcol_sense,
+                 "pwrsw": pwrsw}
 
 
 def main():

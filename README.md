@@ -117,7 +117,7 @@ While designing, one bench runs at one corner with `make sim BENCH=read_access C
 | `model` | the retention model's numba kernels, compiled ahead of time for a generic CPU |
 | `layout` | build/layout/rf_array.gds from layout/draw_array.py (never committed) |
 | `netlists` | ip/rf_array.spice and ip/rf16x16.spice from ip/make_netlists.py |
-| `benches` | the whole-macro decks (pattern, read_access, sleep, power, wake, and the recorded keeper_2us, reset_in_write, read_setup, output_hold and stretched_retention) and the block decks (array_sleep, cell_write, rdcol_keeper, rdcol_sense) from benches/make_benches.py; benches/pwrsw.sp and benches/snm.sp are hand-written |
+| `benches` | the whole-macro decks (pattern, read_access, sleep, power, wake, and the recorded keeper_2us, reset_in_write, read_setup, output_hold and stretched_retention) and the block decks (array_sleep, cell_write, rdcol_keeper, rdcol_sense, pwrsw) from benches/make_benches.py; benches/snm.sp is hand-written, and so are the switch's parts of pwrsw, kept in the generator |
 | `line-loads` | sizing/tables/line_loads.csv, the wire capacitance of every line of the drawn array from the extracted netlist that signoff simulates, which the block decks load their lines with |
 | `tables` | sizing/tables/gmid.csv and fo4.csv from sizing/tables.py |
 | `check-generated` | fails when a committed generated file differs from its generator |
@@ -137,7 +137,7 @@ While designing, one bench runs at one corner with `make sim BENCH=read_access C
 | rtl/, logic/ | rf_ctrl and the sequencer rf_pwrseq in SystemVerilog, their Yosys script, the script that writes SPICE from a netlist, the logic bench, and in flow/ the flow's configuration, constraints and timing scripts |
 | rf16x16/ | The hold-SNM measurement, and in retention/ the retention model: rate tables, numba kernels, the walk, the ngspice runs of the cell and the tte bench |
 | layout/ | The gdstk script that draws rf_bitcell and its tap column and tiles them into rf_array |
-| benches/ | The signoff benches (snm.sp and pwrsw.sp are hand-written, the others are generated), the configuration of the recorded runs, the script that splits a run's supply current by block, and, in blocks/, the design decks of each block |
+| benches/ | The signoff benches (snm.sp is hand-written, the others are generated), the configuration of the recorded runs, the script that splits a run's supply current by block, and, in blocks/, the design decks of each block |
 | sizing/ | The scripts and tables of gm/ID, leakage, gate capacitance, FO4 delay and the drawn array's line loads that every device size cites |
 | signoff/ | The two configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in cases/, and the planted faults in faults/ |
