@@ -161,6 +161,6 @@ Measured on the run of .ci/run on a clean clone of commit 3622dbb (8 cores, one 
 | the four faults of signoff/rf16x16.toml | | | 4.5 min of wall time on 8 cores |
 | signoff/rf_array.toml: drc, lvs, pex, array_sleep, the missing-tap fault | | about 40 s in all | 0.7 min |
 
-The whole of .ci/run took 27.0 minutes and 154.6 CPU minutes (9,055 s of user and 219 s of system time), with 201 pytest tests passed and SIGNOFF PASS for rf16x16 and rf_array. This is over the budget of 130 CPU minutes, and it stays open in signoff/pending as ci_cpu_budget. The run of a49c61c before it took 28.5 minutes and 164.9 CPU minutes with the same benches. On a machine 1.75 times slower the run would take about 47 minutes on 8 cores, and on 2 cores about 77 minutes, but about 135 minutes on 2 cores of the slower machine, over CI's 120.
+The whole of .ci/run took 27.0 minutes and 154.6 CPU minutes (9,055 s of user and 219 s of system time), with 201 pytest tests passed and SIGNOFF PASS for rf16x16 and rf_array. This is over the budget of 130 CPU minutes, and it stays open in signoff/pending as ci_cpu_budget. The run of a49c61c before it took 28.5 minutes and 164.9 CPU minutes with the same benches, and the run of e88d2aa after it, which changes only the generated-file line of the pwrsw deck, gave the same figures in 27.8 minutes and 162.6 CPU minutes. On a machine 1.75 times slower the run would take about 47 minutes on 8 cores, and on 2 cores about 77 minutes, but about 135 minutes on 2 cores of the slower machine, over CI's 120.
 
 The pattern sets both the wall time and most of the CPU time. With the sequencer it has 56 cycles and a 400 ns retention with the clock stopped, against 58 cycles before, and a whole-macro Newton iteration costs about 20 % more than before the power modes (31 against 26 ms on one core). We cut what we could without easing a row: the quiet stretches take a 2 ns largest step (doc/notes/ngspice-quiet-step.md), the array's state is led by .nodeset, which made each iteration 36 % cheaper than .ic (doc/notes/bench-array-metastable-start.md), pins are driven without kit buffers, reset ends in the first cycle, the pattern requests sleep with its last access and drops a redundant read, and the wake bench runs at the one corner that the pattern does not cover. Running the eight simulations of CI side by side costs about 10 % against one at a time (82 against 74 s of device evaluation on a 40 ns cut of the pattern), so fewer cores would not cut the total. The first run of this version, with other runs of ours on the machine, took 34 minutes and 170 CPU minutes.
