@@ -6,54 +6,12 @@ from pathlib import Path
 
 import gdstk
 
-ROWS = 16
-BITS = 16
-TAP_COLUMNS = (0, 8, 16)    # a tap column stands before these bit columns (16: after the last)
+from pitch import (ACTIV, ARRAY_HEIGHT, BOUNDARY, CELL_HEIGHT, CELL_LEFT, CELL_RIGHT, CELL_WIDTH, CONT, GATPOLY,
+                   METAL1, METAL2, METAL3, NWELL, NWELL_BOTTOM, PSD, RAIL_HALF, RBL_OFFSET, RBL_X, ROWS, RWL_TRACK,
+                   TAP_WIDTH, VDDA_RAIL, VDDA_STRAP_X, VIA1, VIA2, VSS_RAIL, VSS_STRAP_X, WBL_OFFSET, WBL_X,
+                   WBLB_OFFSET, WBLB_X, WWL_TRACK, box, column_x, contact, label, row_mirrored, via, wordline_y)
 
-# SG13G2 LAYERS (GDS layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-BOUNDARY = (189, 4)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
-
-# Everything below is in nm, on the 5 nm grid. x runs along the wordlines and y along the bitlines.
-# Rows mirror about y = 0 (vss) and y = CELL_HEIGHT (vdda), so neighbours share both rails and the n-well.
-CELL_LEFT, CELL_RIGHT = -1455, 2235       # 6T diffusion -1350 to 2130, 210 apart across the edge (Act.b)
-CELL_WIDTH = CELL_RIGHT - CELL_LEFT
-CELL_HEIGHT = 3410
-TAP_WIDTH = 1200
-VDDA_STRAP_X, VSS_STRAP_X = 300, 900      # Metal3, in each tap column
-
-# RAILS, TRACKS AND WELL EDGES
-RAIL_HALF = 150                           # 0.3 um rails, no wider, so that the wide-metal spacing never applies
-VDDA_RAIL = (CELL_HEIGHT - RAIL_HALF, CELL_HEIGHT + RAIL_HALF)
-VSS_RAIL = (-RAIL_HALF, RAIL_HALF)
-RWL_TRACK = (970, 1170)                   # Metal2
-WWL_TRACK = (2200, 2400)                  # Metal2
-NWELL_BOTTOM = 2340                       # 460 above the 6T diffusion, 460 below the PMOS diffusion
 PSD_BOTTOM = 2480                         # 320 below the PMOS gates (pSD.i)
-WBL_X, WBLB_X, RBL_X = -1200, 1980, 390   # bitline contacts and Metal3 tracks; rbl sits 1.6 um from each write bitline
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer[0], datatype=layer[1]))
-
-
-def contact(cell, x, y):
-    box(cell, CONT, x - 80, y - 80, x + 80, y + 80)
-
-
-def via(cell, layer, x, y):
-    box(cell, layer, x - 95, y - 95, x + 95, y + 95)
 
 
 def bitcell():
@@ -168,24 +126,6 @@ def tap():
     return cell
 
 
-def column_x():
-    """Left edge of every bit column and tap column, in nm."""
-    bits, taps, x = [], [], 0
-    for column in range(BITS + 1):
-        if column in TAP_COLUMNS:
-            taps.append(x)
-            x += TAP_WIDTH
-        if column < BITS:
-            bits.append(x)
-            x += CELL_WIDTH
-    return bits, taps, x
-
-
-def label(cell, layer, text, x, y, half_width, half_height):
-    box(cell, PIN[layer], x - half_width, y - half_height, x + half_width, y + half_height)
-    cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
-
-
 def array(library):
     cell_bit, cell_tap = bitcell(), tap()
     library.add(cell_bit, cell_tap)
@@ -194,7 +134,7 @@ def array(library):
 
     # Odd rows are mirrored about their lower edge, so row r spans r to r + 1 cell heights either way.
     for row in range(ROWS):
-        mirrored = row % 2 == 1
+        mirrored = row_mirrored(row)
         y = (row + 1) * CELL_HEIGHT if mirrored else row * CELL_HEIGHT
         for x in bits:
             top.add(gdstk.Reference(cell_bit, ((x - CELL_LEFT) / 1000, y / 1000), x_reflection=mirrored))
@@ -202,14 +142,13 @@ def array(library):
             top.add(gdstk.Reference(cell_tap, (x / 1000, y / 1000), x_reflection=mirrored))
 
     # PORTS
-    height = ROWS * CELL_HEIGHT
+    height = ARRAY_HEIGHT
     for column, x in enumerate(bits):
-        for name, offset in (("wbl", WBL_X), ("wblb", WBLB_X), ("rbl", RBL_X)):
-            label(top, METAL3, f"{name}{column}", x - CELL_LEFT + offset, height - 100, 100, 100)
+        for name, offset in (("wbl", WBL_OFFSET), ("wblb", WBLB_OFFSET), ("rbl", RBL_OFFSET)):
+            label(top, METAL3, f"{name}{column}", x + offset, height - 100, 100, 100)
     for row in range(ROWS):
-        base, sign = ((row + 1) * CELL_HEIGHT, -1) if row % 2 else (row * CELL_HEIGHT, 1)
-        for name, track in (("rwl", RWL_TRACK), ("wwl", WWL_TRACK)):
-            label(top, METAL2, f"{name}{row}", 100, base + sign * sum(track) // 2, 100, 100)
+        for name in ("rwl", "wwl"):
+            label(top, METAL2, f"{name}{row}", 100, wordline_y(row, name), 100, 100)
     label(top, METAL3, "vss", VSS_STRAP_X, height - 100, 100, 100)
     label(top, METAL3, "vdda", VDDA_STRAP_X, height - 100, 100, 100)
     library.add(top)
