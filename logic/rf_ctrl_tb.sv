@@ -17,13 +17,19 @@ module rf_macro_model (
   input  logic        slp,
   input  logic        hdr_en,
   input  logic        ret_en,
+  input  logic        rst_n,
   output logic [15:0] dout
 );
 
   // vdda floats for no more than 1 us, well inside the 2 to 5 us that leakage takes at ff, 70 C
   // to bring it below the retention voltage.
   localparam realtime FLOAT_LIMIT = 1000.0;
-  localparam realtime VDDA_RISE = 1.5;    // vret to vdd through the header at ss, 0 C
+  // The macro at ss, 1.08 V, 0 C: vdda reaches vdd - 24 mV this long after the edge that turns the header
+  // on, and slp falls this long after the falling clock edge, or after rst_n rises, that releases it. This
+  // bench has no delays, so the check at slp's fall adds the macro's own.
+  localparam realtime VDDA_RISE = 4.2;
+  localparam realtime SLP_FALL_DELAY = 1.1;
+  localparam realtime RESET_SLP_DELAY = 0.2;
 
   logic [15:0] mem [16];
   logic [15:0] sense;
@@ -131,9 +137,13 @@ module rf_macro_model (
     end
   end
 
+  realtime reset_rise = -1.0;
+  always @(posedge rst_n) reset_rise = $realtime;
+
   always @(negedge slp) begin
     #0.01;
-    if (hdr_en !== 1'b1 || $realtime - header_on < VDDA_RISE) begin
+    if (hdr_en !== 1'b1 ||
+        $realtime + ($realtime - reset_rise < 0.02 ? RESET_SLP_DELAY : SLP_FALL_DELAY) - header_on < VDDA_RISE) begin
       violations++;
       $display("%t: slp fell before vdda reached vdd", $realtime);
     end
@@ -191,10 +201,13 @@ module rf_ctrl_tb;
   // The gated clock of the sequencer's state and slp registers; the netlist names it with an
   // escaped identifier.
   wire clk_state;
+  wire [2:0] state_bits;
 `ifdef NETLIST
   assign clk_state = dut.\u_pwrseq.clk_state ;
+  assign state_bits = dut.\u_pwrseq.state ;
 `else
   assign clk_state = dut.u_pwrseq.clk_state;
+  assign state_bits = dut.u_pwrseq.state;
 `endif
 
   always @(posedge dut.clk_core) core_edges++;
@@ -220,6 +233,7 @@ module rf_ctrl_tb;
   sequencer_state_t state_before;         // the state at the last rising edge, before it moved
   logic        sleep_before;              // sleep at the last rising edge
   logic        expected_slp = 1'b0;       // the sequencer's slp register
+  logic        expected_ready = 1'b0;     // the sequencer's ready register
   bit          running = 1'b0;            // set once the first reset has been released
   int          reads_taken = 0;
   int          writes_taken = 0;
@@ -229,6 +243,7 @@ module rf_ctrl_tb;
   always @(negedge rst_n) begin
     expected_state = RESET;
     expected_slp = 1'b0;
+    expected_ready = 1'b0;
   end
 
   // A request is taken at a rising edge where ready was high, and the read comes before the
@@ -277,7 +292,10 @@ module rf_ctrl_tb;
   end
 
   always @(negedge clk)
-    if (rst_n) expected_slp = expected_state == ENTER2 || expected_state == RET;
+    if (rst_n) begin
+      expected_slp = expected_state == ENTER2 || expected_state == RET;
+      expected_ready = expected_state == ACTIVE;
+    end
 
   // dout is checked at the end of every cycle, once a read has given it a value.
   always @(posedge clk) begin
@@ -294,7 +312,7 @@ module rf_ctrl_tb;
     #0.5;
     if (running) begin
       checks++;
-      if (ready !== (rst_n && expected_state == ACTIVE) || hdr_en !== (expected_state != RET)
+      if (ready !== (rst_n && expected_ready) || hdr_en !== (expected_state != RET)
           || ret_en !== (expected_state == RET) || slp !== (expected_slp || (!rst_n && wr_en === 1'b0)))
         fail($sformatf("ready %b, hdr_en %b, ret_en %b, slp %b in %s", ready, hdr_en, ret_en, slp,
                        expected_state.name()));
@@ -325,6 +343,24 @@ module rf_ctrl_tb;
     checks++;
     if (wr_en !== 1'b0) fail("slp rose while wr_en was high");
     if (rst_n === 1'b1 && !(clk === 1'b0 && $realtime - clk_fall < 0.02)) fail("slp rose away from a falling edge");
+  end
+
+  // ONE BIT A SAMPLED STEP
+  // sleep may move inside the setup and hold window of the state register, so every step out of
+  // ACTIVE or RET, the two states that sample it, must move exactly one state bit. A flip-flop that
+  // then fails to capture leaves the old state, never a mixture of two.
+  logic [2:0] bits_before, moved;
+  int sampled_steps = 0;
+  always @(posedge clk_state) begin
+    bits_before = state_bits;
+    #0.01;
+    if (running && rst_n && state_bits !== bits_before && (state_before == ACTIVE || state_before == RET)) begin
+      checks++;
+      sampled_steps++;
+      moved = state_bits ^ bits_before;
+      if (moved != 3'b001 && moved != 3'b010 && moved != 3'b100)
+        fail($sformatf("state moved from %b to %b on a step that samples sleep", bits_before, state_bits));
+    end
   end
 
   // STIMULUS
@@ -551,12 +587,30 @@ module rf_ctrl_tb;
     read_all();
     idle(2);
 
+    // SHORT RESET IN RETENTION
+    // rst_n low for 5 ns with the clock held: slp falls as rst_n rises, which the datasheet allows
+    // once the low time covers vdda's rise.
+    sleep = 1'b1;
+    repeat (4) random_cycle();
+    @(negedge clk);
+    clock_held = 1'b1;
+    #(PAUSE / 4) rst_n = 1'b0;
+    sleep = 1'b0;
+    #5.0 rst_n = 1'b1;
+    #(PAUSE / 4) clock_held = 1'b0;
+    settle();
+    read_all();
+    idle(2);
+
     // The array itself against the reference, row by row, and the wordline pulses against the
     // requests taken
     check_array();
     checks += 2;
     if (macro.writes != writes_taken) fail($sformatf("%0d write pulses for %0d writes", macro.writes, writes_taken));
     if (macro.reads != reads_taken) fail($sformatf("%0d read pulses for %0d reads", macro.reads, reads_taken));
+
+    checks++;
+    if (sampled_steps < 4) fail($sformatf("only %0d steps out of ACTIVE or RET were seen", sampled_steps));
 
     failures += macro.violations;
     $display("checks = %0d", checks);

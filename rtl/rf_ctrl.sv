@@ -23,6 +23,7 @@ module rf_ctrl (
 );
 
   logic clk_core;                 // about 50 clock pins, 120 fF
+  logic active;                   // the sequencer is in ACTIVE, as ready tells the pins
   logic slp_state;
   logic slp_core;
   logic awake;
@@ -36,7 +37,7 @@ module rf_ctrl (
 
   // POWER-MODE SEQUENCER
   rf_pwrseq u_pwrseq (
-    .clk, .rst_n, .sleep, .clk_core, .slp_state, .ready, .hdr_en, .ret_en
+    .clk, .rst_n, .sleep, .clk_core, .slp_state, .active, .ready, .hdr_en, .ret_en
   );
 
   // SLEEP CLAMPS
@@ -54,11 +55,11 @@ module rf_ctrl (
   always_latch
     if (!clk_core) ra = raddr;
 
-  // ren is latched with ready, so a ren left high while the macro was not ready never starts
+  // ren is latched with active, so a ren left high while the macro was not ready never starts
   // a read.
   always_latch
     if (!rst_n)         ren_l = 1'b0;
-    else if (!clk_core) ren_l = ren & ready;
+    else if (!clk_core) ren_l = ren & active;
 
   // READ CLOCK GATE
   // ren_l only moves while clk_core is low, so the gate output is clean.
@@ -88,7 +89,7 @@ module rf_ctrl (
 
   always_ff @(posedge clk_core or negedge rst_n)
     if (!rst_n) wen_r <= 1'b0;
-    else        wen_r <= wen & ready;
+    else        wen_r <= wen & active;
 
   // WRITE LATCHES
   always_latch

@@ -6,22 +6,26 @@ module rf_pwrseq (
   input  logic sleep,
   output logic clk_core,
   output logic slp_state,
+  output logic active,
   output logic ready,
   output logic hdr_en,
   output logic ret_en
 );
 
-  typedef enum logic [3:0] {
-    RESET  = 4'b0000,
-    ACTIVE = 4'b0001,
-    ENTER1 = 4'b0010,
-    ENTER2 = 4'b0100,
-    RET    = 4'b1000
+  // Each step that samples sleep moves exactly one bit (ACTIVE to ENTER1 bit 1, RET to ACTIVE
+  // bit 2), so a sleep edge inside the setup and hold window leaves either the old state or the
+  // new one, never a mixture. Bit 2 is the retention switch itself.
+  typedef enum logic [2:0] {
+    RESET  = 3'b000,
+    ACTIVE = 3'b001,
+    ENTER1 = 3'b011,
+    ENTER2 = 3'b010,
+    RET    = 3'b101
   } state_t;
 
-  // Kept one-hot, so that ready and the switch enables are register bits and never glitch.
   (* fsm_encoding = "none" *) state_t state;
   state_t state_next;
+  logic ready_state;              // ready, taken from the settled state at the falling edge
 
   logic clk_seq;                  // state clock gate and run latch
   logic clk_state;                // four state flip-flops and the slp flip-flop
@@ -70,6 +74,14 @@ module rf_pwrseq (
     if (!rst_n) slp_state <= 1'b0;
     else        slp_state <= state == ENTER2 || state == RET;
 
+  // READY
+  // A register of its own at the falling edge, so that the pin never samples sleep and stays a
+  // register bit. It rises half a cycle after the edge that enters ACTIVE and falls half a
+  // cycle after E0, so every rising edge sees it as active, which takes the requests there.
+  always_ff @(negedge clk_state or negedge rst_n)
+    if (!rst_n) ready_state <= 1'b0;
+    else        ready_state <= state == ACTIVE;
+
   // CORE CLOCK GATE
   // run moves only while clk is low, so clk_core is clean. It stops low after the high
   // phase of E2 and runs again from W1. The NAND2 and inv_8 take the place of a buf_8 and
@@ -80,11 +92,15 @@ module rf_pwrseq (
   (* keep *) sg13g2_nand2_2 u_clk_nand (.Y(clk_core_b), .A(clk), .B(run));
   (* keep *) sg13g2_inv_8   u_clk_inv  (.Y(clk_core), .A(clk_core_b));
 
+  // The requests are taken in ACTIVE. One bit moves on entering or leaving it, so the decode
+  // never mixes two states, and it is sampled only at edges, where it has settled.
+  assign active = state == ACTIVE;
+
   // OUTPUTS
   // ready: user flip-flop, wire and the two request gates, about 11 fF.
   // hdr_en, ret_en: one rf_pwrsw input each and 20 um of wire, about 8 fF.
-  (* keep *) sg13g2_buf_2 u_ready_buf (.X(ready),  .A(state[0]));
-  (* keep *) sg13g2_inv_2 u_hdr_inv   (.Y(hdr_en), .A(state[3]));
-  (* keep *) sg13g2_buf_2 u_ret_buf   (.X(ret_en), .A(state[3]));
+  (* keep *) sg13g2_buf_2 u_ready_buf (.X(ready),  .A(ready_state));
+  (* keep *) sg13g2_inv_2 u_hdr_inv   (.Y(hdr_en), .A(state[2]));
+  (* keep *) sg13g2_buf_2 u_ret_buf   (.X(ret_en), .A(state[2]));
 
 endmodule

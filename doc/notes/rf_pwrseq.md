@@ -14,19 +14,23 @@ Three outputs follow slp, so the subcircuit's pin order is clk rst_n sleep ren r
 | hdr_en | out | sg13g2_inv_2 | 8 fF (rf_pwrsw input, 20 um of wire) | Header of vdda on |
 | ret_en | out | sg13g2_buf_2 | 8 fF (as above) | Retention switch of vdda on |
 
-ready also gates the requests inside rf_ctrl, which adds about 4 fF to its net. It has an output delay of 1.5 ns in the constraints, the same wiring budget as the inputs.
+ready leaves a flip-flop of its own at the falling edge, and has an output delay of 1.5 ns in the constraints, the same wiring budget as the inputs.
 
 ## States
 
-The state register is one-hot and never re-encoded, so ready and the two switch enables come straight from register bits and cannot glitch. hdr_en and ret_en come from one bit through an inverter and a buffer, so they are never requested together, whatever sleep does. rf_pwrsw does the break-before-make itself.
+The state register has three bits, and each step that samples sleep moves exactly one of them: ACTIVE to ENTER1 moves bit 1, and RET to ACTIVE moves bit 2. sleep comes from the always-on domain and may move inside the register's setup and hold window, and a flip-flop that then fails to capture, or resolves late, leaves either the old state or the new one. With the former one-hot code, leaving RET moved two bits through two gates, and a late sleep edge could leave 1001: ready high with the array still on vret, and the requests of one cycle executed there. A synchroniser on sleep would have cost the one-cycle wake-up.
 
-| State | Register | ready | hdr_en | ret_en | Next state at a rising edge |
+hdr_en and ret_en come from bit 2 alone through an inverter and a buffer, so they are never requested together, whatever sleep does. That holds at the bit. At every wake-up the two gates' outputs cross, both above vdd/2 for 33 to 82 ps (the inv_2 falls while the buf_2 rises; runs of the design review of the power modes as built), so the logic bench's assertion that they are never high together holds only at zero delay; rf_pwrsw's own interlock, which turns each switch on only once the other's gate is at its off level, keeps the switches apart.
+
+ready is a register of its own at the falling edge, which takes state == ACTIVE, so the pin never samples sleep either and stays a register bit. It rises half a cycle after W0 (or after the first edge after reset) and falls half a cycle after E0, so every rising edge sees it as the requests there are treated. Inside rf_ctrl the requests are gated by active, the decode of state == ACTIVE, which settles at the rising edge as the one-hot bit did; it moves one bit on entering or leaving ACTIVE, so it never mixes two states.
+
+| State | Register | ready (after the falling edge) | hdr_en | ret_en | Next state at a rising edge |
 |---|---|---|---|---|---|
-| RESET | 0000 | 0 | 1 | 0 | ACTIVE |
-| ACTIVE | 0001 | 1 | 1 | 0 | ENTER1 if sleep, else ACTIVE |
-| ENTER1 | 0010 | 0 | 1 | 0 | ENTER2 |
-| ENTER2 | 0100 | 0 | 1 | 0 | RET |
-| RET | 1000 | 0 | 0 | 1 | RET if sleep, else ACTIVE |
+| RESET | 000 | 0 | 1 | 0 | ACTIVE |
+| ACTIVE | 001 | 1 | 1 | 0 | ENTER1 if sleep, else ACTIVE |
+| ENTER1 | 011 | 0 | 1 | 0 | ENTER2 |
+| ENTER2 | 010 | 0 | 1 | 0 | RET |
+| RET | 101 | 0 | 0 | 1 | RET if sleep, else ACTIVE |
 
 Any other code returns to ACTIVE at the next edge.
 
@@ -36,16 +40,16 @@ E0 is the rising edge that samples sleep high in ACTIVE, and W0 the one that sam
 
 | Edge | State after it | Requests sampled there | ready after it | slp | hdr_en, ret_en | clk_core |
 |---|---|---|---|---|---|---|
-| E0 | ENTER1 | executed | low | low | 1, 0 | runs |
+| E0 | ENTER1 | executed | low from the falling edge after E0 | low | 1, 0 | runs |
 | E1 | ENTER2 | ignored | low | rises at the falling edge after E1 | 1, 0 | runs |
 | E2 | RET | ignored | low | high | 0, 1 from E2 | rises at E2, then held low |
 | RET, sleep high | RET | ignored | low | high | 0, 1 | held low |
-| W0 | ACTIVE | ignored | high | falls at the falling edge after W0 | 1, 0 from W0 | held low |
+| W0 | ACTIVE | ignored | high from the falling edge after W0 | falls at the falling edge after W0 | 1, 0 from W0 | held low |
 | W1 | ACTIVE (ENTER1 if sleep) | executed | high (low if sleep) | low | 1, 0 | runs |
 
 The write sampled at E0 ends a replica delay after E1, about 3 ns before slp rises at 125 MHz. The clock may stop from E2 on. sleep sampled high at W1 starts a new entry with W1 as E0.
 
-Requests are gated by ready. wen is registered as wen & ready at the rising edge, and ren is latched as ren & ready while clk_core is low, so each takes ready as it was before the edge. The replica NAND3 and the read clock gate take the inverted slp register, and precharge is held off by slp (pre_b = clk_core | le | slp).
+Requests are gated by active. wen is registered as wen & active at the rising edge, and ren is latched as ren & active while clk_core is low, so each takes the state as it was before the edge. The replica NAND3 and the read clock gate take the inverted slp register, and precharge is held off by slp (pre_b = clk_core | le | slp).
 
 ## Core clock gate
 
@@ -55,7 +59,7 @@ The gate is slower than the buf_8 it replaces. On the routed rf_ctrl with its wi
 
 ## Sequencer clock gate
 
-The sequencer's clock buffer (u_seq_clk_buf, a buf_2 on clk) drives only the run latch and a kit clock-gate cell, u_state_clk_gate (sg13g2_lgcp_1), whose output clk_state clocks the four state flip-flops at its rising edge and the slp flip-flop at its falling edge. The gate's enable is run OR NOT sleep. Both the run latch and the gate's latch are transparent while clk is low, so the gate takes state != RET OR NOT sleep at the rising edge, and the enable is low exactly when the state is RET and sleep is high. There the state register would take RET again and the slp register 1, which it holds since the falling edge after E1, so clk_state stays low and neither sees an edge. The enable is high in the low phase before W0, so W0 and the falling edge after it reach both registers as before; the sequence and the outputs do not change.
+The sequencer's clock buffer (u_seq_clk_buf, a buf_2 on clk) drives only the run latch and a kit clock-gate cell, u_state_clk_gate (sg13g2_lgcp_1), whose output clk_state clocks the three state flip-flops at its rising edge and the slp and ready flip-flops at its falling edge. The gate's enable is run OR NOT sleep. Both the run latch and the gate's latch are transparent while clk is low, so the gate takes state != RET OR NOT sleep at the rising edge, and the enable is low exactly when the state is RET and sleep is high. There the state register would take RET again and the slp register 1, which it holds since the falling edge after E1, so clk_state stays low and neither sees an edge. The enable is high in the low phase before W0, so W0 and the falling edge after it reach both registers as before; the sequence and the outputs do not change.
 
 - sleep is sampled by the gate's latch at the same rising edge as by the state register, so it keeps the setup and hold of a synchronous input and may move freely only while the clock is stopped. A pulse that rises or falls in a high phase acts at the next rising edge, as before.
 - Clock stopped low in RET: the latch is open, the enable follows sleep, and the first rising edge after sleep falls is W0. Clock stopped high: the latch holds, and the enable takes sleep in the next low phase.
