@@ -1,5 +1,7 @@
+import functools
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -63,7 +65,8 @@ def test_a_written_rate_table_reads_back(tmp_path):
     cell = rates.read_rates(rate_file(tmp_path))
     reference, _, _ = rates.subthreshold_cell(0.2, 70, CAPACITANCE, points_per_supply=4, margin=1)
     assert np.allclose(cell.table, reference.table, atol=1e-6)
-    assert np.allclose(cell.capacitance, CAPACITANCE)
+    # in fF with no absolute tolerance, which any femtofarad matrix would meet in F
+    np.testing.assert_allclose(cell.capacitance * 1e15, CAPACITANCE * 1e15, rtol=1e-5, atol=0)
 
 
 @pytest.mark.parametrize("name, change, message", [
@@ -118,6 +121,26 @@ def test_steps_of_10_and_20_mv_agree():
     assert log_ratio(fine.mean_s, coarse.mean_s) < math.log(1.5)
 
 
+def test_the_walk_leaves_the_saddle_at_the_rate_of_the_coupled_capacitance():
+    # At the saddle the node difference grows against the differential capacitance, C + 2 Cc
+    # per node pair (80 of 60 and 20 here, 40 with the coupling's sign flipped), so the time to
+    # fall from -5 to -50 mV there follows the sign of the coupling. Nodes of 6 fF keep the noise
+    # under a millivolt, so the walks follow the mean drift, integrated here with the matrix as given.
+    capacitance = CAPACITANCE * 100
+    cell = rates.subthreshold_cell(0.2, 70, capacitance)[0]
+    latch = model.Latch(cell, 0.2)
+    walker = walk.Walker(latch, Q, walk.Settings(), 1)
+    start = latch.quasi_static(Q, 0.0) + np.array([-0.0025, 0.0025])
+    inverse = np.linalg.inv(capacitance)
+    v, drift_time = start.copy(), 0.0
+    while v[0] - v[1] > -0.05:
+        v = v + walker.dt * inverse @ latch.currents(v)
+        drift_time += walker.dt
+    walks = [walker.attempt(start, -0.05, math.inf, seed, budget=1, step_limit=100_000) for seed in range(16)]
+    assert all(crossed for crossed, _, _, _ in walks)
+    assert np.mean([walked for _, _, walked, _ in walks]) == pytest.approx(drift_time, rel=0.2)
+
+
 @pytest.mark.parametrize("sign, weak", [(1, Q), (-1, QB)])
 def test_reversed_mismatch_flips_the_other_node(sign, weak):
     # A weaker pull-up on q and pull-down on qb weaken the state q = 1, so q is the node that falls.
@@ -146,6 +169,34 @@ def test_a_censored_stage_chains_its_bound():
     bound = 200 / -math.log(0.05)
     assert walk.chain(stages, 0.0) == pytest.approx(bound)
     assert walk.censored_probability(200, 3) == pytest.approx(-math.log(0.05 / 3) / 200)
+
+
+# A censored stage of a chain with k of them takes M + 1 = B / -ln(0.05 / k) and no walked time;
+# a censored first stage takes its walked time over -ln(0.05 / k).
+
+def test_two_censored_stages_take_the_bound_for_two():
+    stages = [walk.Stage(4, 4, 8.0), walk.Stage(100, 0, 50.0), walk.Stage(10, 5, 5.0), walk.Stage(200, 0, 30.0)]
+    # t1 = 2; t2 = 100 / ln 40 t1 = 54.217; t3 = 2 t2 + 1 = 109.434; t4 = 200 / ln 40 t3 = 5933.3
+    t2 = 100 / math.log(40) * 2
+    assert walk.chain(stages, 0.0) == pytest.approx(200 / math.log(40) * (2 * t2 + 1), rel=1e-12)
+    assert walk.chain(stages, 0.0) == pytest.approx(5933.3, rel=1e-4)
+
+
+def test_three_censored_stages_take_the_bound_for_three():
+    stages = [walk.Stage(100, 0, 9.0), walk.Stage(6, 2, 4.0), walk.Stage(50, 0, 1.0), walk.Stage(300, 0, 7.0)]
+    # from t0 = 3: t1 = 100 / ln 60 t0 = 73.27; t2 = 3 t1 + 2 = 221.82; t3 = 50 / ln 60 t2 = 2708.9;
+    # t4 = 300 / ln 60 t3 = 1.9849e5
+    t1 = 100 / math.log(60) * 3
+    assert walk.chain(stages, 3.0) == pytest.approx(300 / math.log(60) * 50 / math.log(60) * (3 * t1 + 2), rel=1e-12)
+    assert walk.chain(stages, 3.0) == pytest.approx(1.9849e5, rel=1e-4)
+
+
+def test_a_censored_first_stage_counts_with_a_later_one():
+    stages = [walk.Stage(0, 0, 1000.0), walk.Stage(3, 1, 2.0), walk.Stage(100, 0, 20.0)]
+    # t1 = 1000 / ln 40 = 271.08; t2 = 3 t1 + 2 = 815.25; t3 = 100 / ln 40 t2 = 22100
+    t1 = 1000 / math.log(40)
+    assert walk.chain(stages, 0.0) == pytest.approx(100 / math.log(40) * (3 * t1 + 2), rel=1e-12)
+    assert walk.chain(stages, 0.0) == pytest.approx(22100, rel=1e-4)
 
 
 @pytest.mark.parametrize("stages", [1, 3, 7])
@@ -234,7 +285,7 @@ def test_a_walk_with_no_censored_stage_is_an_estimate():
     # t1 = 1, t2 = 2 t1 + 1, t3 = 2 t2 + 1
     assert result.mean_s == pytest.approx(7.0)
     assert (result.bound, result.censored_stages, result.stages, result.levels) == (False, 0, 3, 3)
-    assert bench.bound_line(result) == "The time to error is an estimate: 0 of 3 stages censored."
+    assert bench.bound_line(result) == "The time to error is an estimate: 0 of 3 stages censored, 3 crossed, each a single draw."
 
 
 def test_a_censored_stage_makes_a_bound():
@@ -244,7 +295,41 @@ def test_a_censored_stage_makes_a_bound():
     assert (result.bound, result.censored_stages, result.stages) == (True, 1, 3)
     assert result.array_p10_s == pytest.approx(EXPONENTIAL_ARRAY_P10 * result.mean_s, rel=1e-4)
     assert result.cell_p10_s == pytest.approx(EXPONENTIAL_CELL_P10 * result.mean_s, rel=1e-4)
-    assert "lower bound: 1 of 3 stages censored" in bench.bound_line(result)
+    assert bench.bound_line(result) == ("The time to error is a lower bound: 1 of 3 stages censored and bounded "
+                                        "together at 95%, 2 crossed, each a single draw.")
+
+
+def test_two_censored_stages_of_a_walk_make_a_bound_for_two():
+    result = scripted_walker([CROSS, CENSOR, CENSOR]).run()
+    # t1 = 1; each censored stage takes M + 1 = 100 / ln 40
+    assert result.mean_s == pytest.approx((100 / math.log(40)) ** 2)
+    assert (result.bound, result.censored_stages, result.stages) == (True, 2, 3)
+    figures = bench.tte_figures(result)
+    assert (figures["tte_is_bound"], figures["tte_censored_stages"], figures["tte_crossed_stages"]) == (1, 2, 1)
+    assert bench.bound_line(result) == ("The time to error is a lower bound: 2 of 3 stages censored and bounded "
+                                        "together at 95%, 1 crossed, each a single draw.")
+
+
+FIRST_CENSORED = (False, 0, 1000.0)   # the first stage's steps used up; it has no loop exits
+
+
+def test_a_walk_censored_at_every_stage_says_so():
+    result = scripted_walker([FIRST_CENSORED, CENSOR, CENSOR]).run()
+    # t1 = 1000 / ln 60, then two stages of M + 1 = 100 / ln 60
+    assert result.mean_s == pytest.approx(1000 * 100 ** 2 / math.log(60) ** 3)
+    assert (result.bound, result.censored_stages, result.stages) == (True, 3, 3)
+    figures = bench.tte_figures(result)
+    assert (figures["tte_is_bound"], figures["tte_censored_stages"], figures["tte_crossed_stages"]) == (1, 3, 0)
+    assert bench.bound_line(result).endswith("Every stage walked is censored, so the figure is set by the walk's "
+                                             "settings and time step, not by any crossing.")
+
+
+def test_a_walk_with_a_crossed_stage_is_not_censored_at_every_stage():
+    result = scripted_walker([FIRST_CENSORED, CROSS, CENSOR]).run()
+    # t1 = 1000 / ln 40, t2 = 2 t1 + 1, t3 = 100 / ln 40 t2
+    assert result.mean_s == pytest.approx(100 / math.log(40) * (2 * 1000 / math.log(40) + 1))
+    assert bench.tte_figures(result)["tte_crossed_stages"] == 1
+    assert "Every stage walked" not in bench.bound_line(result)
 
 
 def test_a_stage_censored_in_one_walk_and_crossed_in_another_is_no_bound():
@@ -260,8 +345,8 @@ def test_a_stage_censored_in_one_walk_and_crossed_in_another_is_no_bound():
 def test_a_walk_stopped_short_of_the_flip_is_a_bound():
     result = scripted_walker([CROSS] * 3 + [CROSS, CENSOR], walks=2, stop_years=0).run()
     assert (result.bound, result.censored_stages, result.stages, result.levels) == (True, 0, 2, 3)
-    assert bench.bound_line(result) == ("The time to error is a lower bound: 0 of 2 stages censored, "
-                                        "walk stopped at level 2 of 3.")
+    assert bench.bound_line(result) == ("The time to error is a lower bound: 0 of 2 stages censored, 2 crossed, "
+                                        "each a single draw, walk stopped at level 2 of 3.")
 
 
 @pytest.mark.parametrize("exits, lognormal_is_smaller", [((0, 1, 2), False), ((0, 30, 3000), True)])
@@ -353,7 +438,7 @@ def test_capacitance_and_noise_of_a_known_rc_network(tmp_path):
     state = runs.hold_state()
     capacitance = runs.capacitance(state)
     expected = np.array([[1.5e-15, -0.5e-15], [-0.5e-15, 2.5e-15]])
-    assert np.allclose(capacitance, expected, rtol=0.01)
+    np.testing.assert_allclose(capacitance * 1e15, expected * 1e15, rtol=0.01, atol=0)
 
     conductance = np.diag([1 / 100e3, 1 / 50e3])
     sources = np.diag(4 * BOLTZMANN * (70 + 273.15) * np.diag(conductance))
@@ -392,6 +477,101 @@ def test_the_bench_fails_on_a_cell_that_does_not_hold(tmp_path):
     assert "does not hold q = 1" in done.stderr
 
 
+# THE BENCH ON A SYNTHETIC CELL
+# The ngspice runs of the bench are replaced by a latch of Eq. 2 devices, whose currents go through
+# a rate file as ngspice's would, so that bench.main and bench.run run their own code in seconds.
+
+BENCH_SUPPLY = 0.12
+BENCH_CAPACITANCE = np.array([[60e-18, -20e-18], [-20e-18, 75e-18]])
+MISMATCH = np.array([0.02, 0, 0, 0, 0.02, 0])
+
+
+class SyntheticRuns:
+    def __init__(self, shift, folder, header, netlist, supply, temperature_c):
+        assert (supply, temperature_c) == (BENCH_SUPPLY, 70.0)
+        self.cell, self.currents, self.grid = rates.subthreshold_cell(supply, temperature_c, BENCH_CAPACITANCE,
+                                                                      threshold_shift=tuple(shift))
+
+    def fitted_cell(self, rate_file):
+        rates.write_rates(rate_file, 70, BENCH_SUPPLY, self.grid, BENCH_CAPACITANCE, np.ones(6), self.currents)
+        return rates.read_rates(rate_file), None
+
+    def noise(self, node):
+        latch = model.Latch(self.cell, BENCH_SUPPLY)
+        frequencies = np.logspace(3, 13, 201)
+        return frequencies, latch.node_spectrum(latch.hold_state(Q), frequencies)[:, {"q": Q, "qb": QB}[node]]
+
+    def butterfly(self, supply, points=150):
+        return model.Latch(self.cell, supply).butterfly(points)
+
+
+def bench_output(monkeypatch, capsys, folder, shift, settings=None):
+    """What bench.main prints on the synthetic cell: its text and its figures."""
+    monkeypatch.setattr(bench, "CellRuns", functools.partial(SyntheticRuns, shift))
+    if settings:
+        monkeypatch.setattr(bench, "run", functools.partial(bench.run, settings=settings))
+    for name, value in (("SIGNOFF_DIR", str(folder)), ("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_VRET", str(BENCH_SUPPLY)), ("SIGNOFF_TEMP", "70"), ("SIGNOFF_SEED", "5")):
+        monkeypatch.setenv(name, value)
+    assert bench.main() == 0
+    text = capsys.readouterr().out
+    return text, {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+@pytest.mark.parametrize("sign, weak", [(1, Q), (-1, QB)])
+def test_the_bench_walks_and_prints_the_state_with_the_smaller_eye(monkeypatch, capsys, tmp_path, sign, weak):
+    # Walked alone, the weak state flips in 1e-2 s or less and the strong one in over 1e3 s; at
+    # this supply both walks of the weak state reach the flip with no censored stage.
+    text, figures = bench_output(monkeypatch, capsys, tmp_path, MISMATCH * sign)
+    latch = model.Latch(rates.read_rates(tmp_path / "rates.txt"), BENCH_SUPPLY)
+    results = {high: walk.Walker(latch, high, walk.Settings(), 5).run() for high in (Q, QB)}
+    assert results[weak].mean_s < results[1 - weak].mean_s / 1e4
+    assert figures["tte_weak_state"] == (1 if weak == Q else 0)
+    assert figures["tte_mean_years"] * walk.SECONDS_PER_YEAR == pytest.approx(results[weak].mean_s, rel=1e-5)
+    assert figures["tte_p10_256_years"] * walk.SECONDS_PER_YEAR == pytest.approx(results[weak].array_p10_s, rel=1e-5)
+    assert not results[weak].bound
+    assert (figures["tte_is_bound"], figures["tte_censored_stages"]) == (0, 0)
+    assert figures["tte_crossed_stages"] == figures["tte_stages"] == figures["tte_levels"] == results[weak].levels
+    assert "The time to error is an estimate: 0 of" in text
+
+
+def test_the_bench_prints_a_bound_where_its_first_stage_is_censored(monkeypatch, capsys, tmp_path):
+    # One step of the first stage cannot fall 10 mV, so its rate is bounded by the time of that step.
+    settings = walk.Settings(first_stage_steps=1)
+    text, figures = bench_output(monkeypatch, capsys, tmp_path, MISMATCH, settings)
+    latch = model.Latch(rates.read_rates(tmp_path / "rates.txt"), BENCH_SUPPLY)
+    result = walk.Walker(latch, Q, settings, 5).run()
+    assert result.bound and result.censored_stages >= 1
+    assert figures["tte_is_bound"] == 1
+    assert figures["tte_censored_stages"] == result.censored_stages
+    assert figures["tte_crossed_stages"] == result.stages - result.censored_stages
+    assert figures["tte_mean_years"] * walk.SECONDS_PER_YEAR == pytest.approx(result.mean_s, rel=1e-5)
+    assert "The time to error is a lower bound:" in text
+
+
+def test_the_bench_prints_the_capacitances_in_ff(monkeypatch, capsys, tmp_path):
+    _, figures = bench_output(monkeypatch, capsys, tmp_path, MISMATCH)
+    printed = [figures["cap_q_ff"], figures["cap_qb_ff"], figures["cap_coupling_ff"]]
+    np.testing.assert_allclose(printed, [0.060, 0.075, 0.020], rtol=1e-5, atol=0)
+
+
+def test_the_bench_fails_on_a_garbled_rate_table(monkeypatch, capsys, tmp_path):
+    class GarbledRuns(SyntheticRuns):
+        def fitted_cell(self, rate_file):
+            super().fitted_cell(rate_file)
+            rate_file.write_text(rate_file.read_text().replace("e-", "x-", 1))
+            return rates.read_rates(rate_file), None
+
+    monkeypatch.setattr(bench, "CellRuns", functools.partial(GarbledRuns, MISMATCH))
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_VRET", str(BENCH_SUPPLY)), ("SIGNOFF_TEMP", "70"), ("SIGNOFF_SEED", "5")):
+        monkeypatch.setenv(name, value)
+    assert bench.main() == 1
+    captured = capsys.readouterr()
+    assert "not a number" in captured.err
+    assert " = " not in captured.out
+
+
 # THE TTE SWEEP
 
 def sample_folders(tmp_path, logs):
@@ -417,13 +597,58 @@ def test_the_sweep_refuses_a_sample_without_its_hold_snm(tmp_path, log):
         sweep.worst_sample(runs)
 
 
-def sweep_figures(bound, censored, stages):
-    return {"tte_p10_256_years": 4.2e30, "tte_is_bound": bound, "tte_censored_stages": censored, "tte_stages": stages,
-            "tte_levels": 90, "hold_snm_mv": 228.14, "drv_butterfly_mv": 124.02, "drv_error_mv": 0.5}
+POINT = {"hold_snm_mv": 134.84, "drv_butterfly_mv": 124.02, "drv_error_mv": 0.5}
 
 
-def test_the_sweep_says_whether_a_point_is_an_estimate_or_a_bound():
-    assert sweep.row(sweep_figures(1, 23, 61)) == "4.2e+30 | bound | 23 | 61 of 90 | 228.1 | 124.0 | 0.50"
-    assert sweep.row(sweep_figures(0, 0, 90)).startswith("4.2e+30 | estimate | 0 | 90 of 90 |")
+def seed_figures(figure, bound=1, censored=34, stages=60):
+    return {"tte_p10_256_years": figure, "tte_is_bound": bound, "tte_censored_stages": censored, "tte_stages": stages,
+            "tte_levels": 60}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1), (1, 2, 0)])
+def test_the_sweep_gives_the_median_and_spread_over_its_seeds(order):
+    walks = [seed_figures(3.9e24, 1, 34, 60), seed_figures(2.7e22, 0, 0, 60), seed_figures(1.2e25, 1, 35, 60)]
+    # median 3.9e24, 2.7e22 to 1.2e25, log10(1.2e25 / 2.7e22) = 2.65 decades
+    line = sweep.row(POINT, [walks[k] for k in order])
+    assert line == "3.9e+24 | 2.7e+22 | 1.2e+25 | 2.6 | 2 of 3 | 0 to 35 | 60 to 60 of 60 | 134.8 | 124.0 | 0.50"
+
+
+def test_the_sweep_spread_of_a_known_set():
+    assert sweep.spread([1e3, 1e5, 1e4, 1e7, 1e6]) == pytest.approx((1e5, 1e3, 1e7, 4.0))
+
+
+@pytest.mark.parametrize("figures", [[1e5], [1e5, float("nan")], [1e5, 0.0], [1e5, -1e4], [1e5, float("inf")]])
+def test_the_sweep_refuses_a_garbled_spread(figures):
+    with pytest.raises(ValueError):
+        sweep.spread(figures)
+
+
+def test_the_sweep_refuses_seeds_with_a_missing_figure_or_other_levels():
     with pytest.raises(KeyError):
-        sweep.row({key: value for key, value in sweep_figures(1, 23, 61).items() if key != "tte_levels"})
+        sweep.row(POINT, [seed_figures(1e5), {key: value for key, value in seed_figures(1e6).items() if key != "tte_is_bound"}])
+    with pytest.raises(ValueError, match="different numbers of levels"):
+        sweep.row(POINT, [seed_figures(1e5), dict(seed_figures(1e6), tte_levels=59)])
+    with pytest.raises(KeyError):
+        sweep.row({"hold_snm_mv": 134.84}, [seed_figures(1e5), seed_figures(1e6)])
+
+
+def test_the_sweep_walks_each_point_with_its_seeds(monkeypatch, tmp_path):
+    # The bench's checks of the synthetic cell stand in for ngspice's; each seed's walk is its own.
+    synthetic_cell = rates.subthreshold_cell(BENCH_SUPPLY, 70, BENCH_CAPACITANCE, threshold_shift=tuple(MISMATCH))[0]
+    latch = model.Latch(synthetic_cell, BENCH_SUPPLY)
+    monkeypatch.setattr(bench, "characterize", lambda *arguments: (POINT, latch, Q))
+    worst = tmp_path / "tt_temp_70.0_sample_77"
+    worst.mkdir()
+    (worst / "header.spice").write_text(".lib models tt\n.temp 70\n")
+    folder = tmp_path / "point"
+    folder.mkdir()
+    line = sweep.point(folder, worst, BENCH_SUPPLY, 0, 77)
+    assert (folder / "header.spice").read_text() == ".lib models tt\n.temp 0\n"
+    rows = [row.split() for row in (folder / "seeds.txt").read_text().splitlines()[1:]]
+    assert [int(row[0]) for row in rows] == list(range(77, 77 + sweep.SEEDS))
+    assert 8 <= sweep.SEEDS <= 16
+    figures = [bench.walked(latch, Q, sweep.SETTINGS, seed)[0]["tte_p10_256_years"] for seed in range(77, 77 + sweep.SEEDS)]
+    assert [float(row[1]) for row in rows] == pytest.approx(figures, rel=1e-5)
+    assert len(set(figures)) == sweep.SEEDS
+    median, low, high, decades = sweep.spread(figures)
+    assert line.startswith(f"{median:.3g} | {low:.3g} | {high:.3g} | {decades:.1f} | 0 of {sweep.SEEDS} | 0 to 0 |")

@@ -63,19 +63,45 @@ def weak_state(low_lobe, high_lobe):
 
 
 def bound_line(result):
-    """Whether the figures are estimates or lower bounds, and why."""
-    censored = f"{result.censored_stages} of {result.stages} stages censored"
+    """Whether the figures are estimates or lower bounds, and why.
+
+    Only the censored stages are bounded, together at 95%. Stage 1 and every crossed stage enter
+    Eq. 4 with a single walk's draw, so the figure spreads from seed to seed, bound or not.
+    """
+    crossed = result.stages - result.censored_stages
     if result.censored_stages:
-        censored += ", bounded at 95% together"
+        stages = (f"{result.censored_stages} of {result.stages} stages censored and bounded together at 95%, "
+                  f"{crossed} crossed, each a single draw")
+    else:
+        stages = f"0 of {result.stages} stages censored, {crossed} crossed, each a single draw"
     if result.stages < result.levels:
-        return f"The time to error is a lower bound: {censored}, walk stopped at level {result.stages} of {result.levels}."
-    if result.censored_stages:
-        return f"The time to error is a lower bound: {censored}."
-    return f"The time to error is an estimate: {censored}."
+        stages += f", walk stopped at level {result.stages} of {result.levels}"
+    if result.censored_stages and not crossed:
+        return (f"The time to error is a lower bound: {stages}. Every stage walked is censored, so the figure "
+                "is set by the walk's settings and time step, not by any crossing.")
+    if result.bound:
+        return f"The time to error is a lower bound: {stages}."
+    return f"The time to error is an estimate: {stages}."
 
 
-def run(folder, header, netlist, supply, temperature_c, seed, settings=None):
-    settings = settings or walk.Settings()
+def tte_figures(worst):
+    year = walk.SECONDS_PER_YEAR
+    return {
+        "tte_p10_256_years": worst.array_p10_s / year,
+        "tte_cell_p10_years": worst.cell_p10_s / year,
+        "tte_mean_years": worst.mean_s / year,
+        "tte_is_bound": int(worst.bound),
+        "tte_censored_stages": worst.censored_stages,
+        "tte_crossed_stages": worst.stages - worst.censored_stages,
+        "tte_stages": worst.stages,
+        "tte_levels": worst.levels,
+        "tte_weak_state": 1 if worst.high == Q else 0,
+    }
+
+
+def characterize(folder, header, netlist, supply, temperature_c):
+    """The ngspice runs of the cell and the model's checks against them: figures, the fitted latch
+    and its stored state with the smaller eye."""
     runs = CellRuns(folder, header, netlist, supply, temperature_c)
     cell, _ = runs.fitted_cell(Path(folder) / "rates.txt")
     latch = model.Latch(cell, supply)
@@ -92,19 +118,18 @@ def run(folder, header, netlist, supply, temperature_c, seed, settings=None):
                                         DRV_RESOLUTION_V)
     model_drv = model.model_drv(cell, DRV_LOW_V, supply, DRV_RESOLUTION_V, DRV_POINTS)
     figures.update(drv_figures(model_drv, butterfly_drv))
+    return figures, latch, weak_state(low_lobe, high_lobe)
 
-    worst = walk.Walker(latch, weak_state(low_lobe, high_lobe), settings, seed).run()
-    year = walk.SECONDS_PER_YEAR
-    figures.update({
-        "tte_p10_256_years": worst.array_p10_s / year,
-        "tte_cell_p10_years": worst.cell_p10_s / year,
-        "tte_mean_years": worst.mean_s / year,
-        "tte_is_bound": int(worst.bound),
-        "tte_censored_stages": worst.censored_stages,
-        "tte_stages": worst.stages,
-        "tte_levels": worst.levels,
-        "tte_weak_state": 1 if worst.high == Q else 0,
-    })
+
+def walked(latch, high, settings, seed):
+    worst = walk.Walker(latch, high, settings, seed).run()
+    return tte_figures(worst), worst
+
+
+def run(folder, header, netlist, supply, temperature_c, seed, settings=None):
+    figures, latch, weak = characterize(folder, header, netlist, supply, temperature_c)
+    tte, worst = walked(latch, weak, settings or walk.Settings(), seed)
+    figures.update(tte)
     return figures, worst
 
 

@@ -89,3 +89,23 @@ rf_ctrl takes two thirds of the active power, its clock pins and registers most 
 The butterfly's DRV of this sample is 110 mV at 0 C, 115 mV at 25 C and 124 mV at 70 C. A censored stage enters Eq. 4 with at least 100 / ln(20 k) more loop exits, about 15 for k = 34, whatever the temperature. So where most stages are censored, the bound counts censored stages and says little about the cell. At 0.4 V the three temperatures have the same 34 censored stages. The 70 C figure lies above the 0 C one only because of one draw: stage 36 crossed after 27 loop exits at 70 C and at its first attempt at 0 C. Where both figures are bounds their order says nothing about temperature, and neighbouring points can cross for the same reason (0.18 V at 0 and 25 C). Above 0.4 V the figures show where the walk stopped, not a trend.
 
 The first sweep allowed 2,000 steps for each exit. The deepest censored stages then ran out of steps before their budget, 11 at 0 C and 3 at 70 C at 0.4 V, and that sweep gave 7.5e20 years at 0 C against 1.0e25 at 70 C. The first sweep picked its sample among the runs at 0.5 V as well, and by chance picked the same one.
+
+## TTE sweep over seeds
+
+Stage 1 and every crossed stage of a walk enter Eq. 4 as one draw, and only the censored stages are bounded together at 95 %, so one walk a point spreads by decades from seed to seed. `make tte-sweep` now walks every point with 11 fixed seeds (the sample's own, 77, and the ten after it) from the same rate table and ngspice runs, and prints the median, the smallest and the largest figure, the decades between them, how many walks are bounds, and the range of censored stages and of levels walked. Each walk's figure goes to seeds.txt in the point's folder. The settings are those of the sweep above (walk to 10^30 years, 20,000 steps an exit).
+
+The table gives the median 10th-percentile TTE of 256 bits, in years, with the smallest and largest of the 11 seeds in parentheses. All 297 walks are lower bounds. Seed 77 reproduces the sweep above (122 years at 0.20 V, 70 C, and 3.9e24 years at 0.40 V, 0 C). Up to 0.4 V the 11 seeds of a point span 1.2 to 3.5 decades (2.0 at 0.4 V, 0 C and 2.4 at 0.4 V, 70 C). The medians fall with temperature at every supply up to 0.4 V, as a thermally driven escape should, 1.9 decades from 0 to 70 C at 0.4 V. At 0.5 and 0.6 V every walk stopped at 10^30 years after 41 to 43 levels, so those figures show where the walk stopped, not a trend. The model's DRV met the butterfly's within 0.9 mV at every point.
+
+| vret | 0 C | 25 C | 70 C | Hold SNM at 70 C |
+|---|---|---|---|---|
+| 0.14 V | 1.7e-4 (2.6e-6 to 3.6e-4) | 1.3e-5 (8.4e-8 to 2.4e-4) | 4.9e-9 (1.5e-10 to 2.1e-8) | 8.3 mV |
+| 0.16 V | 0.81 (0.024 to 9.4) | 0.085 (4.5e-4 to 0.29) | 4.8e-4 (9.8e-5 to 3.5e-3) | 18.1 mV |
+| 0.18 V | 87 (25 to 560) | 21 (0.86 to 160) | 0.22 (0.017 to 0.84) | 28.0 mV |
+| 0.20 V | 3.0e4 (470 to 3.3e5) | 2.8e3 (440 to 7.0e3) | 200 (8.1 to 4.2e3) | 37.8 mV |
+| 0.25 V | 1.1e10 (4.4e8 to 7.4e10) | 9.3e8 (1.0e8 to 1.6e10) | 6.0e7 (5.8e6 to 5.1e8) | 62.2 mV |
+| 0.30 V | 9.2e14 (3.4e14 to 9.6e15) | 3.3e14 (8.5e13 to 4.1e15) | 3.2e13 (6.5e12 to 1.6e14) | 86.5 mV |
+| 0.40 V | 1.2e26 (3.9e24 to 4.1e26) | 1.5e25 (2.3e24 to 1.0e26) | 1.6e24 (1.9e23 to 4.4e25) | 134.8 mV |
+| 0.50 V | 1.2e30 (1.2e30 to 7.3e30) | 3.1e30 (1.1e30 to 8.8e30) | 3.0e30 (1.1e30 to 1.0e31) | 182.3 mV |
+| 0.60 V | 4.8e30 (4.8e30 to 9.6e30) | 4.4e30 (1.0e30 to 1.2e31) | 3.9e30 (1.0e30 to 1.1e31) | 228.1 mV |
+
+The samples were those of the tte runs of commit 317d6ce at tt, 70 C (sample 77 again the worst by hold SNM, 228.1 mV), and the sweep ran the retention model of this change on them, in two processes split by supply, each with one ngspice thread.
