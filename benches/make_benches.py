@@ -55,6 +55,8 @@ class Bench:
     held_ns: float = 0.0
     late_raddr: tuple = ()                        # requests whose raddr and ren move {setup} ns before their rising edge
     pauses: tuple = ()                            # (cycle, ns): the clock stops low after that cycle's falling edge
+    high_ns: dict = field(default_factory=dict)   # cycle: ns, a high phase other than half the period
+    method: str = "trap"                          # the integration of the recorded cross-checks is gear
 
     def edge(self, cycle):
         return edge(cycle, self.pauses)
@@ -82,9 +84,18 @@ class BeforeEdge:
     ns: float
 
 
+@dataclass(frozen=True)
+class AfterStart:
+    """A step time {name} ns, a deck parameter, after ns."""
+    ns: float
+    name: str
+
+
 def stamp(time, offset=0.0):
     if isinstance(time, BeforeEdge):
         return f"{{({time.ns + offset:.7g}-setup)*1e-9}}"
+    if isinstance(time, AfterStart):
+        return f"{{({time.ns + offset:.7g}+{time.name})*1e-9}}"
     return f"{time + offset:.9g}n"
 
 
@@ -134,7 +145,8 @@ def fixture(bench):
     lines = [bench.title, GENERATED, ".include ../ip/rf16x16.spice", ""]
 
     # KLU cuts the factor time of the whole macro about tenfold; these decks run no .noise, which KLU breaks.
-    lines.append(".option klu method=trap reltol=1e-3\n")
+    lines.append(".option klu method=trap reltol=1e-3\n" if bench.method == "trap" else
+                 ".option klu method=gear reltol=1e-3 trtol=1\n")
 
     lines.append("* SUPPLIES")
     lines.append("vvdd vdd 0 {vdd}")
@@ -142,14 +154,15 @@ def fixture(bench):
     lines.append("vtb tb 0 {vdd}")
 
     lines.append("\n* CLOCK")
-    if bench.held_high is None and not bench.pauses:
+    if bench.held_high is None and not bench.pauses and not bench.high_ns:
         lines.append(f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - EDGE_PS / 2000:.7g}n {EDGE_PS}p {EDGE_PS}p "
                      f"{PERIOD_NS / 2 - EDGE_PS / 1000:.7g}n {PERIOD_NS:g}n)")
     else:
         last = bench.held_high if bench.held_high is not None else len(bench.requests) + 1
         levels = [(0.0, 0)]
         for cycle in range(last):
-            levels += [(bench.edge(cycle) - EDGE_PS / 2000, 1), (bench.edge(cycle) + PERIOD_NS / 2 - EDGE_PS / 2000, 0)]
+            high = bench.high_ns.get(cycle, PERIOD_NS / 2)
+            levels += [(bench.edge(cycle) - EDGE_PS / 2000, 1), (bench.edge(cycle) + high - EDGE_PS / 2000, 0)]
         if bench.held_high is not None:
             levels.append((bench.edge(bench.held_high) - EDGE_PS / 2000, 1))
         lines.append(f"vclk clk_source 0 {pwl(levels)}")
@@ -179,11 +192,11 @@ def fixture(bench):
                  + " ".join(f"waddr{bit}" for bit in range(4)) + " " + " ".join(f"wdata{bit}" for bit in range(BITS)) + " "
                  + " ".join(f"dout{bit}" for bit in range(BITS)) + " ready vdd vret 0 rf16x16")
 
-    # The array starts in the inverse of the pattern's first pass, so that pass must flip every cell. A
-    # nodeset leads the operating point there just as .ic does, and .ic made every Newton iteration of the
-    # transient a third dearer.
+    # The array starts in the inverse of the pattern's first pass, so that pass must flip every cell. The first
+    # operating point fails on a singular node and the gmin stepping after it drops every .nodeset, so the
+    # state is held by .ic, which survives it, and the control block judges it at the first output point.
     lines.append("\n* ARRAY STATE")
-    lines += cell_states("xdut.xarray.", "vdd", lambda row: inverse(word_of(row)), ".nodeset")
+    lines += cell_states("xdut.xarray.", "vdd", start_word, ".ic")
 
     # A kit inverter has about the D-input capacitance of a kit flip-flop.
     lines.append("\n* OUTPUT LOADS")
@@ -210,7 +223,9 @@ def error_count(bench, saves=(), figures=(), waveform=None):
     floating or missing output can never read 0. Figures are measured on the run before it is put on the grid,
     and the saved vectors go to the waveform file, if one is named, for the datasheet's plot."""
     saved = " ".join(f"v(dout{bit})" for bit in range(BITS))
-    lines = [".control", " ".join(["save v(vdd)", saved, *saves]), f"tran {STEP_PS}p {bench.stop_ns:.7g}n{bench.largest_step}"]
+    lines = [".control", " ".join(["save v(vdd)", saved, *saves, *ARRAY_NODES]),
+             f"tran {STEP_PS}p {bench.stop_ns:.7g}n{bench.largest_step}"]
+    lines += start_state()
     if waveform:
         lines.append(f"wrdata {waveform} " + " ".join(saves) + " v(dout0)")
     lines += list(figures)
@@ -236,7 +251,8 @@ def error_count(bench, saves=(), figures=(), waveform=None):
     return "\n".join(lines)
 
 
-WAKE_SAVES = ("v(clk)", "v(vret)", "v(ready)", "v(xdut.slp)", "v(xdut.vdda)", "i(vvdd)", "v(sleep)", HEADER_CURRENT)
+WAKE_SAVES = ("v(clk)", "v(vret)", "v(ready)", "v(xdut.slp)", "v(xdut.vdda)", "i(vvdd)", "i(vvret)", "v(sleep)", HEADER_CURRENT)
+VRET_SINK_NS = 30        # the entry's charge into vret is counted over this long after E2
 
 
 def wake_figures(bench, enter, wake, droop=None, header=HEADER_CURRENT):
@@ -258,18 +274,39 @@ def wake_figures(bench, enter, wake, droop=None, header=HEADER_CURRENT):
     lines.append(f"let wake_cycles = 1e9 * (t_first gt {bench.stop_ns:.7g}e-9)")
     lines += [f"let wake_cycles = wake_cycles + (t_first gt {ns - PERIOD_NS / 4:.7g}e-9)" for ns in later]
 
-    # vdda when slp falls, the header's inrush and the vdd pin's peak up to W1, and vdda in retention
+    # vdda when slp falls, the header's inrush and the vdd pin's peak up to W1
     lines += ["let t_slp = 1", "meas tran t_slp when v(xdut.slp)=$&half fall=1 td=$&t_w0",
               "meas tran vdda_at_slp find v(xdut.vdda) at=$&t_slp",
               "let vdda_shortfall_mv = 1e3 * (vdd_level - vdda_at_slp)",
               f"meas tran i_header_high max {header} from={w0 - 0.5:.7g}n to={w1:.7g}n",
               "let peak_header_ma = 1e3 * i_header_high",
               f"meas tran i_vdd_low min i(vvdd) from={w0 - 0.5:.7g}n to={w1:.7g}n",
-              "let peak_vdd_ma = -1e3 * i_vdd_low",
+              "let peak_vdd_ma = -1e3 * i_vdd_low"]
+
+    # The one-cycle wake-up needs vdda within 24 mV of vdd before slp falls. slp falls a path delay after the
+    # falling edge that follows W0, so the clock's high phase at W0 must last at least the difference.
+    lines += ["let vdda_up = vdd_level - 0.024", "let t_vdda_up = 1", "let t_fall = 0",
+              "meas tran t_vdda_up when v(xdut.vdda)=$&vdda_up rise=1 td=$&t_w0",
+              "meas tran t_fall when v(clk)=$&half fall=1 td=$&t_w0",
+              "let vdda_up_ns = 1e9 * (t_vdda_up - t_w0)", "let slp_fall_delay_ns = 1e9 * (t_slp - t_fall)",
+              "let min_high_at_w0_ns = vdda_up_ns - slp_fall_delay_ns"]
+
+    # vdda in retention, from E2 until the header has taken it halfway back to vdd after W0, past the wake-up's
+    # dip (vdda sits a fraction of a millivolt under vret, so the first crossing of vret itself can come before
+    # the dip); and its settled drop below vret just before W0
+    lines += [f"let t_back = {w1:.7g}e-9", "let vdda_halfway = (vret_level + vdd_level) / 2",
+              "meas tran t_back when v(xdut.vdda)=$&vdda_halfway rise=1 td=$&t_w0",
               f"meas tran vdda_retention_v avg v(xdut.vdda) from={w0 - 10.0:.7g}n to={w0 - 1.0:.7g}n",
-              f"meas tran vdda_retention_min min v(xdut.vdda) from={bench.edge(enter):.7g}n to={w0 + 0.5:.7g}n",
-              "let vdda_below_vret_mv = 1e3 * (vret_level - vdda_retention_min)"]
-    printed = "wake_cycles vdda_shortfall_mv peak_header_ma peak_vdd_ma vdda_retention_v vdda_below_vret_mv"
+              f"meas tran vdda_retention_min min v(xdut.vdda) from={bench.edge(enter):.7g}n to=$&t_back",
+              "let vdda_below_vret_mv = 1e3 * (vret_level - vdda_retention_min)",
+              "let vdda_settled_drop_mv = 1e3 * (vret_level - vdda_retention_v)"]
+
+    # vret sinks the charge of vdda and the reservoir at each entry; i(vvret) is positive into vret
+    lines += [f"meas tran i_vret_sink max i(vvret) from={bench.edge(enter):.7g}n to={bench.edge(enter) + VRET_SINK_NS:.7g}n",
+              f"meas tran q_vret_sink integ i(vvret) from={bench.edge(enter):.7g}n to={bench.edge(enter) + VRET_SINK_NS:.7g}n",
+              "let vret_sink_peak_ma = 1e3 * i_vret_sink", "let vret_sink_pc = 1e12 * q_vret_sink"]
+    printed = ("wake_cycles vdda_shortfall_mv peak_header_ma peak_vdd_ma vdda_retention_v vdda_below_vret_mv "
+               "vdda_settled_drop_mv vdda_up_ns slp_fall_delay_ns min_high_at_w0_ns vret_sink_peak_ma vret_sink_pc")
     if droop is not None:
         # the vdd pin's peak in active cycles, beside which the wake-up's peak is read
         first, last = droop
@@ -280,6 +317,35 @@ def wake_figures(bench, enter, wake, droop=None, header=HEADER_CURRENT):
         printed += " vdda_droop_mv peak_active_vdd_ma"
     lines.append("print " + printed)
     return lines
+
+
+RACE_ROW = 5             # written back to back after row 4, with every data bit and wa0 moving
+
+
+def write_race_figures(bench, cycle, row=RACE_ROW):
+    """Margins of the write race in the cycle that writes row after row - 1: wwl of the row rises after the
+    last wd line and wa0 have settled, and the wwl of the row before has fallen before the first wd line moves.
+    All at 50 %, on the nets between rf_ctrl and the decoder and drivers."""
+    start = bench.edge(cycle)
+    lines = ["meas tran vdd_race find v(vdd) at=1n", "let half_race = vdd_race / 2",
+             f"meas tran t_wwl_rise when v(xdut.wwl{row})=$&half_race rise=1 td={start:.7g}n",
+             f"meas tran t_wwl_fall when v(xdut.wwl{row - 1})=$&half_race fall=1 td={start:.7g}n",
+             f"meas tran t_wa when v(xdut.wa0)=$&half_race rise=1 td={start:.7g}n"]
+    names = []
+    for bit in range(BITS):
+        names.append(f"t_wd_{bit}")
+        lines.append(f"meas tran {names[-1]} when v(xdut.wd{bit})=$&half_race cross=1 td={start:.7g}n")
+    lines += worst("t_wd_last", names)
+    lines.append(f"let t_wd_first = {names[0]}")
+    lines += [f"let t_wd_first = (t_wd_first + {name} - abs(t_wd_first - {name})) / 2" for name in names[1:]]
+    lines += ["let write_wd_margin_ns = 1e9 * (t_wwl_rise - t_wd_last)", "let write_wa_margin_ns = 1e9 * (t_wwl_rise - t_wa)",
+              "let write_hold_ns = 1e9 * (t_wd_first - t_wwl_fall)",
+              "print write_wd_margin_ns write_wa_margin_ns write_hold_ns"]
+    return lines
+
+
+RACE_SAVES = (tuple(f"v(xdut.wd{bit})" for bit in range(BITS)) + ("v(xdut.wa0)", f"v(xdut.wwl{RACE_ROW})",
+                                                                    f"v(xdut.wwl{RACE_ROW - 1})"))
 
 
 def word_of(row):
@@ -324,6 +390,8 @@ def pattern():
             requests.append(Request(ren=1, raddr=row - 1, waddr=(row + 5) % BITS, wdata=inverse(word_of(row))))
             checks.append((len(requests), word_of(row - 1), "checkerboard"))
         requests.append(Request(ren=int(row > 0), raddr=max(row - 1, 0), wen=1, waddr=row, wdata=word_of(row)))
+        if row == RACE_ROW:
+            race = len(requests)
         if row > 0:
             checks.append((len(requests), word_of(row - 1), "checkerboard"))
 
@@ -350,7 +418,8 @@ def pattern():
 
     bench = Bench("rf16x16 pattern: checkerboard back to back, read during write of the inverse, retention, inverse read back",
                   requests, checks, pauses=pauses)
-    bench.control = error_count(bench, WAKE_SAVES, wake_figures(bench, e2, wake, droop=(first_both, last_both)))
+    bench.control = error_count(bench, WAKE_SAVES + RACE_SAVES,
+                                wake_figures(bench, e2, wake, droop=(first_both, last_both)) + write_race_figures(bench, race))
     return bench
 
 
@@ -359,8 +428,9 @@ def access_times(bench, falling, rising, probes=()):
     Probes, if given, are saved and written to read_waveform.txt with clk and dout0 for the datasheet's plot."""
     stages = [vector for _, vector, _ in SPLIT[1:-1] if vector[2:-1] not in probes]
     saved = " ".join([f"v({probe})" for probe in probes] + stages)
-    lines = [".control", "save v(clk) v(vdd) " + (saved + " " if saved else "") + " ".join(f"v(dout{bit})" for bit in range(BITS)),
-             f"tran {STEP_PS}p {bench.stop_ns:.7g}n{bench.largest_step}"]
+    lines = [".control", "save v(clk) v(vdd) " + (saved + " " if saved else "") + " ".join(f"v(dout{bit})" for bit in range(BITS))
+             + " " + " ".join(ARRAY_NODES), f"tran {STEP_PS}p {bench.stop_ns:.7g}n{bench.largest_step}"]
+    lines += start_state()
     if probes:
         lines.append("wrdata read_waveform.txt v(clk) " + " ".join(f"v({probe})" for probe in probes) + " v(dout0)")
     lines += ["meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level / 2"]
@@ -412,7 +482,8 @@ def worst(result, names):
 def supply_power(bench, start_ns, end_ns):
     """Average power drawn from vdd and vret over the window, with the share of each."""
     return "\n".join([
-        ".control", "save i(vvdd) i(vvret) v(vdd) v(vret)", f"tran {STEP_PS}p {bench.stop_ns:.7g}n{bench.largest_step}",
+        ".control", "save i(vvdd) i(vvret) v(vdd) v(vret) " + " ".join(ARRAY_NODES),
+        f"tran {STEP_PS}p {bench.stop_ns:.7g}n{bench.largest_step}", *start_state(),
         f"meas tran i_vdd avg i(vvdd) from={start_ns:.7g}n to={end_ns:.7g}n",
         f"meas tran i_vret avg i(vvret) from={start_ns:.7g}n to={end_ns:.7g}n",
         f"meas tran v_periphery avg v(vdd) from={start_ns:.7g}n to={end_ns:.7g}n",
@@ -459,14 +530,39 @@ def smallest_cell_difference(prefix, at_ns):
 
 
 
+def start_word(row):
+    """The array's state at the start of every macro deck: the inverse of the pattern's first pass."""
+    return inverse(word_of(row))
+
+
+ARRAY_NODES = tuple(f"v(xdut.xarray.{node}_{row}_{column})" for node in ("q", "qb") for row in range(16) for column in range(BITS))
+
+
+def start_state(prefix="xdut.xarray."):
+    """The array at the first output point of the run: the smallest |q - qb| of the 256 cells in mV, and the
+    number of cells whose q - qb is not at least half the supply in the direction of their intended state. A
+    failed operating point drops the deck's state and leaves cells metastable or all at one level."""
+    lines = ["let start_level = v(vdd)[0]", "let start_off = 0", "let start_split = 10"]
+    for row in range(16):
+        for column in range(BITS):
+            sign = "" if (start_word(row) >> column) & 1 else "-"
+            lines += [f"let difference = {sign}(v({prefix}q_{row}_{column})[0] - v({prefix}qb_{row}_{column})[0])",
+                      "let start_off = start_off + (difference lt 0.5 * start_level)",
+                      "let start_split = (start_split + abs(difference) - abs(start_split - abs(difference))) / 2"]
+    lines += ["let start_cells_off = start_off", "let start_split_mv = 1e3 * start_split",
+              "print start_cells_off start_split_mv"]
+    return lines
+
+
 def retention_currents(bench, stopped, clocked, header=HEADER_CURRENT):
     """Currents of the macro in retention: into the array, and from the vret and vdd pins with the clock
     stopped (window stopped) and running (window clocked), with the smallest cell difference at the end of
     the stopped window."""
     (first, last), (clocked_first, clocked_last) = stopped, clocked
-    saves = ["i(vvdd)", "i(vvret)", "v(xdut.vdda)", header]
-    saves += [f"v(xdut.xarray.{node}_{row}_{column})" for node in ("q", "qb") for row in range(16) for column in range(BITS)]
+    saves = ["v(vdd)", "i(vvdd)", "i(vvret)", "v(xdut.vdda)", header]
+    saves += list(ARRAY_NODES)
     lines = [".control", "save " + " ".join(saves), f"tran {STEP_PS}p {bench.stop_ns:.7g}n{bench.largest_step}"]
+    lines += start_state()
     lines += [f"let into_array = abs({header}) - i(vvret)", "let from_vret = -i(vvret)", "let from_vdd = -i(vvdd)"]
     for name, vector in (("i_array", "into_array"), ("i_vret", "from_vret"), ("i_vdd", "from_vdd"), ("v_array", "v(xdut.vdda)")):
         lines.append(f"meas tran {name} avg {vector} from={first:.7g}n to={last:.7g}n")
@@ -495,15 +591,17 @@ STOPPED_WINDOW_NS = 50
 CLOCKED_CYCLES = 4
 
 
-def sleep():
+def sleep(settle_ns=SETTLE_NS, window_ns=STOPPED_WINDOW_NS):
     """Retention through the sequencer with the clock stopped, then with the clock running in retention."""
     requests = out_of_reset() + [Request(wen=1, waddr=0, wdata=0x5555)]
-    pauses, e0, e2, after = enter_retention(requests, Request(), SETTLE_NS + STOPPED_WINDOW_NS, wake=False)
+    pauses, e0, e2, after = enter_retention(requests, Request(), settle_ns + window_ns, wake=False)
     requests += [Request(sleep=1) for _ in range(CLOCKED_CYCLES)]
-    bench = Bench("rf16x16 retention: array current at vret and the macro's currents, clock stopped and running",
-                  requests, pauses=pauses)
+    title = "rf16x16 retention: array current at vret and the macro's currents, clock stopped and running"
+    if settle_ns != SETTLE_NS:
+        title += f", {settle_ns / 1000:g} us settled"
+    bench = Bench(title, requests, pauses=pauses)
     stopped_end = bench.edge(after) - 1.0
-    stopped = (stopped_end - STOPPED_WINDOW_NS + 1.0, stopped_end)
+    stopped = (stopped_end - window_ns + 1.0, stopped_end)
     clocked = (bench.edge(after + 2), bench.edge(after + CLOCKED_CYCLES))
     bench.control = retention_currents(bench, stopped, clocked)
     return bench
@@ -520,9 +618,11 @@ def power():
     return bench
 
 
-def wake():
+def wake(high_at_w0=None, method="gear"):
     """A word written together with the sleep request, the clock stopped in retention, the word read back at
-    W1, then both ports every cycle under the header."""
+    W1, then both ports every cycle under the header. high_at_w0 shortens the clock's high phase at W0. The
+    bench integrates with gear, since trapezoidal integration rings on the switch currents; the pattern, five
+    times its length, keeps trap and is cross-checked with gear as a recorded run."""
     requests = out_of_reset() + [Request(wen=1, waddr=3, wdata=0x5555)]
     pauses, e0, e2, wake_cycle = enter_retention(requests, Request(wen=1, waddr=4, wdata=0xC3A5), SETTLE_NS)
     checks = [(wake_cycle + 1, 0xC3A5, "after_wake")]
@@ -536,8 +636,11 @@ def wake():
     requests += [Request(ren=1, raddr=7), Request()]
     checks += [(first_both, 0x5555, "both_ports"), (first_both + 1, 0xFFFF, "both_ports"),
                (first_both + 2, 0x0000, "both_ports"), (last_both + 1, 0xFFFF, "both_ports")]
-    bench = Bench("rf16x16 wake-up: write with the sleep request, retention with the clock stopped, read back at W1",
-                  requests, checks, pauses=pauses)
+    title = "rf16x16 wake-up: write with the sleep request, retention with the clock stopped, read back at W1"
+    if high_at_w0:
+        title += f", clock high for {high_at_w0:g} ns at W0"
+    bench = Bench(title, requests, checks, pauses=pauses, method=method,
+                  high_ns={wake_cycle: high_at_w0} if high_at_w0 else {})
     bench.control = error_count(bench, WAKE_SAVES, wake_figures(bench, e2, wake_cycle, droop=(first_both, last_both)),
                                 waveform="wake_waveform.txt")
     return bench
@@ -627,6 +730,15 @@ let vdda_retained = 0
 meas tran vdda_retained find v(vdda) at=404n
 let vdda_retained_mv = 1e3 * (vdda_retained - vret_level)
 
+* vdda within 5 mV of vret after the entry, before the wake-up at 405 ns; a crossing later than that is vdd
+* falling after the wake-up, and the settle time then reads 1e9. The retention switch is slowest at the top of
+* vret's range.
+let settled = vret_level + 0.005
+let t_settled = 1
+meas tran t_settled when v(vdda)=$&settled fall=1 td=5n
+let in_retention = t_settled lt 404e-9
+let vret_settle_ns = in_retention * 1e9 * (t_settled - 5e-9) + (1 - in_retention) * 1e9
+
 * WAKE-UP
 let t_retention_off = 1
 let t_header_on = 0
@@ -660,7 +772,7 @@ let vret_out_ua = -1e6 * i_vret_low
 let vret_in_ua = 1e6 * i_vret_high
 let vret_powerup_ua = (abs(i_vret_low) + abs(i_vret_high) + abs(abs(i_vret_low) - abs(i_vret_high))) / 2 * 1e6
 
-print header_leak_na vret_powerup_ua vret_out_ua vret_in_ua switch_shortfall_mv shortfall_mv wake_rise_ns peak_vdd_ma bbm_entry_ps bbm_wake_ps vdda_retained_mv
+print header_leak_na vret_powerup_ua vret_out_ua vret_in_ua switch_shortfall_mv shortfall_mv wake_rise_ns peak_vdd_ma bbm_entry_ps bbm_wake_ps vdda_retained_mv vret_settle_ns
 .endc
 """
 
@@ -685,6 +797,9 @@ def line_wire_ff():
 
 
 LINE_WIRE_FF = line_wire_ff()
+# A drawn block's own configuration lists that block alone, so its bench brings the cells of its column
+# itself; where rf_bitcell is a listed cell, signoff takes its own copy instead.
+BITCELL = ".include ../ip/rf_bitcell.spice\n"
 GATE_FF_PER_UM = 1.7
 WWL_ROW_LOAD_FF = round(15 * 2 * 0.2 * GATE_FF_PER_UM + LINE_WIRE_FF["wwl"], 1)   # 15 cells of two 0.2 um access gates
 RWL_ROW_LOAD_FF = round(15 * 0.5 * GATE_FF_PER_UM + LINE_WIRE_FF["rwl"], 1)       # 15 cells of a 0.5 um read select gate
@@ -725,7 +840,7 @@ def sense_time(stop_ns):
 
 def cell_write():
     """The cell at row 0 written 0 and then 1 by rf_wdrv through 3 ns wordline pulses, with its column."""
-    lines = ["rf_bitcell write of a 0 and then a 1 through rf_wdrv, with the other cells of its column", GENERATED]
+    lines = ["rf_bitcell write of a 0 and then a 1 through rf_wdrv, with the other cells of its column", GENERATED, BITCELL]
     lines += ["* SUPPLY", "vvdd vdd 0 {vdd}", "", "* WORDLINES"]
     lines += driven("wl0", [(0.0, 0), (1.0, 1), (4.0, 0), (6.0, 1), (9.0, 0)])
     lines += driven("wl_rest", [(0.0, 0)])
@@ -749,7 +864,7 @@ def cell_write():
 def read_column(title, reading, leaking):
     """rf_rdcol on a column of 16 cells, precharge off at 1 ns and the latch open from 1.1 ns. Cells with
     q = 0 turn their read stack on, so they discharge rbl when read and leak onto it when not."""
-    lines = [title, GENERATED, "* SUPPLY", "vvdd vdd 0 {vdd}", "", "* READ WORDLINES"]
+    lines = [title, GENERATED, BITCELL, "* SUPPLY", "vvdd vdd 0 {vdd}", "", "* READ WORDLINES"]
     lines += driven("wl0", reading) + driven("wl_rest", [(0.0, 0)])
     lines.append(f"cwl0 wl0 0 {RWL_ROW_LOAD_FF}f")
     lines += ["", "* READ COLUMN CONTROLS"]
@@ -866,6 +981,29 @@ def output_hold():
     return bench
 
 
+def reset_in_retention():
+    """Two words held in retention with the clock stopped, rst_n low for {rstlow} ns in the pause, then the
+    clock runs again and both words are read back. Reset turns the header on and raises slp, and slp falls as
+    soon as rst_n rises, whatever vdda is doing; the bench gives vdda's shortfall then."""
+    requests = out_of_reset() + [Request(wen=1, waddr=3, wdata=0x5555)]
+    pauses, e0, e2, after = enter_retention(requests, Request(wen=1, waddr=4, wdata=0xC3A5), SETTLE_NS)
+    requests += [Request(ren=1, raddr=4), Request(ren=1, raddr=3), Request()]
+    checks = [(after + 2, 0xC3A5, "after_reset"), (after + 3, 0x5555, "after_reset")]
+    start = edge(after, pauses) - 100.0
+    bench = Bench("rf16x16 rst_n asserted in retention with the clock stopped, then both words read back", requests,
+                  checks, reset_low=[(start, AfterStart(start, "rstlow"))], pauses=pauses)
+    figures = ["meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level / 2",
+               f"meas tran t_reset when v(rst_n)=$&half rise=1 td={start:.7g}n",
+               "let t_slp = 1", "meas tran t_slp when v(xdut.slp)=$&half fall=1 td=$&t_reset",
+               "meas tran vdda_at_slp find v(xdut.vdda) at=$&t_slp",
+               "let reset_shortfall_mv = 1e3 * (vdd_level - vdda_at_slp)",
+               "let slp_after_reset_ns = 1e9 * (t_slp - t_reset)",
+               f"meas tran vdda_in_reset_min min v(xdut.vdda) from={start - 10.0:.7g}n to={start:.7g}n",
+               "print reset_shortfall_mv slp_after_reset_ns vdda_in_reset_min"]
+    bench.control = error_count(bench, ("v(rst_n)", "v(xdut.slp)", "v(xdut.vdda)"), figures)
+    return bench
+
+
 STRETCHED_NS = 30000.0
 
 
@@ -884,7 +1022,10 @@ def stretched_retention():
 
 BENCHES = {"pattern": pattern, "read_access": read_access, "sleep": sleep, "power": power, "wake": wake}
 RECORDED_BENCHES = {"keeper_2us": keeper_2us, "reset_in_write": reset_in_write, "read_setup": read_setup,
-                    "stretched_retention": stretched_retention, "output_hold": output_hold}
+                    "stretched_retention": stretched_retention, "output_hold": output_hold,
+                    "reset_in_retention": reset_in_retention, "wake_short_high": lambda: wake(high_at_w0=3.3),
+                    "pattern_gear": lambda: replace(pattern(), method="gear"), "wake_trap": lambda: wake(method="trap"),
+                    "sleep_settled": lambda: sleep(settle_ns=20000.0, window_ns=1000.0)}
 BLOCK_BENCHES = {"array_sleep": array_sleep, "cell_write": cell_write, "rdcol_keeper": rdcol_keeper, "rdcol_sense": rdcol_sense,
                  "pwrsw": pwrsw}
 
