@@ -5,17 +5,19 @@ CONFIG := signoff/rf16x16.toml
 BENCH ?= pattern
 CORNER ?= tt
 
-.PHONY: all model layout netlists benches tables line-loads check-generated test unit signoff sim pattern records crossings tte-sweep read-setup power-split clean
+.PHONY: all model layout netlists benches tables line-loads check-generated test unit signoff sim pattern records crossings tte-sweep read-setup power-split power-corners gear-check write-race wake-limits vret-settle clean
 
 all: rf_ctrl rf_ctrl_routed layout model check-generated
 
 include logic/logic.mk
 
-# DRAWN ARRAY
-layout: build/layout/rf_array.gds
+# DRAWN BLOCKS
+# Each drawn block has its own gdstk script, layout/draw_NAME.py for rf_NAME, on the pitch of layout/pitch.py.
+DRAWN := array rowdec
+layout: $(foreach block,$(DRAWN),build/layout/rf_$(block).gds)
 
-build/layout/rf_array.gds: layout/draw_array.py
-	$(PYTHON) layout/draw_array.py --output $@
+build/layout/rf_%.gds: layout/draw_%.py layout/pitch.py
+	$(PYTHON) layout/draw_$*.py --output $@
 
 # RETENTION MODEL
 # The Poisson kernels are compiled ahead of time, so that each of the tte bench's runs loads them at once.
@@ -70,10 +72,8 @@ pattern: all
 RECORDS := build/records
 CROSSING_BENCHES := cell_write rdcol_keeper rdcol_sense read_access pwrsw
 
-records: all
+records: all write-race
 	mkdir -p $(RECORDS)
-	signoff sim $(CONFIG) pattern --corner ff --at temp=0 --samples 0 --out $(RECORDS)/write_race_ff_0c \
-		2>&1 | tee $(RECORDS)/write_race_ff_0c.log
 	signoff sim benches/records.toml keeper_2us --corner ff --samples 0 --out $(RECORDS)/keeper_2us \
 		2>&1 | tee $(RECORDS)/keeper_2us.log
 	signoff sim benches/records.toml reset_in_write --corner tt --samples 0 --out $(RECORDS)/reset_in_write \
@@ -83,6 +83,58 @@ records: all
 	signoff sim $(CONFIG) sleep --corner tt --samples 0 --out $(RECORDS)/retention_tt 2>&1 | tee $(RECORDS)/retention_tt.log
 	signoff sim benches/records.toml output_hold --corner ff --at temp=0 --samples 0 --out $(RECORDS)/output_hold \
 		2>&1 | tee $(RECORDS)/output_hold.log
+
+# Write race with the drawn predecoder and wd lines, at the fast and the slow ends
+write-race: all
+	mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) pattern --corner ff --at temp=0 --samples 0 --out $(RECORDS)/write_race_ff_0c > $(RECORDS)/write_race_ff_0c.log 2>&1 &
+	signoff sim $(CONFIG) pattern --corner ss --samples 0 --out $(RECORDS)/write_race_ss > $(RECORDS)/write_race_ss.log 2>&1; wait
+	tail -n 4 $(RECORDS)/write_race_ff_0c.log $(RECORDS)/write_race_ss.log
+
+# Reset in retention, a short clock high phase at W0, and the stopped-clock current settled for 20 us
+wake-limits: all
+	mkdir -p $(RECORDS)
+	for width in 2 8; do \
+	  signoff sim benches/records.toml reset_in_retention --corner ss --at rstlow=$$width --samples 0 \
+	    --out $(RECORDS)/reset_in_retention_$$width > $(RECORDS)/reset_in_retention_$$width.log 2>&1 & \
+	done; \
+	signoff sim benches/records.toml wake_short_high --corner ss --samples 0 --out $(RECORDS)/wake_short_high \
+	  > $(RECORDS)/wake_short_high.log 2>&1; wait
+	signoff sim benches/records.toml sleep_settled --corner tt --samples 0 --out $(RECORDS)/sleep_settled \
+	  > $(RECORDS)/sleep_settled.log 2>&1
+	tail -n 3 $(RECORDS)/reset_in_retention_*.log $(RECORDS)/wake_short_high.log $(RECORDS)/sleep_settled.log
+
+# vdda settling on vret after the entry at the slow corner, across vret's range
+VRET_RANGE := 0.5 0.6 0.65
+vret-settle: all
+	mkdir -p $(RECORDS)
+	for vret in $(VRET_RANGE); do \
+	  signoff sim $(CONFIG) pwrsw --corner ss --at vret=$$vret --samples 0 --out $(RECORDS)/pwrsw_ss_$$vret \
+	    > $(RECORDS)/pwrsw_ss_$$vret.log 2>&1 & \
+	done; wait
+	grep -h "vret_settle_ns\|vret_level" $(RECORDS)/pwrsw_ss_*/spec/pwrsw/*/run.log
+
+# Active power at every corner; the row itself is at tt
+POWER_CORNERS := ss ff sf fs
+power-corners: all
+	mkdir -p $(RECORDS)
+	for corner in $(POWER_CORNERS); do \
+	  signoff sim $(CONFIG) power --corner $$corner --samples 0 --out $(RECORDS)/power_$$corner > $(RECORDS)/power_$$corner.log 2>&1 & \
+	done; \
+	signoff sim $(CONFIG) power --corner ff --at temp=0 --samples 0 --out $(RECORDS)/power_ff_0c > $(RECORDS)/power_ff_0c.log 2>&1; wait
+	grep -h "p_active_mw" $(RECORDS)/power_*/spec/power/*/run.log
+
+# Every power-mode row once with the other integration: the pattern with gear, the wake bench with trap
+# (the wake and pwrsw benches of CI are gear)
+gear-check: all
+	mkdir -p $(RECORDS)
+	for corner in ss ff; do \
+	  signoff sim benches/records.toml pattern_gear --corner $$corner --samples 0 --out $(RECORDS)/pattern_gear_$$corner \
+	    > $(RECORDS)/pattern_gear_$$corner.log 2>&1 & \
+	done; \
+	signoff sim benches/records.toml wake_trap --corner ff --at temp=0 --samples 0 --out $(RECORDS)/wake_trap_ff_0c \
+	  > $(RECORDS)/wake_trap_ff_0c.log 2>&1; wait
+	tail -n 3 $(RECORDS)/pattern_gear_*.log $(RECORDS)/wake_trap_ff_0c.log
 
 # Slow and cold is the ss corner itself (1.08 V, 0 C); fast and hot at low supply is ff at 1.08 V.
 crossings: all

@@ -20,13 +20,13 @@ FF_PER_UM = 0.25
 ARRAY_WIDTH_UM = 62.64
 SLOTS_UM = 3 * 1.2
 COLUMN_PITCH_UM = 3.69
-SIDE_TO_READ_STRIP_UM = 80.0        # from rf_ctrl up the channel beside the read decoder to the rf_rdcol strip
+SIDE_TO_READ_STRIP_UM = 85.0        # from rf_ctrl up the channel beside the read decoder to the rf_rdcol strip
 CONTROL_TO_WRITE_STRIP_UM = 20.0
 CONTROL_TO_DECODER_UM = 20.0
-CONTROL_TO_COLUMN_UM = 32.0         # past the predecoders' height to the rf_wdrv strip
+CONTROL_TO_COLUMN_UM = 37.0         # past the predecoders' height to the rf_wdrv strip
 COLUMN_TO_PIN_UM = 10.0
 CLOCK_PIN_UM = 15.0
-CONTROL_TO_SWITCH_UM = 80.0         # up the channel to rf_pwrsw at the top left corner
+CONTROL_TO_SWITCH_UM = 85.0         # up the channel to rf_pwrsw at the top left corner
 
 
 def drawn_blocks():

@@ -45,7 +45,7 @@ xnld0 pln3 en nld0a vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xnld1 nld0a a1 nld0b vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xnld2 nld0b a0 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 
-* four row NAND inputs (12.8 fF) and 13.6 fF of wire on each line (below), fanout 7
+* four row NAND inputs (12.8 fF) and 55 um of wire up the decoder (21 to 38 fF extracted), fanout 7 to 9
 xplo0 pl0 pln0 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
 xnlo0 pl0 pln0 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xplo1 pl1 pln1 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
@@ -204,14 +204,4 @@ xpw14 wl14 wn14 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 xnw14 wl14 wn14 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xpw15 wl15 wn15 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 xnw15 wl15 wn15 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-* PREDECODER LINE WIRE
-* Each line runs past the 16 rows of the array, 55 um at the drawn array's 0.25 fF/um.
-cpl0 pl0 vss 13.6f
-cpl1 pl1 vss 13.6f
-cpl2 pl2 vss 13.6f
-cpl3 pl3 vss 13.6f
-cph0 ph0 vss 13.6f
-cph1 ph1 vss 13.6f
-cph2 ph2 vss 13.6f
-cph3 ph3 vss 13.6f
 .ends rf_rowdec

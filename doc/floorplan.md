@@ -43,7 +43,7 @@ Coordinates below are in the macro's frame: the array's lower left corner is at 
 |---|---|---|---|
 | rf_rdcol | one column a leaf, column c at the column's x, bottom edge on y = 54.56 um | 3.69 x about 9 um | rbl continues on Metal3 at +1.845 um from the leaf's bottom edge |
 | rf_wdrv | one column a leaf, top edge on y = 0 | 3.69 x about 8 um | wbl and wblb continue on Metal3 at +0.255 and +3.435 um to the leaf's top edge |
-| rf_rowdec | 16 rows of 3.41 um beside the array, predecoders below row 0; the read decoder as drawn, its right edge on x = 0; the write decoder the same leaf mirrored in x, its left edge on x = 62.64 um | about 10 um wide, 55 um of rows and 20 to 25 um of predecoders (72 devices) | row r's wordline driver output rises to a Metal3 bar spanning both track heights of that row |
+| rf_rowdec | 16 rows of 3.41 um beside the array, predecoders below row 0; the read decoder as drawn, its right edge on x = 0; the write decoder the same leaf mirrored in x, its left edge on x = 62.64 um | 9.00 x 84.76 um as drawn (x = -9.00 to 0, y = -30.20 to 54.56 um): 54.56 um of rows and 30.2 um of predecoders (72 devices) | row r's wordline driver output rises to a Metal3 bar spanning both track heights of that row |
 
 One rf_rowdec leaf serves both ports, as one schematic does, and its wordline stubs are drawn at the level above. A stub is a Via2 on the bar and a Metal2 wire from there to the array's edge at the height that pitch.wordline_y gives for that row and port. Since the leaf holds no stub, the read decoder cannot reach a write wordline through a mirrored row, and the write decoder, which is the same leaf mirrored in x, meets its own tracks through its own stubs. Mirroring in x keeps every height, so one leaf with stubs inside would drive rwl into wwl in every other row.
 
@@ -94,7 +94,7 @@ No leaf check sees the seams, so the shapes that meet at each are listed here, a
 
 ## Channels
 
-le, pre_b, slp, hdr_en and ret_en run from rf_ctrl up the left side to the rf_rdcol strip and to rf_pwrsw. They take a channel of 2.5 um left of the read decoder, on Metal3 along y (five tracks at 0.41 um pitch), which adds to the macro's width. The predecoders sit below row 0 beside the rf_wdrv strip, so rf_ctrl's band starts about 25 um below the array, and the wd lines climb 17 um past the rf_wdrv strip to reach it.
+le, pre_b, slp, hdr_en and ret_en run from rf_ctrl up the left side to the rf_rdcol strip and to rf_pwrsw. They take a channel of 2.5 um left of the read decoder (from x = -9.00 um), on Metal3 along y (five tracks at 0.41 um pitch), which adds to the macro's width. The predecoders sit below row 0 beside the rf_wdrv strip, so rf_ctrl's band starts 30.2 um below the array, and the wd lines climb 22 um past the rf_wdrv strip to reach it.
 
 ## Wire outside the drawn blocks
 
@@ -102,11 +102,11 @@ Until the macro is placed, the wire between blocks is estimated at the top level
 
 | Net | Run | Estimate, strip schematic | Estimate, strip drawn |
 |---|---|---|---|
-| le, pre_b | 80 um from rf_ctrl up the channel to the rf_rdcol strip, then 62.64 um across it (of which 3 x 1.2 um over the slot cells) | 35.7 fF | 20.9 fF |
-| slp | as le, and 20 um from rf_ctrl to the rf_wdrv strip and across it | 56.3 fF | 26.8 fF |
-| hdr_en, ret_en | 80 um up the channel to rf_pwrsw | 20 fF | |
-| wd0 to wd15 | 32 to 87 um from rf_ctrl to each column's driver | 8 to 21.8 fF | |
+| le, pre_b | 85 um from rf_ctrl up the channel to the rf_rdcol strip, then 62.64 um across it (of which 3 x 1.2 um over the slot cells) | 36.9 fF | 22.2 fF |
+| slp | as le, and 20 um from rf_ctrl to the rf_wdrv strip and across it | 57.6 fF | 28.1 fF |
+| hdr_en, ret_en | 85 um up the channel to rf_pwrsw | 21.3 fF | |
+| wd0 to wd15 | 37 to 92 um from rf_ctrl to each column's driver | 9.3 to 23.1 fF | |
 | ra, wa, rd_en, wr_en | 20 um from rf_ctrl to the predecoders | 5 fF | |
-| pl0 to pl3, ph0 to ph3 | 55 um up the decoder, inside rf_rowdec | 13.6 fF each, in rf_rowdec's schematic | from its extraction |
+| pl0 to pl3, ph0 to ph3 | 55 um up the decoder and through the predecoders, inside rf_rowdec | 13.6 fF each, in rf_rowdec's schematic until it was drawn | 21 to 38 fF each, from its extraction |
 
 A block counts as drawn in ip/make_netlists.py once it has a layout key in signoff/rf16x16.toml, so the estimates follow the keys.
