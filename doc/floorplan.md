@@ -41,7 +41,7 @@ Coordinates below are in the macro's frame: the array's lower left corner is at 
 
 | Block | Place | Size (aim) | Pitch and tracks it meets |
 |---|---|---|---|
-| rf_rdcol | one column a leaf, column c at the column's x, bottom edge on y = 54.56 um | 3.69 x about 9 um | rbl continues on Metal3 at +1.845 um from the leaf's bottom edge |
+| rf_rdcol | one column a leaf, column c at the column's x, bottom edge on y = 54.56 um | 3.69 x 12.30 um as drawn (y = 54.56 to 66.86 um), three device rows: sense, latch, le inverter | rbl continues on Metal3 at +1.845 um from the leaf's bottom edge |
 | rf_wdrv | one column a leaf, top edge on y = 0 | 3.69 x about 8 um | wbl and wblb continue on Metal3 at +0.255 and +3.435 um to the leaf's top edge |
 | rf_rowdec | 16 rows of 3.41 um beside the array, predecoders below row 0; the read decoder as drawn, its right edge on x = 0; the write decoder the same leaf mirrored in x, its left edge on x = 62.64 um | 9.00 x 84.76 um as drawn (x = -9.00 to 0, y = -30.20 to 54.56 um): 54.56 um of rows and 30.2 um of predecoders (72 devices) | row r's wordline driver output rises to a Metal3 bar spanning both track heights of that row |
 
@@ -74,6 +74,22 @@ Every pin is labelled on metal in the leaf's top cell, at the edge where the lev
 Each leaf carries its own substrate ties (vss) and n-well ties (vdd) within LU.a and LU.b of every device, because its own drc sees only its own ties, and every separate n-well island of a leaf has its own n-tie. Ties only add up when leaves are assembled, so a leaf that passes alone passes in its strip. A tie on the shared vss rail at a seam would be legal (P+ to 0.30 um past the edge, pSD no more than 0.05 um past it), but it would serve the leaf's check only with the array beside it, so the leaves keep their ties inside.
 
 The periphery's n-wells are on vdd and the array's on vdda, so they stay 1.8 um apart (NW.b1). The array's wells stop 2.34 um inside its top and bottom edges, so over a bit column a column block's well may reach its own edge that faces the array (0.35 um from the array's N+ diffusion, NW.d). Over a tap column the well stops 0.39 um from the edge, clear of the array's vss tie (NW.f), which concerns the slot cells. The array's wells reach its left and right edges, so each decoder keeps its n-well 1.8 um inside its edge that faces the array.
+
+### As drawn
+
+Each drawing script names these heights at its head, from the leaf's edge that faces the array; the slot cells and the level above meet them.
+
+| Leaf | Shape | Layer | Place |
+|---|---|---|---|
+| rf_rdcol | vss rails | Metal1 | -0.15 to 0.15 (on the array's rail) and 8.20 to 8.50 um |
+| rf_rdcol | vdd rails | Metal1 | 4.60 to 4.90 and 12.00 to 12.30 um (the top edge) |
+| rf_rdcol | slp, pre_b, le | Metal2 | 0.45 to 0.65, 4.02 to 4.22 and 8.80 to 9.00 um, across the whole width |
+| rf_rdcol | n-wells | NWell | 2.55 to 6.95 and 10.20 to 12.60 um (0.30 um past the top edge), across the whole width |
+| rf_rdcol | rbl, dout | Metal3 | rbl at x = 1.745 to 1.945 um from the bottom edge; dout at x = 3.12 to 3.32 um at the top edge, the only Metal3 there |
+| rf_rowdec | wl0 to wl15 | Metal3 | bars at x = -0.44 to -0.04 um, 0.87 to 2.54 um above each row's lower edge |
+| rf_rowdec | a0, a1, a2, a3, en | Metal3 | bottom edge (y = -30.20 um), x = -6.18, -6.59, -2.90, -3.31 and -7.82 um |
+| rf_rowdec | vdd, vss | Metal3 | lines over the whole height at x = -8.43 to -8.13 and -8.94 to -8.64 um; Metal1 rails at -6.76 to -6.46 (vdd) and -2.10 to -1.80 um (vss, the band's edge) |
+| rf_rowdec | pl0 to pl3, ph0 to ph3 | Metal3 | x = -2.90 - 0.41 k um, all to the top edge (y = 54.56 um), where the Metal1 rails end too |
 
 ## Seams
 
