@@ -13,7 +13,7 @@ include logic/logic.mk
 
 # DRAWN BLOCKS
 # Each drawn block has its own gdstk script, layout/draw_NAME.py for rf_NAME, on the pitch of layout/pitch.py.
-DRAWN := array rdcol rowdec
+DRAWN := array rdcol wdrv rowdec
 layout: $(foreach block,$(DRAWN),build/layout/rf_$(block).gds)
 
 build/layout/rf_%.gds: layout/draw_%.py layout/pitch.py

@@ -42,7 +42,7 @@ Coordinates below are in the macro's frame: the array's lower left corner is at 
 | Block | Place | Size (aim) | Pitch and tracks it meets |
 |---|---|---|---|
 | rf_rdcol | one column a leaf, column c at the column's x, bottom edge on y = 54.56 um | 3.69 x 12.30 um as drawn (y = 54.56 to 66.86 um), three device rows: sense, latch, le inverter | rbl continues on Metal3 at +1.845 um from the leaf's bottom edge |
-| rf_wdrv | one column a leaf, top edge on y = 0 | 3.69 x about 8 um | wbl and wblb continue on Metal3 at +0.255 and +3.435 um to the leaf's top edge |
+| rf_wdrv | one column a leaf, top edge on y = 0 | 3.69 x 7.24 um as drawn (y = -7.24 to 0) | wbl and wblb continue on Metal3 at +0.255 and +3.435 um to the leaf's top edge |
 | rf_rowdec | 16 rows of 3.41 um beside the array, predecoders below row 0; the read decoder as drawn, its right edge on x = 0; the write decoder the same leaf mirrored in x, its left edge on x = 62.64 um | 9.00 x 84.76 um as drawn (x = -9.00 to 0, y = -30.20 to 54.56 um): 54.56 um of rows and 30.2 um of predecoders (72 devices) | row r's wordline driver output rises to a Metal3 bar spanning both track heights of that row |
 
 One rf_rowdec leaf serves both ports, as one schematic does, and its wordline stubs are drawn at the level above. A stub is a Via2 on the bar and a Metal2 wire from there to the array's edge at the height that pitch.wordline_y gives for that row and port. Since the leaf holds no stub, the read decoder cannot reach a write wordline through a mirrored row, and the write decoder, which is the same leaf mirrored in x, meets its own tracks through its own stubs. Mirroring in x keeps every height, so one leaf with stubs inside would drive rwl into wwl in every other row.
@@ -86,6 +86,11 @@ Each drawing script names these heights at its head, from the leaf's edge that f
 | rf_rdcol | slp, pre_b, le | Metal2 | 0.45 to 0.65, 4.02 to 4.22 and 8.80 to 9.00 um, across the whole width |
 | rf_rdcol | n-wells | NWell | 2.55 to 6.95 and 10.20 to 12.60 um (0.30 um past the top edge), across the whole width |
 | rf_rdcol | rbl, dout | Metal3 | rbl at x = 1.745 to 1.945 um from the bottom edge; dout at x = 3.12 to 3.32 um at the top edge, the only Metal3 there |
+| rf_wdrv | vss rails | Metal1 | -0.15 to 0.15 (on the array's rail) and -7.20 to -6.90 um, joined by two Metal3 straps 0.97 um in from the side edges |
+| rf_wdrv | vdd rail | Metal1 | -4.08 to -3.78 um |
+| rf_wdrv | slp | Metal2 | -0.60 to -0.40 um, across the whole width |
+| rf_wdrv | n-well | NWell | -5.40 to -1.525 um, across the whole width |
+| rf_wdrv | wbl, wblb, d | Metal3 | wbl at x = 0.155 to 0.355 and wblb at 3.335 to 3.535 um to the top edge; d at 1.745 to 1.945 um at the bottom edge |
 | rf_rowdec | wl0 to wl15 | Metal3 | bars at x = -0.44 to -0.04 um, 0.87 to 2.54 um above each row's lower edge |
 | rf_rowdec | a0, a1, a2, a3, en | Metal3 | bottom edge (y = -30.20 um), x = -6.18, -6.59, -2.90, -3.31 and -7.82 um |
 | rf_rowdec | vdd, vss | Metal3 | lines over the whole height at x = -8.43 to -8.13 and -8.94 to -8.64 um; Metal1 rails at -6.76 to -6.46 (vdd) and -2.10 to -1.80 um (vss, the band's edge) |
