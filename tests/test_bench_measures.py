@@ -13,9 +13,27 @@ NUMBER = r"[-+]?\d+\.?\d*(?:e[-+]?\d+)?"
 ERROR = r"(?i)\berror\b"   # the word alone, not the figure errors
 
 
-def simulate(folder, sources, control):
-    """Runs a deck of plain sources through a measurement block; returns the printed figures and the log."""
+def array_sources(off=None):
+    """Every cell of the macro's array at the start state that the decks hold, on the rails; off maps
+    (row, column) to a q - qb of its own, in volts."""
+    lines = []
+    for row in range(16):
+        for column in range(benches.BITS):
+            high = (benches.start_word(row) >> column) & 1
+            q, qb = (VDD, 0.0) if high else (0.0, VDD)
+            if off and (row, column) in off:
+                q, qb = off[row, column], 0.0
+            lines += [f"vq_{row}_{column} xdut.xarray.q_{row}_{column} 0 {q}",
+                      f"vqb_{row}_{column} xdut.xarray.qb_{row}_{column} 0 {qb}"]
+    return lines
+
+
+def simulate(folder, sources, control, array=True):
+    """Runs a deck of plain sources through a measurement block; returns the printed figures and the log. The
+    macro's array is added in its start state unless array is False."""
     deck = folder / "deck.sp"
+    if array:
+        sources = list(sources) + array_sources()
     deck.write_text("measurement test\n" + "\n".join(sources) + "\n" + control + "\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120,
                           env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(folder)})
@@ -220,17 +238,19 @@ def triangles(peaks):
 
 
 def wake_sources(ready_ns=69.0, vdda_at_slp=VDD - 0.03, header=((60.0, 5e-3), (68.0, 3e-3), (71.0, 2e-3), (80.0, 6e-3)),
-                 missing=None):
+                 wake_dip=0.02, sink=((25.0, 0.4e-3), (55.0, 1e-3)), missing=None):
     """ready rises at 5 ns, falls at E2 and rises again at ready_ns, or never; slp rises at E2 and falls at
     67.5 ns with vdda at vdda_at_slp. vdda dips to 0.4 V before E2, to 0.585 V at 43 ns in retention, to
-    VDD - 20 mV at 94 ns in the droop window and to VDD - 50 mV either side of it. The vdd pin gives 9 mA at
-    50 ns, 4 mA at 69 ns, 7 mA at 90 ns in the droop window and 8 mA either side of it."""
+    wake_dip below vret at 66.8 ns, 0.8 ns after W0, then rises through VDD - 24 mV at 68.2 ns, and dips to
+    VDD - 20 mV at 94 ns in the droop window and to VDD - 50 mV either side of it. It sits at 0.61 V before
+    W0, 10 mV above vret. The vdd pin gives 9 mA at 50 ns, 4 mA at 69 ns, 7 mA at 90 ns in the droop window
+    and 8 mA either side of it. Each (ns, amperes) of sink is a 1 ns triangle of current into vret."""
     ready = f"pwl(0 0 {ramp(5.0, True)} {ramp(20.0, False)}" + (f" {ramp(ready_ns, True)})" if ready_ns else ")")
     vdda = (f"pwl(0 {VDD} 9n {VDD} 10n 0.4 11n {VDD} 20n {VDD} 30n 0.61 40n 0.61 43n 0.585 46n 0.61 66.2n 0.61 "
-            f"67.2n {vdda_at_slp} 68n {vdda_at_slp} 69n {VDD} 78n {VDD} 79n {VDD - 0.05} 80n {VDD} 92n {VDD} "
-            f"94n {VDD - 0.02} 96n {VDD} 100n {VDD} 101n {VDD - 0.05} 102n {VDD})")
+            f"66.8n {0.6 - wake_dip} 67.4n {vdda_at_slp} 68n {vdda_at_slp} 69n {VDD} 78n {VDD} 79n {VDD - 0.05} "
+            f"80n {VDD} 92n {VDD} 94n {VDD - 0.02} 96n {VDD} 100n {VDD} 101n {VDD - 0.05} 102n {VDD})")
     lines = outputs([(0, FIRST)]) + [
-        "vvret vret 0 0.6", clock_source(WAKE_BENCH, 8), f"vready ready 0 {ready}",
+        "vvret vret 0 0.6", f"isink 0 vret {triangles(sink)}", clock_source(WAKE_BENCH, 8), f"vready ready 0 {ready}",
         f"vslp xdut.slp 0 pwl(0 0 {ramp(20.0, True)} {ramp(67.5, False)})", f"vvdda xdut.vdda 0 {vdda}",
         f"iheader 0 header {triangles(header)}", "vheader header 0 0",
         f"iload vdd 0 {triangles([(50.0, 9e-3), (69.0, 4e-3), (79.0, 8e-3), (90.0, 7e-3), (101.0, 8e-3)])}"]
@@ -247,9 +267,31 @@ def test_wake_figures_of_known_signals(tmp_path):
     figures, log = wake(tmp_path)
     assert not re.search(ERROR, log) and figures["errors"] == 0, log
     expected = {"wake_cycles": 1, "vdda_shortfall_mv": 30, "peak_header_ma": 3, "peak_vdd_ma": 4, "vdda_retention_v": 0.61,
-                "vdda_below_vret_mv": 15, "vdda_droop_mv": 20, "peak_active_vdd_ma": 7}
+                "vdda_below_vret_mv": 20, "vdda_settled_drop_mv": -10, "vdda_droop_mv": 20, "peak_active_vdd_ma": 7,
+                "vdda_up_ns": 2.2, "slp_fall_delay_ns": -2.5, "min_high_at_w0_ns": 4.7, "vret_sink_peak_ma": 0.4,
+                "vret_sink_pc": 0.2}
     for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, rel=1e-3), (name, log)
+        assert figures[name] == pytest.approx(value, rel=2e-3, abs=1e-3), (name, log)
+
+
+# The wake-up's dip 0.8 ns after W0 sets the lowest vdda of the retention where it is the deeper of the two, and
+# the dip of 15 mV at 43 ns where that is.
+@pytest.mark.parametrize("wake_dip, below_mv", [(0.02, 20), (0.005, 15)])
+def test_retention_window_holds_past_the_wake_up_dip(tmp_path, wake_dip, below_mv):
+    figures, log = wake(tmp_path, wake_dip=wake_dip)
+    assert figures["vdda_below_vret_mv"] == pytest.approx(below_mv, abs=0.05), log
+
+
+# Only the current into vret within 30 ns of E2 (18 ns) counts, the larger peak in either order.
+@pytest.mark.parametrize("sink, peak_ma, charge_pc", [
+    (((25.0, 0.4e-3), (55.0, 1e-3)), 0.4, 0.2),
+    (((25.0, 0.4e-3), (35.0, 0.8e-3)), 0.8, 0.6),
+    (((25.0, 0.8e-3), (35.0, 0.4e-3)), 0.8, 0.6),
+])
+def test_vret_sink_of_known_pulses(tmp_path, sink, peak_ma, charge_pc):
+    figures, log = wake(tmp_path, sink=sink)
+    assert figures["vret_sink_peak_ma"] == pytest.approx(peak_ma, rel=0.01), log
+    assert figures["vret_sink_pc"] == pytest.approx(charge_pc, rel=0.01), log
 
 
 # ready must have been high for 0.1 ns at a rising edge for that edge to count.
@@ -315,7 +357,7 @@ def retention_sources(smallest, header_reversed=False, missing=None):
 
 def retention(tmp_path, smallest=((2, 5, 0.02), (11, 9, 0.035)), **options):
     control = benches.retention_currents(RETENTION_BENCH, STOPPED, CLOCKED, header="i(vheader)")
-    return simulate(tmp_path, retention_sources(smallest, **options), control)
+    return simulate(tmp_path, retention_sources(smallest, **options), control, array=False)
 
 
 @pytest.mark.parametrize("header_reversed", [False, True])
@@ -492,3 +534,86 @@ def test_held_phase_is_checked_at_its_end(tmp_path):
     assert figures["errors"] == 0 and figures["checked_bits"] == 16, log
     figures, log = simulate(tmp_path, outputs([(0, SECOND), (58.0, FIRST)]), benches.error_count(bench))
     assert figures["errors"] == bin(FIRST ^ SECOND).count("1"), log
+
+
+# START STATE
+
+START_BENCH = benches.Bench("test", [benches.Request() for _ in range(2)])
+
+
+def start(tmp_path, off=None, drop=None):
+    lines = [f"vvdd vdd 0 {VDD}"] + array_sources(off)
+    lines = [line for line in lines if not (drop and line.split()[1] == drop)]
+    control = "\n".join([".control", "save all", "tran 0.1n 2n", *benches.start_state(), ".endc"])
+    return simulate(tmp_path, lines, control, array=False)
+
+
+def test_array_in_its_start_state_reads_no_cell_off(tmp_path):
+    figures, log = start(tmp_path)
+    assert not re.search(ERROR, log), log
+    assert figures["start_cells_off"] == 0 and figures["start_split_mv"] == pytest.approx(1200, abs=0.1), log
+
+
+# Row 0 holds q = 1 in its even columns at the start (inverse of 0x5555 is 0xAAAA, so column 1 is high and
+# column 0 low). A cell is off when q - qb is under half the supply towards its intended state, whichever
+# that state is; a split that is large but of the wrong sign is off too.
+@pytest.mark.parametrize("off, cells_off, split_mv", [
+    ({(0, 1): 0.3}, 1, 300),                  # intended high, too small
+    ({(0, 0): 0.3}, 1, 300),                  # intended low, wrong sign
+    ({(0, 1): -VDD}, 1, 1200),                # intended high, inverted
+    ({(0, 0): -0.7}, 0, 700),                 # intended low, q - qb = -0.7 V: not off, but the smallest split
+    ({(0, 1): 0.7, (9, 4): 0.0004}, 1, 0.4),  # near the metastable point
+    ({(9, 4): 0.0004, (0, 1): 0.7}, 1, 0.4),
+])
+def test_start_state_counts_cells_off_and_the_smallest_split(tmp_path, off, cells_off, split_mv):
+    figures, log = start(tmp_path, off)
+    assert figures["start_cells_off"] == cells_off, log
+    assert figures["start_split_mv"] == pytest.approx(split_mv, rel=0.01), log
+
+
+@pytest.mark.parametrize("drop", ["xdut.xarray.q_0_0", "xdut.xarray.qb_15_15", "vdd"])
+def test_start_state_with_a_missing_node_fails(tmp_path, drop):
+    figures, log = start(tmp_path, drop=drop)
+    assert re.search(ERROR, log), log
+
+
+# WRITE RACE
+
+# The write of cycle 2 starts with its rising edge at 18 ns; wwl4 falls at 19 ns and wwl5 rises at 23 ns.
+RACE_BENCH = benches.Bench("test", [benches.Request() for _ in range(4)])
+
+
+def race(tmp_path, wd_ns, wa_ns=22.0, wwl4_fall=19.0, wwl5_rise=23.0, drop=None):
+    """Each wd line toggles at its own time in wd_ns, wa0 rises at wa_ns."""
+    lines = [f"vvdd vdd 0 {VDD}", f"vwwl4 xdut.wwl4 0 pwl(0 {VDD} {ramp(wwl4_fall, False)})",
+             f"vwwl5 xdut.wwl5 0 pwl(0 0 {ramp(wwl5_rise, True)})", f"vwa0 xdut.wa0 0 pwl(0 0 {ramp(wa_ns, True)})"]
+    for bit, ns in enumerate(wd_ns):
+        rising = bit % 2 == 0
+        lines.append(f"vwd{bit} xdut.wd{bit} 0 pwl(0 {0 if rising else VDD} {ramp(ns, rising)})")
+    lines = [line for line in lines if not (drop and line.split()[1] == drop)]
+    return simulate(tmp_path, lines, "\n".join([".control", "save all", "tran 0.01n 30n",
+                                                 *benches.write_race_figures(RACE_BENCH, 2), ".endc"]))
+
+
+# The latest wd line sets the setup margin and the earliest the hold, wherever they are among the bits.
+@pytest.mark.parametrize("late, early", [(7, 12), (12, 7)])
+def test_write_race_margins_take_the_latest_and_earliest_wd(tmp_path, late, early):
+    wd = [21.0] * benches.BITS
+    wd[late], wd[early] = 22.5, 20.0
+    figures, log = race(tmp_path, wd)
+    assert not re.search(ERROR, log), log
+    assert figures["write_wd_margin_ns"] == pytest.approx(0.5, abs=0.01), log
+    assert figures["write_wa_margin_ns"] == pytest.approx(1.0, abs=0.01), log
+    assert figures["write_hold_ns"] == pytest.approx(1.0, abs=0.01), log
+
+
+def test_write_race_margin_keeps_its_sign(tmp_path):
+    figures, log = race(tmp_path, [21.0] * benches.BITS, wa_ns=23.4)
+    assert figures["write_wa_margin_ns"] == pytest.approx(-0.4, abs=0.01), log
+
+
+@pytest.mark.parametrize("drop", ["xdut.wwl5", "xdut.wd9"])
+def test_write_race_with_a_missing_line_fails(tmp_path, drop):
+    figures, log = race(tmp_path, [21.0] * benches.BITS, drop=drop)
+    assert re.search(ERROR, log), log
+

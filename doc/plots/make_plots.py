@@ -2,6 +2,7 @@
 """Draws the datasheet's plots from the run folders of signoff sim and from the drawn array."""
 
 import argparse
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -77,24 +78,27 @@ def wake_waveform(folder, label, out):
 
 
 def tte_sweep(log, out):
-    """TTE of 256 bits against vret at each temperature, from the table that rf16x16.retention.sweep prints."""
+    """Median TTE of 256 bits against vret at each temperature, with the smallest and largest of the seeds, from
+    the table that rf16x16.retention.sweep prints."""
     curves = {}
     for line in Path(log).read_text().splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) < 4 or not cells[0][:1].isdigit() or cells[2].startswith("failed"):
+        if len(cells) < 5 or not cells[0][:1].isdigit() or cells[2].startswith("failed"):
             continue
-        curves.setdefault(int(cells[1]), []).append((float(cells[0]), float(cells[2])))
+        curves.setdefault(int(cells[1]), []).append(tuple(float(cell) for cell in (cells[0], cells[2], cells[3], cells[4])))
     if not curves:
         raise SystemExit(f"make_plots.py: {log} holds no sweep table")
     figure, axes = plt.subplots(figsize=(4.6, 3.4), dpi=120)
     for temperature, points in sorted(curves.items()):
         points.sort()
-        axes.semilogy([v for v, _ in points], [t for _, t in points], marker="o", markersize=3, label=f"{temperature} C")
+        supply, median, low, high = (np.array(column) for column in zip(*points))
+        line, = axes.semilogy(supply, median, marker="o", markersize=3, label=f"{temperature} C")
+        axes.fill_between(supply, low, high, color=line.get_color(), alpha=0.15, linewidth=0)
     axes.axhline(10, color="black", linewidth=0.8, linestyle="--")
     axes.text(0.42, 14, "10 years", fontsize=7)
     axes.set_xlabel("vret (V)")
     axes.set_ylabel("10th-percentile TTE of 256 bits (years)")
-    axes.set_title("Worst sample, model, lower bounds (censored stages)", fontsize=9)
+    axes.set_title("Worst sample, model: median and range of 11 seeds, lower bounds", fontsize=9)
     axes.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(out)
@@ -108,10 +112,36 @@ LAYERS = {(31, 0): ("NWell", "#e6e6b8"), (1, 0): ("Activ", "#5cb85c"), (14, 0): 
 
 def layout(gds, out, cell_name, title, size):
     import gdstk
-    from matplotlib.patches import Patch, Polygon
 
     library = gdstk.read_gds(str(gds))
     cell = next(cell for cell in library.cells if cell.name == cell_name)
+    draw(cell, out, title, size)
+
+
+def periphery(folder, out):
+    """The array with the drawn leaves placed where the floorplan puts them, for the picture alone: the stubs,
+    the slot cells, rf_pwrsw and the spare corner are not drawn yet."""
+    import gdstk
+    sys.path.insert(0, str(HERE.parent.parent / "layout"))
+    import pitch
+
+    cells = {}
+    for name in ("rf_array", "rf_rdcol", "rf_wdrv", "rf_rowdec"):
+        library = gdstk.read_gds(str(folder / f"{name}.gds"))
+        cells[name] = next(cell for cell in library.cells if cell.name == name)
+    top = gdstk.Cell("rf16x16_periphery")
+    top.add(gdstk.Reference(cells["rf_array"]))
+    top.add(gdstk.Reference(cells["rf_rowdec"]))
+    top.add(gdstk.Reference(cells["rf_rowdec"], (pitch.ARRAY_WIDTH / 1000, 0), rotation=np.pi, x_reflection=True))
+    for x in pitch.column_x()[0]:
+        top.add(gdstk.Reference(cells["rf_rdcol"], (x / 1000, pitch.ARRAY_HEIGHT / 1000)))
+        top.add(gdstk.Reference(cells["rf_wdrv"], (x / 1000, 0)))
+    draw(top, out, "rf_array with rf_rowdec on both sides, rf_rdcol above and rf_wdrv below", (6.4, 6.0))
+
+
+def draw(cell, out, title, size):
+    from matplotlib.patches import Patch, Polygon
+
     polygons = cell.get_polygons()
     figure, axes = plt.subplots(figsize=size, dpi=120)
     for key, (name, colour) in LAYERS.items():
@@ -149,6 +179,11 @@ def main():
     wake_waveform(args.wake, args.wake_label, HERE / "wake_waveform.png")
     layout(args.gds, HERE / "bitcell_layout.png", "rf_bitcell", "rf_bitcell, 3.69 x 3.41 um", (4.6, 3.6))
     layout(args.gds, HERE / "array_layout.png", "rf_array", "rf_array, 16 x 16 cells and three tap columns", (6.0, 4.6))
+    folder = args.gds.parent
+    layout(folder / "rf_rdcol.gds", HERE / "rdcol_layout.png", "rf_rdcol", "rf_rdcol, one read column", (3.6, 4.6))
+    layout(folder / "rf_wdrv.gds", HERE / "wdrv_layout.png", "rf_wdrv", "rf_wdrv, one write driver column", (3.6, 4.0))
+    layout(folder / "rf_rowdec.gds", HERE / "rowdec_layout.png", "rf_rowdec", "rf_rowdec, read side as drawn", (3.2, 6.4))
+    periphery(folder, HERE / "periphery_layout.png")
 
 
 if __name__ == "__main__":
