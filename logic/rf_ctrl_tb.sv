@@ -29,7 +29,7 @@ module rf_macro_model (
   // bench has no delays, so the check at slp's fall adds the macro's own.
   localparam realtime VDDA_RISE = 4.2;
   localparam realtime SLP_FALL_DELAY = 1.1;
-  localparam realtime RESET_SLP_DELAY = 0.2;
+  localparam realtime RESET_SLP_DELAY = 1.0;
 
   logic [15:0] mem [16];
   logic [15:0] sense;
@@ -249,7 +249,8 @@ module rf_ctrl_tb;
   // A request is taken at a rising edge where ready was high, and the read comes before the
   // write of the same cycle. clk_core must have risen exactly once in every cycle that did not
   // begin in RET. clk_state must have risen and fallen in every cycle, except in one that began
-  // in RET with sleep high, where the state and slp registers must see no edge at all.
+  // in RET with sleep high or in ACTIVE with sleep low, where the state, slp and ready registers
+  // must see no edge at all.
   always @(posedge clk) begin
     if (running) begin
       checks++;
@@ -260,7 +261,8 @@ module rf_ctrl_tb;
         fail($sformatf("clk_core rose %0d times in a cycle from %s", core_edges_at_edge - core_edges_last,
                        state_before.name()));
       checks++;
-      if (state_edges_at_edge - state_edges_last != (state_before == RET && sleep_before ? 0 : 2))
+      if (state_edges_at_edge - state_edges_last != ((state_before == RET && sleep_before) ||
+                                                      (state_before == ACTIVE && !sleep_before) ? 0 : 2))
         fail($sformatf("clk_state moved %0d times in a cycle from %s with sleep %b",
                        state_edges_at_edge - state_edges_last, state_before.name(), sleep_before));
     end

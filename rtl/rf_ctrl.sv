@@ -117,24 +117,25 @@ module rf_ctrl (
   (* keep *) sg13g2_inv_1   u_replica_inv3  (.Y(replica_clk_b), .A(replica_4));
 
   // REPLICA LOADS
-  // Dummy inverter inputs (2.9 fF each) give every replica stage the load of the stage it
-  // copies: 12 fF on wa, 6 fF on an address complement, 6 fF on a predecoder NAND3 and
-  // 16 fF on a predecoder line.
+  // Dummy gate inputs (2.9 fF each) give every replica stage the load of the stage it copies:
+  // 12 fF on wa, 6 fF on an address complement, 6 fF on a predecoder NAND3 and 16 fF on a
+  // predecoder line. Each is a NAND2 with its other input low, which loads its stage as an
+  // inverter does (2.89 against 2.87 fF) while its own output never moves.
   logic [2:0] load_q;
   logic       load_1;
   logic       load_2;
   logic [3:0] load_3;
 
   // Written out, since the flow's netlist reader takes a bracket in an instance name for a bus.
-  (* keep *) sg13g2_inv_1 u_load_q0 (.Y(load_q[0]), .A(replica_q));
-  (* keep *) sg13g2_inv_1 u_load_q1 (.Y(load_q[1]), .A(replica_q));
-  (* keep *) sg13g2_inv_1 u_load_q2 (.Y(load_q[2]), .A(replica_q));
-  (* keep *) sg13g2_inv_1 u_load_1  (.Y(load_1), .A(replica_1));
-  (* keep *) sg13g2_inv_1 u_load_2  (.Y(load_2), .A(replica_2));
-  (* keep *) sg13g2_inv_1 u_load_30 (.Y(load_3[0]), .A(replica_3));
-  (* keep *) sg13g2_inv_1 u_load_31 (.Y(load_3[1]), .A(replica_3));
-  (* keep *) sg13g2_inv_1 u_load_32 (.Y(load_3[2]), .A(replica_3));
-  (* keep *) sg13g2_inv_1 u_load_33 (.Y(load_3[3]), .A(replica_3));
+  (* keep *) sg13g2_nand2_1 u_load_q0 (.Y(load_q[0]), .A(replica_q), .B(1'b0));
+  (* keep *) sg13g2_nand2_1 u_load_q1 (.Y(load_q[1]), .A(replica_q), .B(1'b0));
+  (* keep *) sg13g2_nand2_1 u_load_q2 (.Y(load_q[2]), .A(replica_q), .B(1'b0));
+  (* keep *) sg13g2_nand2_1 u_load_1 (.Y(load_1), .A(replica_1), .B(1'b0));
+  (* keep *) sg13g2_nand2_1 u_load_2 (.Y(load_2), .A(replica_2), .B(1'b0));
+  (* keep *) sg13g2_nand2_1 u_load_30 (.Y(load_3[0]), .A(replica_3), .B(1'b0));
+  (* keep *) sg13g2_nand2_1 u_load_31 (.Y(load_3[1]), .A(replica_3), .B(1'b0));
+  (* keep *) sg13g2_nand2_1 u_load_32 (.Y(load_3[2]), .A(replica_3), .B(1'b0));
+  (* keep *) sg13g2_nand2_1 u_load_33 (.Y(load_3[3]), .A(replica_3), .B(1'b0));
 
   // WRITE CLOCK GATE
   // The gate cell drives wr_en itself (one decoder enable, about 15 fF), so nothing but

@@ -38,14 +38,15 @@ module rf_pwrseq (
   (* keep *) sg13g2_buf_2 u_seq_clk_buf (.X(clk_seq), .A(clk));
 
   // STATE CLOCK GATE
-  // In RET with sleep high the state and slp registers would take the values they hold, so
-  // clk_state stays low there. The gate's latch closes at the rising edge and samples the
-  // asynchronous sleep pin just as the state register does, so sleep keeps the same setup and
-  // hold, and may move freely only while the clock is stopped. The enable is high in the low
-  // phase before W0, so W0 and the falling edge after it reach both registers.
+  // In ACTIVE with sleep low and in RET with sleep high the state, slp and ready registers would
+  // take the values they hold, so clk_state stays low there; in active use it moves only for an
+  // entry. The gate's latch closes at the rising edge and samples the asynchronous sleep pin just
+  // as the state register does, so sleep keeps the same setup and hold, and may move freely only
+  // while the clock is stopped. The enable is high in the low phase before E0 and before W0, so
+  // those edges and the falling edges after them reach all three.
   // run is state != RET whenever the gate's latch is open, since both are transparent while clk
-  // is low, so the enable takes run and adds no load to the state bits.
-  assign state_enable = run | !sleep;
+  // is low.
+  assign state_enable = run ? (sleep | !active) : !sleep;
 
   (* keep *) sg13g2_lgcp_1 u_state_clk_gate (.GCLK(clk_state), .CLK(clk_seq), .GATE(state_enable));
 

@@ -25,6 +25,7 @@ set_output_delay -clock clk -max 1.5 [get_ports ready]
 set_output_delay -clock clk -min 0.0 [get_ports ready]
 
 # RESET RELEASE
-# The sequencer's slp register, the one flip-flop on the falling edge, takes 0 for at least two cycles
-# after reset whatever the release time, so rst_n is not timed against the falling edge.
+# The sequencer's slp and ready registers, the flip-flops on the falling edge, take 0 at the first falling
+# edge after reset whatever the release time, since the state is still RESET there, so rst_n is not timed
+# against the falling edge.
 set_false_path -from [get_ports rst_n] -fall_to [get_clocks clk]
