@@ -988,7 +988,7 @@ def reset_in_retention():
     requests = out_of_reset() + [Request(wen=1, waddr=3, wdata=0x5555)]
     pauses, e0, e2, after = enter_retention(requests, Request(wen=1, waddr=4, wdata=0xC3A5), SETTLE_NS)
     requests += [Request(ren=1, raddr=4), Request(ren=1, raddr=3), Request()]
-    checks = [(after + 2, 0xC3A5, "after_reset"), (after + 3, 0x5555, "after_reset")]
+    checks = [(after + 1, 0xC3A5, "after_reset"), (after + 2, 0x5555, "after_reset")]
     start = edge(after, pauses) - 100.0
     bench = Bench("rf16x16 rst_n asserted in retention with the clock stopped, then both words read back", requests,
                   checks, reset_low=[(start, AfterStart(start, "rstlow"))], pauses=pauses)
