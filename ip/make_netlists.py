@@ -113,9 +113,11 @@ def top():
     for column in range(BITS):
         lines.append(f"cwd{column} wd{column} vss {femto(FF_PER_UM * (CONTROL_TO_COLUMN_UM + COLUMN_PITCH_UM * column))}")
 
+    # The drawn read columns end at the macro's top edge, where dout leaves each leaf as its pin.
     lines.append("\n* OUTPUT WIRE")
-    for column in range(BITS):
-        lines.append(f"cdout{column} dout{column} vss {femto(FF_PER_UM * COLUMN_TO_PIN_UM)}")
+    if "rf_rdcol" not in DRAWN:
+        for column in range(BITS):
+            lines.append(f"cdout{column} dout{column} vss {femto(FF_PER_UM * COLUMN_TO_PIN_UM)}")
     lines.append(f"cready ready vss {femto(FF_PER_UM * COLUMN_TO_PIN_UM)}")
     lines.append(".ends rf16x16")
     return "\n".join(lines) + "\n"

@@ -128,6 +128,8 @@ Until the macro is placed, the wire between blocks is estimated at the top level
 | hdr_en, ret_en | 85 um up the channel to rf_pwrsw | 21.3 fF | |
 | wd0 to wd15 | 37 to 92 um from rf_ctrl to each column's driver | 9.3 to 23.1 fF | |
 | ra, wa, rd_en, wr_en | 20 um from rf_ctrl to the predecoders | 5 fF | |
+| dout0 to dout15 | 10 um from the read columns to the pins; a drawn leaf ends at the macro's top edge, where dout is its pin | 2.5 fF | none |
+| ready | 10 um from rf_ctrl to its pin | 2.5 fF | |
 | pl0 to pl3, ph0 to ph3 | 55 um up the decoder and through the predecoders, inside rf_rowdec | 13.6 fF each, in rf_rowdec's schematic until it was drawn | 21 to 38 fF each, from its extraction |
 
 A block counts as drawn in ip/make_netlists.py once it has a layout key in signoff/rf16x16.toml, so the estimates follow the keys.
