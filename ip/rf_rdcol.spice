@@ -22,8 +22,9 @@ xsp sn rbl vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 xsn sn rbl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * LATCH ENABLE
-xple leb le vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xnle leb le vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* two transmission-gate gates (0.3 and 0.15 um) and their wire, about 2 fF, fanout 2 from 0.45 um
+xple leb le vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xnle leb le vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * LATCH
 * input gate passes the sense output while le is high

@@ -11,7 +11,7 @@ from pitch import (ACTIV, BOUNDARY, CELL_WIDTH, CONT, COLUMN_METAL1_SPACE, COLUM
                    label, via)
 
 # HEIGHTS ABOVE THE LEAF'S BOTTOM EDGE, WHICH THE SLOT CELLS MEET
-# Three device rows: the sense row (A), the latch (B, mirrored) and the le inverter (C).
+# Three device rows: the sense row (A), the latch (B, mirrored) and the output and le inverters (C).
 HEIGHT = 12300
 VDD_RAIL_A = (4600, 4900)                 # Metal1, shared by rows A and B
 VSS_RAIL_B = (8200, 8500)                 # Metal1, shared by rows B and C
@@ -25,10 +25,10 @@ NWELL_C = (10200, HEIGHT + 300)
 # METAL3 COLUMNS, AS X OF THEIR CENTRES
 VSS_STRAP_X = 300                         # bottom vss rail to the middle one
 SN_X = 750
-LX_X = (1260, 2650)                       # in row B and in row A, joined above pre_b
+LX_X = 1260                               # row B up to the output gate in row C
 VDD_STRAP_X = 1800                        # middle vdd rail to the top one
 LEB_X = 2700
-DOUT_X = 3220
+DOUT_X = 470
 
 # ROW A
 N_BOTTOM = 1000                           # lower edge of row A's NMOS; the sense NMOS keeps SENSE_CLEARANCE
@@ -45,12 +45,17 @@ B_LEB_X = 400                             # Metal1 joining the two leb tracks
 B_LE_JOG = (6390, 6520)                   # le's poly from tpb over to tni, between the leb pads
 B_LE_X = 2240                             # le comes down on Metal2 from its track
 
-# ROW C
+# ROW C: output inverter at the left, le inverter at the right
+O_CONTACTS = (DOUT_X, 980)                # dout, vss or vdd
+O_GATE = 725
+O_N = (9300, 9800)
+O_P = (10520, 11520)
+O_LX_Y = 10160                            # lx's poly pad, between the strips
 C_GATE = 2305
 C_CONTACTS = (1900, 2710)                 # vss or vdd, leb
-C_N = (9300, 9600)
-C_P = (10920, 11520)
-C_LEB_Y = 10300                           # leb's vias to Metal3
+C_N = (9300, 9600)                        # contact pads; the channel is the lower 0.15 um
+C_P = (10520, 10820)
+C_LEB_Y = 9750                            # leb's vias to Metal3
 
 
 def centre(track):
@@ -151,30 +156,23 @@ def sense_row(cell):
     for x in (sense_x - 570, sense_x + 570):
         box(cell, GATPOLY, x - 65, 720, x + 65, 1520)
 
-    for x in (2710, 3220):
-        sd(cell, x, N_BOTTOM, True)
-    diffusion(cell, 2710 - PAD, 3220 + PAD, N_BOTTOM, 500, True)
-
     # vss of the clamp and the sense NMOS, stubs off the shared rail
     box(cell, METAL1, 220, VSS_RAIL[0], 380, N_BOTTOM + 280)
     box(cell, METAL1, sense_x - 365, VSS_RAIL[0], sense_x - 205, N_BOTTOM + 280)
-    box(cell, METAL1, 2630, VSS_RAIL[0], 2790, N_BOTTOM + 280)
 
-    # PMOS chain: sn | sp (rbl) | vdd | keeper (sn, l = 0.5) | rbl | pre (pre_b) | vdd | po (lx) | dout
+    # PMOS chain: sn | sp (rbl) | vdd | keeper (sn, l = 0.5) | rbl | pre (pre_b) | vdd
     # Each width runs 0.23 um past its gate (Act.c) and steps 70 nm clear of the next gate (Gat.d).
     diffusion(cell, 600, 1410, P_TOP, 1000, False)
     diffusion(cell, 1260, 2200, P_TOP, 150, False)
-    diffusion(cell, 2050, 2710, P_TOP, 600, False)
-    diffusion(cell, 2600, 3370, P_TOP, 1000, False)
-    for x, y in ((750, 3350), (750, 3750), (1260, 3750), (2200, 3450), (2710, 3750), (3220, 3750)):
+    diffusion(cell, 2050, 2860, P_TOP, 600, False)
+    for x, y in ((750, 3350), (750, 3750), (1260, 3750), (2200, 3450), (2710, 3750)):
         contact(cell, x, y)
     box(cell, GATPOLY, 940, 1885, 1070, P_TOP + 180)        # sp, down to the rbl bar
     box(cell, GATPOLY, 1480, 3260, 1980, P_TOP + 180)       # keeper, with its pad below the channel
     contact(cell, 1730, 3410)
     gate(cell, 2455, 130, P_TOP, 600, False, P_TOP, P_TOP)
     poly_contact(cell, 2320, 4120)                          # pre_b
-    box(cell, GATPOLY, 2900, N_BOTTOM - 180, 3030, P_TOP + 180)   # po and no, one gate
-    box(cell, PSD, 420, P_TOP - 1300, 3550, P_TOP + 300)
+    box(cell, PSD, 420, P_TOP - 1300, 3040, P_TOP + 300)
 
     # vdd
     box(cell, METAL1, 1130, 3670, 1390, 3830)
@@ -208,18 +206,6 @@ def sense_row(cell):
     box(cell, METAL1, 2190, 3975, 2450, 4335)
     via(cell, VIA1, 2320, 4120)
 
-    # lx: poly from the output gate to a pad under its Metal3
-    lx_x = LX_X[1]
-    poly_contact(cell, lx_x, 2300)
-    box(cell, GATPOLY, lx_x, 2150, 2965, 2450)
-    box(cell, METAL1, lx_x - 130, 2120, lx_x + 130, 2480)
-    stack(cell, lx_x, 2300, METAL3)
-
-    # dout
-    box(cell, METAL1, 3140, N_BOTTOM, 3300, P_TOP)
-    box(cell, METAL1, DOUT_X - 105, 2155, DOUT_X + 105, 2445)
-    stack(cell, DOUT_X, 2300, METAL3)
-
 
 def latch_row(cell):
     c_sn, c_lx, c_lz, c_rail, c_ly = B_CONTACTS
@@ -248,8 +234,8 @@ def latch_row(cell):
         for y in (B_P_BOTTOM + PAD, B_N_TOP - PAD):
             via(cell, VIA1, x, y)
         box(cell, METAL2, x - 100, B_P_BOTTOM, x + 100, B_N_TOP)
-    for x in (c_sn, c_lx):
-        via(cell, VIA2, x, B_P_BOTTOM + PAD)
+    via(cell, VIA2, c_sn, B_P_BOTTOM + PAD)
+    via(cell, VIA2, c_lx, B_N_TOP - PAD)
     box(cell, METAL1, c_ly - 80, B_P_BOTTOM, c_ly + 80, B_N_TOP)
 
     # rails
@@ -288,12 +274,42 @@ def latch_row(cell):
     stack(cell, LEB_X, centre(t_leb), METAL3)
 
 
+def output_inverter(cell):
+    dout_x, rail_x = O_CONTACTS
+    for low, high in (O_N, O_P):
+        box(cell, ACTIV, dout_x - PAD, low, rail_x + PAD, high)
+    n_y, p_y = O_N[0] + PAD, O_P[1] - PAD
+    for x in O_CONTACTS:
+        for y in (n_y, p_y):
+            contact(cell, x, y)
+            box(cell, METAL1, x - PAD, y - PAD, x + PAD, y + PAD)
+    box(cell, GATPOLY, O_GATE - 65, O_N[0] - 180, O_GATE + 65, O_P[1] + 180)
+
+    # lx, up from row B on Metal3 to a pad right of the gate
+    box(cell, GATPOLY, O_GATE - 65, O_LX_Y - PAD, LX_X + PAD, O_LX_Y + PAD)
+    poly_contact(cell, LX_X, O_LX_Y)
+    box(cell, METAL1, LX_X - 130, O_LX_Y - 180, LX_X + 130, O_LX_Y + 180)
+    stack(cell, LX_X, O_LX_Y, METAL3)
+    box(cell, METAL3, LX_X - 100, B_N_TOP - PAD - 150, LX_X + 100, O_LX_Y + 150)
+
+    # rails
+    box(cell, METAL1, rail_x - 80, VSS_RAIL_B[1], rail_x + 80, n_y)
+    box(cell, METAL1, rail_x - 80, p_y, rail_x + 80, VDD_RAIL_C[0])
+
+    # dout, up to the top edge on Metal3
+    box(cell, METAL1, dout_x - 80, n_y, dout_x + 80, p_y)
+    stack(cell, dout_x, p_y, METAL3)
+    box(cell, METAL3, dout_x - 100, p_y - 150, dout_x + 100, HEIGHT)
+
+
 def enable_row(cell):
     vss_x, leb_x = C_CONTACTS
-    box(cell, ACTIV, vss_x - PAD, C_N[0], leb_x + PAD, C_N[1])
-    box(cell, ACTIV, vss_x - PAD, C_P[0], leb_x + PAD, C_P[1])
-    box(cell, PSD, vss_x - PAD - 180, C_P[0] - 300, leb_x + PAD + 180, C_P[1] + 300)
     n_y, p_y = centre(C_N), centre(C_P)
+    for x in C_CONTACTS:
+        box(cell, ACTIV, x - PAD, C_N[0], x + PAD, C_N[1])
+    box(cell, ACTIV, vss_x + PAD, C_N[0], leb_x - PAD, C_N[0] + 150)
+    box(cell, ACTIV, vss_x - PAD, C_P[0], leb_x + PAD, C_P[1])
+    box(cell, PSD, O_CONTACTS[0] - PAD - 180, O_P[0] - 300, leb_x + PAD + 180, O_P[1] + 300)
     for x in C_CONTACTS:
         contact(cell, x, n_y)
         contact(cell, x, p_y)
@@ -320,14 +336,11 @@ def leaf(library):
     rails(cell)
     sense_row(cell)
     latch_row(cell)
+    output_inverter(cell)
     enable_row(cell)
 
-    # Metal3 between rows A and B: sn, lx (with a jog above pre_b) and dout to the top edge
+    # sn, from row A up to the latch
     box(cell, METAL3, SN_X - 100, 3400, SN_X + 100, B_P_BOTTOM + 300)
-    box(cell, METAL3, LX_X[1] - 100, 2150, LX_X[1] + 100, 4350)
-    box(cell, METAL3, LX_X[0] - 100, 4150, LX_X[1] + 100, 4350)
-    box(cell, METAL3, LX_X[0] - 100, 4150, LX_X[0] + 100, B_P_BOTTOM + 300)
-    box(cell, METAL3, DOUT_X - 100, 2150, DOUT_X + 100, HEIGHT)
 
     # PORTS
     label(cell, METAL3, "rbl", RBL_OFFSET, 100, 100, 100)

@@ -41,7 +41,7 @@ Coordinates below are in the macro's frame: the array's lower left corner is at 
 
 | Block | Place | Size (aim) | Pitch and tracks it meets |
 |---|---|---|---|
-| rf_rdcol | one column a leaf, column c at the column's x, bottom edge on y = 54.56 um | 3.69 x 12.30 um as drawn (y = 54.56 to 66.86 um), three device rows: sense, latch, le inverter | rbl continues on Metal3 at +1.845 um from the leaf's bottom edge |
+| rf_rdcol | one column a leaf, column c at the column's x, bottom edge on y = 54.56 um | 3.69 x 12.30 um as drawn (y = 54.56 to 66.86 um), three device rows: sense, latch, output and le inverters | rbl continues on Metal3 at +1.845 um from the leaf's bottom edge |
 | rf_wdrv | one column a leaf, top edge on y = 0 | 3.69 x 7.24 um as drawn (y = -7.24 to 0) | wbl and wblb continue on Metal3 at +0.255 and +3.435 um to the leaf's top edge |
 | rf_rowdec | 16 rows of 3.41 um beside the array, predecoders below row 0; the read decoder as drawn, its right edge on x = 0; the write decoder the same leaf mirrored in x, its left edge on x = 62.64 um | 9.00 x 84.76 um as drawn (x = -9.00 to 0, y = -30.20 to 54.56 um): 54.56 um of rows and 30.2 um of predecoders (72 devices) | row r's wordline driver output rises to a Metal3 bar spanning both track heights of that row |
 
@@ -85,7 +85,7 @@ Each drawing script names these heights at its head, from the leaf's edge that f
 | rf_rdcol | vdd rails | Metal1 | 4.60 to 4.90 and 12.00 to 12.30 um (the top edge) |
 | rf_rdcol | slp, pre_b, le | Metal2 | 0.45 to 0.65, 4.02 to 4.22 and 8.80 to 9.00 um, across the whole width |
 | rf_rdcol | n-wells | NWell | 2.55 to 6.95 and 10.20 to 12.60 um (0.30 um past the top edge), across the whole width |
-| rf_rdcol | rbl, dout | Metal3 | rbl at x = 1.745 to 1.945 um from the bottom edge; dout at x = 3.12 to 3.32 um at the top edge, the only Metal3 there |
+| rf_rdcol | rbl, dout | Metal3 | rbl at x = 1.745 to 1.945 um from the bottom edge; dout at x = 0.37 to 0.57 um at the top edge, the only Metal3 there |
 | rf_wdrv | vss rails | Metal1 | -0.15 to 0.15 (on the array's rail) and -7.20 to -6.90 um, joined by two Metal3 straps 0.97 um in from the side edges |
 | rf_wdrv | vdd rail | Metal1 | -4.08 to -3.78 um |
 | rf_wdrv | slp | Metal2 | -0.60 to -0.40 um, across the whole width |
