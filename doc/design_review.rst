@@ -199,7 +199,7 @@ The power-modes section of the plan (vret and vdda switched inside the macro, th
      - A one-cycle sleep pulse made E1 also W0, so E2 turned the retention switch on while W1 turned the header on, and vdd fed vret. Sleep rising during a wake-up did the same.
      - Damages supplies
      - One state machine samples sleep only in ACTIVE and in RET, and hdr_en and ret_en both come from its one RET bit. rf_pwrsw lets the header win if both were ever requested.
-     - Done: the logic bench starts sleep pulses of one to three cycles in every state and asserts throughout that hdr_en and ret_en are never both high (logic_failures).
+     - Done: the logic bench starts sleep pulses of one to three cycles in every state and asserts throughout that hdr_en and ret_en are never both high (logic_failures). That assertion holds at zero delay; the two gates' outputs cross for 33 to 82 ps at every wake-up, and rf_pwrsw's interlock keeps the switches apart (Q7).
    * - P4
      - vret present before vdd forward-biases a PMOS retention switch whose n-well is on vdd, an estimated 10 to 85 uA from vret into vdd.
      - Breaks the supply rule
@@ -281,6 +281,83 @@ These were found by runs and a reading of the landed design (before the power mo
      - See P8.
      - Done: retention_current_clocked in CI.
 
+
+Review of the power modes as built
+----------------------------------
+
+Found by runs and a reading of the landed design with the power modes, at a design review held by reviewers who each took one kind of failure (circuits and waveforms, mode changes, power and current, the retention model, the floorplan). None failed a row of the specification; each is a measurement that could not see what it claimed, a missing datasheet figure, or an untested path. Q10 to Q12 concern the assembled macro and come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - Every macro deck's first operating point fails on a singular matrix, and the gmin stepping after it drops the .nodeset lines: at tt all 256 cells started within 0.1 mV of q = qb, at ss every cell at q = 0, and the check at 499 ns could not see it.
+     - Coverage lost silently
+     - Every macro deck holds the state with .ic and prints, at its first output point, the smallest abs(q - qb) and the cells off their intended state (doc/notes/bench-array-start-state.md).
+     - Done: rows pattern_start_off and pattern_start_split, and the same for read_access, sleep, power and wake, at the corners of each bench's own rows.
+   * - Q2
+     - retention_vdda_low ended at W0 + 0.5 ns, before the wake-up dip, the lowest vdda of a retention (0.05 mV printed, 3.05 mV real at ff, 1.32 V, 70 C).
+     - Row loses its meaning
+     - The window runs from E2 until the header has taken vdda halfway back to vdd after W0, past the dip, and the settled drop before W0 is printed apart (vdda_settled_drop_mv).
+     - Done: pattern and wake benches, row retention_vdda_low.
+   * - Q3
+     - At each entry vret sinks the charge of vdda and the reservoir (0.42 to 0.45 mA peak, 1.97 pC in 30 ns at ff, 1.32 V), so a regulator that only sources would rise by Q/C.
+     - Integration hazard
+     - The datasheet gives the peak, the charge and the decoupling that vret needs; the design keeps giving the charge back to vret.
+     - Done: the pattern and wake benches print vret_sink_peak_ma and vret_sink_pc at every run; the datasheet quotes CI.
+   * - Q4
+     - Trapezoidal integration at reltol 1e-3 rang on the switch currents, and gear with trtol=1 moved the wake-up dip and the vdd pin's peak by up to 37 %.
+     - Figures off by up to 37 %
+     - The wake bench, which holds the rows at ff, 0 C, integrates with gear in CI. The pattern, five times as long, keeps trapezoidal integration in CI and is run once with gear at ss and ff; the wake bench is run once with trap. doc/records.md gives both.
+     - Done: make gear-check (recorded).
+   * - Q5
+     - At ss, 1.08 V, 0 C the one-cycle wake-up rests on the clock's high phase at W0 and on slp's path delay, and a short rst_n pulse in retention releases slp while vdda is still low. The logic bench took vdda's rise as 1.5 ns.
+     - Rule broken at a limit
+     - The datasheet gives the minimum clock high time at W0 and the minimum rst_n low time in retention. The logic bench takes the macro's 4.2 ns from the edge to vdda within 24 mV of vdd, and the macro's delays of slp after the falling edge and after rst_n, and runs a 5 ns reset in retention.
+     - Done: the pattern and wake benches print vdda_up_ns, slp_fall_delay_ns and min_high_at_w0_ns; make wake-limits (recorded) runs a 3.3 ns high phase at W0 and rst_n pulses of 2 and 8 ns in retention at ss; logic_failures.
+   * - Q6
+     - The retention switch runs near threshold at ss, 1.08 V, 0 C: vdda settles within 5 mV of vret in 38 ns at 0.5 V, 190 ns at 0.6 V and stays 125 mV above vret after 400 ns at 0.65 V.
+     - Unstated limit
+     - The datasheet states vret's range (0.5 to 0.6 V) and the settle time at its top end; above 0.6 V vdda only settles slowly, with no loss of data, since it settles from above.
+     - Done: the pwrsw bench prints vret_settle_ns at every corner; make vret-settle (recorded) at 0.5, 0.6 and 0.65 V.
+   * - Q7
+     - Leaving RET flipped two one-hot state bits that took sleep through different gates, so a sleep edge in the setup and hold window could leave ready high with the array on vret.
+     - Loses data at a limit
+     - Three state bits in which each step that samples sleep moves one bit, and ready from a falling-edge register of its own. The documents say that the bench's assertion that hdr_en and ret_en are never high together holds at zero delay, and that rf_pwrsw's interlock keeps the switches apart.
+     - Done: the logic bench checks that every step out of ACTIVE or RET moves exactly one bit, on the RTL and the mapped netlist (logic_failures); the one-hot code fails it.
+   * - Q8
+     - Seven mutations of the retention model passed every test: the weak state swapped at bench.run's call, the bound flag forced, k = 1 inside the chain, the capacitance halved three ways, and the coupling's sign flipped.
+     - Untrustworthy figure
+     - Tests through the bench's own code in both signs, chain tests with two and three censored stages, capacitance compared in fF with no absolute tolerance, and a walk that reaches the coupling away from the hold state (doc/notes/retention-untested-paths.md).
+     - Done: tests/test_retention.py; each mutation was run and caught.
+   * - Q9
+     - The reservoir's plates over part of the array load some read bitlines only; the header's current is read by device name, which extraction renumbers; rf_rowdec's schematic held 8 ideal capacitors.
+     - Mismatch by layout; rows lose their vector
+     - rf_rowdec's capacitors left its schematic with its layout key. The reservoir tile and the header's probe at a port come with rf_pwrsw's layout.
+     - Done for rf_rowdec; the rest to come with the assembled macro.
+   * - Q10
+     - One rf_rowdec leaf serving both ports would drive the read decoder into wwl in every other row; a decoder vdd rail abutting the array shorts vdd to vdda.
+     - Loses data; shorts supplies
+     - One leaf with Metal3 bars and the stubs drawn at the level above; a 1.8 um band with no Metal1, Metal2 or n-well along the edge facing the array (doc/floorplan.md).
+     - Plan and leaf done (the reviewer's stubs beside the real array were clean); the assembled macro's lvs to come.
+   * - Q11
+     - vdda's IR drop in the drawn array adds 10 to 15 mV to the droop at the header.
+     - Budget missed, unseen
+     - Metal4 mesh with rf_pwrsw.
+     - To come with the assembled macro.
+   * - Q12
+     - The kit's power grid would cross the reservoir's top plate.
+     - Integration short
+     - LEF blockage over the tile.
+     - To come with the macro's views.
+
+The review also asked for the active power at every corner (make power-corners, recorded, in the datasheet), for the datasheet to say what rst_n in retention does to the stored words (make wake-limits, recorded), and for the stopped-clock vdd current at tt settled (the sleep bench held 20 us before a 1 us window, recorded).
 
 Review of the floorplan of the drawn periphery
 ----------------------------------------------

@@ -98,7 +98,7 @@ def tte_sweep(log, out):
     axes.text(0.42, 14, "10 years", fontsize=7)
     axes.set_xlabel("vret (V)")
     axes.set_ylabel("10th-percentile TTE of 256 bits (years)")
-    axes.set_title("Worst sample, model: median and range of 11 seeds, lower bounds", fontsize=9)
+    axes.set_title("Worst sample, model: median and range of 11 seeds", fontsize=9)
     axes.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(out)

@@ -74,7 +74,7 @@ The first version decoded the enable as NOT (state == RET AND sleep). The flow's
 
 ## Reset
 
-rst_n low clears the state register and the slp register at once, which turns the header on, the retention switch off and ready low. The slp pin is the slp register OR (!rst_n AND !wr_en), so reset raises slp only once wr_en is low and a write in its low phase finishes on its own row. The replica's awake input takes the register alone, since the reset term passes through wr_en and would close a loop through the write clock gate. The run latch has no reset, so clk_core keeps running in reset (the write address and data registers clear at a rising edge). When rst_n rises, slp falls with it, ready rises at the next rising edge, and requests are executed from the edge after that.
+rst_n low clears the state register and the slp register at once, which turns the header on, the retention switch off and ready low. The slp pin is the slp register OR (!rst_n AND !wr_en), so reset raises slp only once wr_en is low and a write in its low phase finishes on its own row. The replica's awake input takes the register alone, since the reset term passes through wr_en and would close a loop through the write clock gate. The run latch has no reset, so clk_core keeps running in reset (the write address and data registers clear at a rising edge). When rst_n rises, slp falls with it, the next rising edge enters ACTIVE, ready rises at the falling edge after it, and requests are executed from the edge after that.
 
 The slp register takes 0 for at least two cycles after reset, so the release of rst_n is not timed against the falling edge (a false path in the constraints).
 
