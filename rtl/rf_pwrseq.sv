@@ -28,7 +28,7 @@ module rf_pwrseq (
   logic ready_state;              // ready, taken from the settled state at the falling edge
 
   logic clk_seq;                  // state clock gate and run latch
-  logic clk_state;                // four state flip-flops and the slp flip-flop
+  logic clk_state;                // three state flip-flops, and the slp and ready flip-flops
   logic state_enable;
   logic run;
   logic clk_core_b;

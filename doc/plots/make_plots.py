@@ -63,9 +63,9 @@ def wake_waveform(folder, label, out):
     w0 = rising[1:][np.argmax(gaps)]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.0, 4.2), dpi=120, sharex=True,
                                           gridspec_kw={"height_ratios": [2, 1]})
-    for column, name in ((1, "clk"), (13, "sleep"), (5, "ready"), (7, "slp"), (9, "vdda")):
+    for column, name in ((1, "clk"), (15, "sleep"), (5, "ready"), (7, "slp"), (9, "vdda")):
         upper.plot(time - w0, data[:, column], label=name, linewidth=1)
-    lower.plot(time - w0, data[:, 15] * 1e3, linewidth=1, label="header current")
+    lower.plot(time - w0, data[:, 17] * 1e3, linewidth=1, label="header current")
     upper.set_xlim(-3, 13)
     upper.set_ylabel("V")
     lower.set_ylabel("mA")

@@ -24,7 +24,7 @@ vdda, the array's supply, is an internal net of the macro and has no pin.
 | Quantity | Range |
 |---|---|
 | vdd | 1.08 to 1.32 V |
-| vret | 0.6 V (held to the ten-year figure below; 0.5 V is the stretch target, also met by the model) |
+| vret | 0.5 to 0.6 V, 0.6 V for the ten-year figure below (0.5 V is the stretch target, also met by the model); above 0.6 V the retention switch runs near its threshold at ss and vdda settles on vret only slowly (Retention entry) |
 | Temperature | 0 to 70 C |
 | Clock | up to 125 MHz (8 ns); it may stop in either phase and run as slowly as the always-on domain needs |
 | dout load | a flip-flop input and about 5 fF of wire, as in every bench |
@@ -62,10 +62,10 @@ The macro has two modes. In the active mode vdda is on vdd through a PMOS header
 
 | Edge | What happens |
 |---|---|
-| E0, the rising edge that samples sleep high while ready is high | The requests sampled at E0 are executed, including a write issued together with sleep. ready falls after E0. |
+| E0, the rising edge that samples sleep high while ready is high | The requests sampled at E0 are executed, including a write issued together with sleep. ready falls at the falling edge after E0. |
 | E1 | Requests are ignored. slp rises at the falling edge after E1, after the wordline of the E0 write has fallen, and grounds the wordlines and bitlines. |
 | E2 | rf_pwrsw moves vdda from the header to the retention switch, with break-before-make inside the block. clk may stop from here, in either phase, for any time. |
-| W0, the rising edge that samples sleep low in retention | rf_pwrsw moves vdda back to the header, and vdda rises to vdd. ready rises after W0. slp falls at the falling edge after W0. |
+| W0, the rising edge that samples sleep low in retention | rf_pwrsw moves vdda back to the header, and vdda rises to vdd. ready and slp move at the falling edge after W0: ready rises and slp falls. |
 | W1 | ready is high, and the requests sampled at W1 are executed. |
 
 ```
@@ -78,18 +78,20 @@ vdda     ~vdd~~~~~~~~~~~~~~~~~\__________ vret ___________________/~~ vdd ~~~~~~
 requests  done   ignored ignored                          ignored  done
 ```
 
-![Wake-up at ff, 1.32 V, 0 C: clk, sleep, ready, slp and vdda, and the header's current, extracted array (CI, wake)](plots/wake_waveform.png)
+![Wake-up at ff, 1.32 V, 0 C: clk, sleep, ready, slp and vdda, and the header's current, drawn periphery (recorded, the wake bench on the design of CI's run)](plots/wake_waveform.png)
 
-The wake-up therefore takes one cycle from W0. sleep may rise or fall in any cycle and for any number of cycles, because the sequencer samples it only when the macro is active or in retention, and the two switches are never requested together. sleep sampled high at W1 starts a new entry with W1 as E0. dout holds its word through retention, since vdd stays on.
+The wake-up therefore takes one cycle from W0. sleep may rise or fall in any cycle and for any number of cycles, because the sequencer samples it only when the macro is active or in retention, and each step that samples it moves one bit of the state register, so a sleep edge inside the setup and hold window leaves either the old state or the next one. The two switches are requested by one register bit through an inverter and a buffer, whose outputs cross at every wake-up (both above vdd/2 for 33 to 82 ps, runs of the design review of the power modes as built); rf_pwrsw's own interlock turns each switch on only once the other's gate is at its off level. sleep sampled high at W1 starts a new entry with W1 as E0. dout holds its word through retention, since vdd stays on.
 
 | Figure | Value | Corner | Source | Run |
 |---|---|---|---|---|
-| Wake-up, W0 to the first edge whose requests are executed | 1 cycle | every corner | extracted array | CI, pattern |
-| vdda below vdd when slp falls after W0 | 4.9 mV | ss, 1.08 V, 0 C | extracted array | CI, pattern |
-| Largest current through the header between W0 and W1 | 3.30 mA | ff, 1.32 V, 0 C | extracted array | CI, wake |
-| vdda below vdd with both ports every cycle | 12.2 mV at ss; 14.8 and 15.9 mV at ff, 0 and 70 C | ss, 0 C; ff, 1.32 V, 0 and 70 C | extracted array | CI, pattern and wake |
-| vdda below vret at any time from E2 to W0 | 0.05 mV | ff, 1.32 V, 70 C | extracted array | CI, pattern |
-| vdda below vret with 30 us clock periods across every step of the entry and the wake-up | 2.3 mV, 0 wrong bits | ff, 1.32 V, 70 C | extracted array | recorded, doc/records.md |
+| Wake-up, W0 to the first edge whose requests are executed | 1 cycle | every corner | extracted | CI, pattern |
+| vdda below vdd when slp falls after W0 | 4.55 mV | ss, 1.08 V, 0 C | extracted | CI, pattern |
+| Largest current through the header between W0 and W1 | 3.29 mA (the vdd pin 9.40 mA) | ff, 1.32 V, 0 C | extracted, gear | CI, wake |
+| vdda below vdd with both ports every cycle | 8.47 mV at ss; 6.42 and 14.61 mV at ff, 0 and 70 C | ss, 0 C; ff, 1.32 V, 0 and 70 C | extracted | CI, pattern and wake |
+| vdda below vret from E2 until it is back on the header, through the wake-up's dip | 2.99 mV (3.41 mV with gear); settled, before W0, 0.05 mV | ff, 1.32 V, 70 C | extracted | CI, pattern; recorded |
+| vdda below vret with 30 us clock periods across every step of the entry and the wake-up | 2.3 mV, 0 wrong bits | ff, 1.32 V, 70 C | extracted array, schematic periphery | recorded, doc/records.md |
+
+Each power-mode row was run once with the other integration; the figures above take the larger of the two where they differ (doc/records.md, integration of the power-mode rows).
 
 ### Retention current
 
@@ -97,58 +99,69 @@ The array's own current is the specification's sleep row. The integrator's suppl
 
 | Current at 0.6 V on vret | ff, 1.32 V, 70 C | tt, 1.2 V, 25 C | Source | Run |
 |---|---|---|---|---|
-| Into the array (vdda) | 120.5 nA | 1.89 nA | extracted array | CI, sleep (ff); recorded, sleep at tt (tt) |
-| vret pin | 104.1 nA | 1.64 nA | extracted array | as above |
-| vdd pin, clock stopped | 1.534 uA | 0.057 uA | extracted array | as above |
-| Whole, clock stopped | 1.64 uA | 0.059 uA | extracted array | as above |
-| Whole, clock running at 125 MHz | 8.96 uA | 6.60 uA | extracted array | as above |
+| Into the array (vdda) | 120.4 nA | 1.88 nA | extracted | CI, sleep (ff); recorded, sleep_settled (tt) |
+| vret pin | 104.0 nA | 1.64 nA | extracted | as above |
+| vdd pin, clock stopped | 1.545 uA | 0.042 uA | extracted | as above |
+| Whole, clock stopped | 1.65 uA | 0.043 uA | extracted | as above |
+| Whole, clock running at 125 MHz | 8.99 uA | 6.58 uA | extracted | as above |
 
-At the entry vdda gives the charge of the array and of its 1.9 pF reservoir back into vret, about 2 pC from 1.32 V, settling within 400 ns at ss, 0 C (pwrsw bench), so the retention supply must sink current as well as source it.
+At tt the vdd pin's leakage takes microseconds to settle: the 400 ns window of the sleep bench read 57.3 nA in the last release, and the run held 20 us before a 1 us window reads 41.5 nA, which the table gives (recorded on the design before the last changes to rf_ctrl and rf_rdcol). The review of the power modes found the window settled to 0.7 % at ff, 70 C, where this release did not run it longer.
+
+### Retention entry
+
+At E2 vdda gives the charge of the array and of its 1.9 pF reservoir back into vret, so the retention supply must sink current as well as source it. The macro does not burn that charge itself, since a bleed from vdda to ground would add to the retention current. At ff, 1.32 V the vret pin takes up to 0.45 mA and 1.87 pC in the 30 ns after E2 (CI, wake at 0 C and pattern at 70 C); at ss, 1.08 V, 0 C the switch is slower and the pin takes 0.015 mA and 0.34 pC in the same 30 ns (CI, pattern). A regulator that can only source current sees its output rise by Q/C, so vret needs at least 200 pF of decoupling at the macro to stay within 10 mV, or a regulator that sinks 0.5 mA.
+
+vdda settles within 5 mV of vret after the entry in 38 ns with vret at 0.5 V and in 200 ns at 0.6 V at ss, 1.08 V, 0 C, the slowest corner. At 0.65 V it is still 125 mV above vret 400 ns after the entry, because the retention switch's gate (vdd) is then only about 0.4 V above its source (schematic switch and extracted array, recorded runs, make vret-settle). vdda settles from above, so the array's hold margin is never below that at vret, but the retention current is higher until it has settled.
 
 ### Supplies and reset
 
 vret may be present while vdd is absent or ramping. The retention switch is an NMOS whose gate comes from vdd, so it is off without vdd and no junction conducts from vret (0.0098 uA from vret while vdd ramps from 0 to 1.32 V in 10 us at ff, 70 C, schematic switch and extracted array, CI pwrsw). The array holds no data without vdd.
 
-rst_n low turns the header on, the retention switch off and ready low at once. It raises slp only once wr_en is low, so a write already in its low phase completes on its own row. When rst_n rises, ready rises at the next rising edge of clk, and requests are executed from the edge after that. Contents are undefined after power-up. The write clock gate's latch has no reset, so with rst_n low a latch that powered up set can pulse one wordline with an unknown word until the first rising edge of clk; no data are lost, since none are held yet, and no rule on sleep is needed at power-up.
+rst_n low turns the header on, the retention switch off and ready low at once. It raises slp only once wr_en is low, so a write already in its low phase completes on its own row. When rst_n rises, the next rising edge of clk enters the active mode, ready rises at the falling edge after it, and requests are executed from the edge after that. Contents are undefined after power-up. The write clock gate's latch has no reset, so with rst_n low a latch that powered up set can pulse one wordline with an unknown word until the first rising edge of clk; no data are lost, since none are held yet, and no rule on sleep is needed at power-up.
+
+rst_n asserted in retention keeps the stored words: it turns the header on, so vdda returns to vdd while slp still holds the wordlines and bitlines at ground, and the clock need not run. slp is released as soon as rst_n rises, whatever vdda is doing, so rst_n must stay low until vdda has reached vdd. At ss, 1.08 V, 0 C slp falls 1.24 ns after rst_n rises, and vdda needs about 4.1 ns from the header's turn-on to come within 24 mV of vdd, so rst_n must stay low for at least 4 ns in retention. With 8 ns vdda was 0.04 mV below vdd when slp fell, with 2 ns 106 mV below it, and both words read back right in both runs (extracted periphery, recorded runs reset_in_retention, doc/records.md).
+
+The one-cycle wake-up asks for a clock high phase at W0 long enough for vdda to reach vdd before slp falls, which it does a path delay after the falling edge that follows W0. At ss, 1.08 V, 0 C vdda comes within 24 mV of vdd 4.13 ns after W0 and slp falls 1.24 ns after the falling edge, so the high phase at W0 must last at least 2.9 ns (CI, pattern at ss); at 125 MHz it lasts 4 ns. With a 3.3 ns high phase vdda was 16.6 mV below vdd when slp fell, inside the 24 mV budget, and the word read at W1 was right (recorded run wake_short_high on the design before the last changes to rf_ctrl and rf_rdcol, doc/records.md). A slower clock relaxes both limits.
 
 ## Results
 
-Every figure comes from ngspice with the kit's corner models, or from the retention model, as the table says. "Extracted" means the array extracted from its drawn layout with rf_ctrl and rf_pwrseq as the flow routed them (with the wire capacitance of each routed net) and the other periphery as schematic with wire loads at 0.25 fF/um; "schematic" means transistors with no layout. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 3622dbb; "recorded" runs are in doc/records.md. The figures of the power modes are in their section above.
+Every figure comes from ngspice with the kit's corner models, or from the retention model, as the table says. "Extracted" means the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl and rf_pwrseq as the flow routed them (with the wire capacitance of each routed net), rf_pwrsw as schematic, and the wire between blocks estimated at 0.25 fF/um; "schematic" means transistors with no layout. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 0f71cbf; "recorded" runs are in doc/records.md. The figures of the power modes are in their section above.
 
 | Figure | Limit | Corner | Value | Source | Run |
 |---|---|---|---|---|---|
 | Pattern, wrong bits of 832 checked | 0 | tt, ss, ff, sf, fs | 0 at each | extracted | CI, pattern |
-| Read access, clk rise to dout at 50 %, slowest bit | 3.5 ns (stretch 2.5) | ss, 1.08 V, 0 C and 70 C | 1.836 ns and 1.824 ns | extracted | CI, read_access |
-| Active power, 125 MHz, both ports every cycle | 0.6 mW | tt, 1.2 V | 0.566 mW (all from vdd; vret under 1 nW) | extracted | CI, power |
-| Array sleep current at 0.6 V | 500 nA | ff, 1.32 V, 70 C | 120.5 nA | extracted | CI, sleep, and the array alone in signoff/rf_array.toml |
+| Read access, clk rise to dout at 50 %, slowest bit | 3.5 ns (stretch 2.5) | ss, 1.08 V, 0 C and 70 C | 2.027 ns and 1.968 ns | extracted | CI, read_access |
+| Active power, 125 MHz, both ports every cycle | 0.6 mW | tt, 1.2 V | 0.595 mW (all from vdd; vret under 1 nW) | extracted | CI, power |
+| Active power at the other corners | | ss, 1.08 V, 0 C / sf and fs, 1.08 V, 70 C / ff, 1.32 V, 0 and 70 C | 0.469 / 0.483 and 0.481 / 0.754 and 0.767 mW | extracted | recorded, doc/records.md |
+| Array sleep current at 0.6 V | 500 nA | ff, 1.32 V, 70 C | 120.4 nA | extracted | CI, sleep, and the array alone in signoff/rf_array.toml |
 | Hold SNM at 0.6 V, mean minus 4 sigma of 200 samples | 50 mV | worst mean fs, worst sigma sf | 205.5 mV (233.9 - 4 x 7.10) | schematic | CI, snm |
 | Hold SNM at 0.6 V, 200 samples, mean | | tt / ss / ff / sf / fs | 252.3 / 256.8 / 236.8 / 235.0 / 233.9 mV | schematic | CI, snm |
 | 10th-percentile TTE of 256 bits at 0.6 V, worst of 200 samples | 10 years | tt, 70 C | at least 1.02e6 years (a bound) | model | CI, tte |
 | The same at 0.5 V (stretch) | 10 years | tt, 70 C | at least 1.00e6 years (a bound) | model | CI, tte |
 | Model DRV against the DC butterfly, worst of 200 samples | 20 mV | tt, 70 C | 0.57 mV | model and schematic | CI, tte |
 | Model noise against ngspice .noise, worst error of rms and corner of q and qb | 20 % | tt, 70 C, 200 samples | 8.1 % (4.9 to 8.1) | model and schematic | CI, tte |
-| Logic bench failures, unknown outputs after reset | 0, 0 | zero-delay | 0, 0 (19,371 checks on the RTL and on the mapped netlist) | RTL and kit cells in Icarus | CI, logic_bench |
-| Setup and hold slack of the routed rf_ctrl, 5 % derate | 0 ns or more | slow 1.08 V 125 C, fast 1.32 V -40 C | 0.105 ns and 0.078 ns | routed | CI, logic_flow |
+| Logic bench failures, unknown outputs after reset | 0, 0 | zero-delay | 0, 0 (20,415 checks on the RTL and on the mapped netlist) | RTL and kit cells in Icarus | CI, logic_bench |
+| Setup and hold slack of the routed rf_ctrl, 5 % derate | 0 ns or more | slow 1.08 V 125 C, fast 1.32 V -40 C | 0.121 ns and 0.066 ns | routed | CI, logic_flow |
 | Router and antenna violations of the routed rf_ctrl | 0 | | 0 | routed | CI, logic_flow |
-| Cell write time, worst of 200 samples | 1.0 ns (design budget) | sf, 70 C and ss, 0 C, 1.08 V | 0.358 ns (400 samples, 0.255 to 0.358) | schematic, line loads of the drawn array | CI, cell_write |
-| Read of one stack against the keeper, rwl to dout, worst of 200 samples | 1.0 ns (design budget) | ss, 1.08 V, 0 C | 0.728 ns (0.615 to 0.728) | schematic, as above | CI, rdcol_sense |
-| rbl droop under the keeper with 16 stacks leaking, worst of 200 samples | 100 mV (design budget) | ff, 1.32 V, 70 C | 1.13 mV (0.71 to 1.13) | schematic, as above | CI, rdcol_keeper |
-| Pattern at the write-race corner | 0 | ff, 1.32 V, 0 C | 0 of 864 | extracted | recorded, doc/records.md |
+| Cell write time, worst of 200 samples | 1.0 ns (design budget) | sf, 70 C and ss, 0 C, 1.08 V | 0.358 ns (400 samples, 0.254 to 0.358) | schematic cell, extracted rf_wdrv, line loads of the drawn array | CI, cell_write |
+| Read of one stack against the keeper, rwl to dout, worst of 200 samples | 1.0 ns (design budget) | ss, 1.08 V, 0 C | 0.814 ns (0.710 to 0.814) | schematic cells, extracted rf_rdcol, as above | CI, rdcol_sense |
+| rbl droop under the keeper with 16 stacks leaking, worst of 200 samples | 100 mV (design budget) | ff, 1.32 V, 70 C | 0.90 mV (0.57 to 0.90) | schematic cells, extracted rf_rdcol, as above | CI, rdcol_keeper |
+| Pattern at the write-race corner | 0 | ff, 1.32 V, 0 C | 0 of 832 | extracted | recorded, doc/records.md |
 | dout held through a 2 us high phase | 0 | ff, 1.32 V, 70 C | 0 wrong bits | extracted | recorded, doc/records.md |
 
 The read bench splits the access of bit 0 at ss, 1.08 V, 0 C (a read of zeros after ones) at the 50 % point of each stage, from the macro's clk pin:
 
 | Stage | Time |
 |---|---|
-| clk pin to rd_en (sequencer's clock gate, clk_core, read clock gate, buffer) | 0.719 ns |
-| rd_en to rwl (predecoder, row NAND2, wordline driver) | 0.426 ns |
-| rwl to rbl at 50 % | 0.292 ns |
-| rbl to the sense output | 0.141 ns |
-| Sense output to the latch node | 0.075 ns |
-| Latch node to dout | 0.184 ns |
-| Read access, clk to dout | 1.836 ns |
+| clk pin to rd_en (sequencer's clock gate, clk_core, read clock gate, buffer) | 0.767 ns |
+| rd_en to rwl (predecoder and its drawn lines, row NAND2, wordline driver) | 0.470 ns |
+| rwl to rbl at 50 % | 0.310 ns |
+| rbl to the sense output | 0.174 ns |
+| Sense output to the latch node | 0.114 ns |
+| Latch node to dout | 0.191 ns |
+| Read access, clk to dout | 2.027 ns |
 
-The plan's target was 1.5 ns. The access is 0.34 ns over it and well inside the 2.5 ns stretch row. rf_ctrl takes the largest share, and about 0.09 ns of it is the sequencer's clock gate on clk_core.
+The plan's target was 1.5 ns. The access is 0.53 ns over it and inside the 2.5 ns stretch row. rf_ctrl takes the largest share, about 0.09 ns of it the sequencer's clock gate on clk_core; against the schematic periphery's 1.836 ns, the drawn decoder's predecoder lines and the drawn read column's own wire add about 0.14 ns, and rf_ctrl as routed again with the re-encoded sequencer 0.05 ns.
 
 The output latch opens when rd_en rises, before rwl, onto the precharged rbl. A read of a 0 after a 0 therefore pulses dout high until rbl has discharged (a full swing to 1.33 V at ff, 1.32 V, 0 C), and a read of a 1 after a 1 leaves dout still. dout may change from the output hold time after the clock, 0.078 ns at ff, 1.32 V, 0 C (recorded run output_hold, doc/records.md), and is valid from the access time on. A latch held closed until rbl were valid would add that wait to every read, so the glitch is kept and specified:
 
@@ -163,15 +176,15 @@ dout (1,1) ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ![Hold butterfly of one cell at 0.6 V, tt, nominal](plots/hold_butterfly.png)
 
-![Reads of rows 0, 1 and 0 of bit 0 at ss, 1.08 V, 0 C, extracted array and routed rf_ctrl](plots/read_waveform.png)
+![Reads of rows 0, 1 and 0 of bit 0 at ss, 1.08 V, 0 C, drawn periphery and routed rf_ctrl (recorded, the read_access bench on the design of CI's run)](plots/read_waveform.png)
 
 ## Retention
 
-The time to error is judged by a thermal-noise model after "Thermal Noise-Induced Error Simulation Framework for Subthreshold CMOS SRAM" (Sections II and III). For every mismatch sample ngspice sweeps the six devices of the latch in sleep, and each device's current becomes a forward and a reverse Poisson flow of charge (Eqs. 2 and 3). The node capacitances come from a small-signal run of the same cell; they are those of the schematic cell and leave out the wiring of the drawn cell. The walk moves the node difference of the weaker stored state down in 10 mV steps from the hold state and chains the stage times by Eq. 4. A stage that uses its whole budget of loop exits with no crossing is censored. Every censored stage of a chain is bounded so that all of them hold together at 95 %. At 0.6 V nearly every stage is censored, so the figure is a lower bound, and the walk stops once it passes 10^6 years. The 256-bit figure is the exponential law of a rare escape on the model's mean time to error (4.1e-4 times the mean). The paper's log-normal is used only as the smaller of the two, where several walks of a sample reach the flip, and the bench's single walk never does.
+The time to error is judged by a thermal-noise model after "Thermal Noise-Induced Error Simulation Framework for Subthreshold CMOS SRAM" (Sections II and III). For every mismatch sample ngspice sweeps the six devices of the latch in sleep, and each device's current becomes a forward and a reverse Poisson flow of charge (Eqs. 2 and 3). The node capacitances come from a small-signal run of the same cell; they are those of the schematic cell and leave out the wiring of the drawn cell. The walk moves the node difference of the weaker stored state down in 10 mV steps from the hold state and chains the stage times by Eq. 4. A stage that uses its whole budget of loop exits with no crossing is censored. Only the censored stages of a chain are bounded, so that all of them hold together at 95 %. Stage 1 and every crossed stage are a single walk's draw, so the figure of one walk spreads by decades from seed to seed. At 0.6 V nearly every stage is censored, so the figure is a lower bound, and the walk stops once it passes 10^6 years. On 71 of the 200 samples at 0.6 V every stage walked is censored (the bench prints tte_crossed_stages = 0), and their figure is a closed form of the walk's settings: the first stage's 10^6 steps times the time step over -ln(0.05/k), times B / -ln(0.05/k) for each later stage (B = 100 loop exits, k censored stages), times 4.1e-4; it depends on the cell only through the time step. The worst of the 200 samples (1.02e6 years) is sample 86, whose hold SNM of 251.3 mV is near the mean of 245.4 mV, with 19 of its 20 stages censored (tte runs of 317d6ce, doc/notes/retention-untested-paths.md). The 256-bit figure is the exponential law of a rare escape on the model's mean time to error (4.1e-4 times the mean). The paper's log-normal is used only as the smaller of the two, where several walks of a sample reach the flip, and the bench's single walk never does.
 
 The model's mean current equals the current that ngspice swept at every point of its rate grid. Its data-retention voltage therefore meets the DC butterfly's by construction, to 0.57 mV, one step of the bisection, on all 200 samples (model and schematic cell, CI tte). The row drv_agreement checks the rate table and the list of devices that carry current in sleep, and a device left out shows up (the read select device moved to qb gave 36.8 mV). The noise is tied to the transistors only at the hold state, by the row tte_noise_scale against ngspice's .noise of the same sample.
 
-The curve below is the worst of 200 samples at 70 C (by hold SNM), walked on past 10^6 years to show the bound at each supply (model, the TTE sweep in doc/records.md). Every point is a lower bound, so two curves do not order by temperature where both are bounds. At 70 C the bound passes ten years between 0.18 and 0.20 V, and the data-retention voltage of this sample, from its butterfly, is 0.124 V.
+The curve below is the worst of 200 samples at 70 C (by hold SNM), walked on past 10^6 years to show the bound at each supply (model, the TTE sweep in doc/records.md). Each point is the median of 11 seeds walked on the same rate table, and every walk is a lower bound. Up to 0.4 V the seeds of one point span 1.2 to 3.5 decades, and the medians fall with temperature at every supply, 1.9 decades from 0 to 70 C at 0.4 V. At 0.5 and 0.6 V the walk stopped at 10^30 years, so those points show where it stopped. At 70 C the bound passes ten years between 0.18 and 0.20 V, and the data-retention voltage of this sample, from its butterfly, is 0.124 V.
 
 ![TTE of 256 bits against vret for the worst sample](plots/tte_sweep.png)
 
@@ -179,8 +192,22 @@ The curve below is the worst of 200 samples at 70 C (by hold SNM), walked on pas
 
 The array is 62.64 by 54.56 um: 16 rows of 16 cells of 3.69 by 3.41 um, and three tap columns of 1.2 um that hold the substrate and n-well ties and the Metal3 straps of vdda and vss. Rows are mirrored, so that neighbours share the vss and vdda rails on Metal1 and the n-well. Wordlines run on Metal2 and bitlines on Metal3, and each rbl runs 1.6 um from both write bitlines of its column. The cross-coupled pair is mirror-symmetric about its shared vss and vdda contacts, with every gate in the same direction. Pins are labelled on their metal at the array's edges (bitlines, vdda and vss at the top, wordlines at the left). rf_ctrl is placed and routed by the kit's OpenROAD flow in a 140 by 140 um die.
 
+The periphery that meets the array at its pitch is drawn too, each block as one leaf with its own substrate and n-well ties, on Metal1 to Metal3, so that Metal4 stays free for the vdda mesh. The floorplan, the heights at which the leaves meet their neighbours and the shapes at every seam are in doc/floorplan.md.
+
+| Block | Size | Place |
+|---|---|---|
+| rf_rdcol | 3.69 x 12.30 um a column, three device rows (sense, latch, output and le inverters) | above the array, one orientation; rbl enters on Metal3 at the array's track, dout leaves on Metal3 at the top edge |
+| rf_wdrv | 3.69 x 7.24 um a column | below the array; its two bitline drivers are mirror images about the column's centre, so wbl and wblb see the same driver and wire (0.848 and 0.847 fF extracted) |
+| rf_rowdec | 9.00 x 84.76 um, 16 rows at the array's pitch and the predecoders below them | left of the array for the read port, and the same leaf mirrored for the write port on the right; each wordline leaves on a Metal3 bar that spans both track heights of its row, and the stub to the right track is drawn when the macro is placed |
+
+The sense NMOS of each read column lies at least 1 um from every edge of its leaf, between dummy poly of the leaf's own, so all 16 columns see the same neighbourhood, those beside the tap columns included. Each leaf passes the kit's DRC and LVS alone (signoff/rf_rdcol.toml, rf_wdrv.toml and rf_rowdec.toml). The seams between the leaves and the array, the slot cells over the tap columns, rf_pwrsw and the stubs are drawn and checked with the placement of the whole macro.
+
 ![rf_bitcell](plots/bitcell_layout.png)
 
 ![rf_array](plots/array_layout.png)
 
-The plots are drawn by doc/plots/make_plots.py from the run folders of signoff (snm at tt, nominal; read_access at ss, 0 C and wake at ff, 0 C, both of the CI run of 3622dbb), the log of `make tte-sweep` and build/layout/rf_array.gds.
+![rf_rdcol](plots/rdcol_layout.png) ![rf_wdrv](plots/wdrv_layout.png) ![rf_rowdec](plots/rowdec_layout.png)
+
+![rf_array with the drawn periphery placed beside it (a picture of the floorplan; the stubs, slot cells and rf_pwrsw are not drawn yet)](plots/periphery_layout.png)
+
+The plots are drawn by doc/plots/make_plots.py from the run folders of `signoff sim` on the design of commit 8635947, which CI's run of 0f71cbf simulates (snm at tt, nominal; read_access at ss, 0 C; wake at ff, 0 C), the log of the TTE sweep over seeds (doc/records.md) and the GDS of build/layout/.

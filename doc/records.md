@@ -1,10 +1,49 @@
 # Recorded runs and corner crossings
 
-These runs are too long for CI, or lie outside its corners, so they are made by hand and their results kept here, failures too. All of them are `signoff sim` on the design of commit 128893a, whose blocks, rf_ctrl and rf_pwrseq are unchanged through a49c61c (the later commits change benches, tests and documents only). The array is extracted from its drawn layout, rf_ctrl with rf_pwrseq is the netlist routed by the flow with its wire capacitance, and the other periphery is schematic with wire loads at 0.25 fF/um. The decks are those of the commit named beside each run. None of the runs below failed unless the table says so.
+These runs are too long for CI, or lie outside its corners, so they are made by hand and their results kept here, failures too. Each section names the design it ran on. None of the runs below failed unless the table says so.
+
+## Runs of the drawn periphery
+
+The runs of this section are `signoff sim` with the array, rf_rdcol, rf_wdrv and rf_rowdec extracted from their drawn layouts, rf_ctrl with rf_pwrseq routed by the flow, and rf_pwrsw schematic. "Final" is the design of commit 8635947, on which the later commits change only faults, tests and documents. "Earlier" is the design of 1899bf2, the first with all three blocks drawn; after it, rf_ctrl gated its sequencer's clock in ACTIVE with sleep low and gave the replica dummy loads that never switch, rf_rdcol was rerouted with its le inverter halved, and the top level lost its dout wire estimate. "Schematic periphery" is the design of d38b7d8, with only the array drawn.
+
+| Case | Bench and corner | Design | Result |
+|---|---|---|---|
+| Write race with the drawn predecoder lines (21 to 38 fF each) and wd lines, writes back to back on consecutive rows | pattern, ff, 1.32 V, 0 C | final | 0 wrong bits of 832. Row 5 written after row 4: wwl5 rises 0.514 ns after the last wd line and 0.510 ns after wa0, and wwl4 falls 3.42 ns before the first wd line moves (schematic periphery: 0.481, 0.504 and 3.43 ns) |
+| The same | pattern, ss, 1.08 V, 0 C | final | 0 wrong bits of 832. wwl5 rises 1.244 ns after the last wd line and 1.238 ns after wa0, and wwl4 falls 2.57 ns before the first wd line moves (schematic periphery: 1.118, 1.173 and 2.64 ns) |
+| Active power at the other corners, both ports every cycle on alternating data | power | final | 0.469 mW at ss (1.08 V, 0 C), 0.483 mW at sf and 0.481 mW at fs (1.08 V, 70 C), 0.754 mW at ff, 1.32 V, 0 C and 0.767 mW at ff, 1.32 V, 70 C; the row, at tt, is in CI |
+| rst_n low for 2 ns in retention with the clock stopped, then both words read back | reset_in_retention, ss, 1.08 V, 0 C | final | 0 wrong bits of 32; slp fell 1.24 ns after rst_n rose, with vdda 106 mV below vdd |
+| rst_n low for 8 ns, as above | reset_in_retention, ss, 1.08 V, 0 C | final | 0 wrong bits of 32; slp fell 1.24 ns after rst_n rose, with vdda 0.04 mV below vdd |
+| Clock high for 3.3 ns at W0, a word written with the sleep request and read back at W1 | wake_short_high, ss, 1.08 V, 0 C | earlier | 0 wrong bits of 80, wake-up in 1 cycle, vdda 16.6 mV below vdd when slp fell (row 24 mV) |
+| Retention at the typical corner with the clock stopped for 20 us before a 1 us window | sleep_settled, tt, 1.2 V, 25 C | earlier | vdd pin 41.5 nA, vret pin 1.64 nA, into the array 1.88 nA (0.043 uA in all), 6.58 uA with the clock running at 125 MHz; every cell 600 mV from its metastable point |
+| vdda settling on vret after the entry, vret at 0.5, 0.6 and 0.65 V | pwrsw, ss, 1.08 V, 0 C | schematic rf_pwrsw, extracted array (deck of d38b7d8) | within 5 mV of vret 38.5 ns after the entry at 0.5 V and 199.7 ns at 0.6 V; at 0.65 V still 124.6 mV above vret 400 ns after the entry, when the bench wakes up |
+
+The schematic periphery's figures of the write race come from the same decks run on the design of d38b7d8 (pattern at ff, 1.32 V, 0 C and at ss). The drawn predecoder lines slow the wordline more than they slow wa and wd, so the margin of wwl after wa and wd grew at both corners, and the replica in rf_ctrl gets no dummy line. The hold side, from the fall of the last row's wordline to the first wd line moving, shrank by 0.01 ns at ff and 0.11 ns at ss and stays above 2.5 ns.
+
+### Integration of the power-mode rows
+
+The pattern runs in CI with trapezoidal integration, and the wake and pwrsw benches with gear and trtol=1. Each power-mode row was run once with the other integration. At ss, 1.08 V, 0 C both runs of the pattern are on the earlier design; at ff the gear run is on the final design, and CI's trapezoidal run of commit 0f71cbf gives the other side. The wake bench at ff, 1.32 V, 0 C was run with trap on the final design, and CI runs it with gear (the same figures as the gear run of the final design recorded here).
+
+| Row | Bench and corner | Trapezoidal | Gear, trtol=1 |
+|---|---|---|---|
+| wake_up_cycles | pattern, ss, 1.08 V, 0 C, earlier design | 1 | 1 |
+| wake_shortfall | pattern, ss, 1.08 V, 0 C, earlier design | 4.89 mV | 4.99 mV |
+| header_droop | pattern, ss, 1.08 V, 0 C, earlier design | 11.99 mV | 11.23 mV |
+| vdda below vret in retention, through the wake-up's dip | pattern, ss, 1.08 V, 0 C, earlier design | 1.75 mV | 2.08 mV |
+| wake_up_cycles | pattern, ff, 1.32 V, 70 C, final design | 1 | 1 |
+| header_droop | pattern, ff, 1.32 V, 70 C, final design | 14.61 mV | 14.78 mV |
+| retention_vdda_low | pattern, ff, 1.32 V, 70 C, final design | 2.99 mV | 3.41 mV |
+| Header inrush between W0 and W1, for wake_peak_current | pattern, ff, 1.32 V, 70 C, final design | 3.36 mA | 3.11 mA |
+| header_droop_cold | wake, ff, 1.32 V, 0 C, final design | 5.79 mV | 6.42 mV |
+| wake_peak_current | wake, ff, 1.32 V, 0 C, final design | 3.43 mA | 3.29 mA |
+| vdd pin's peak between W0 and W1, beside wake_peak_current | wake, ff, 1.32 V, 0 C, final design | 9.48 mA | 9.40 mA |
+| wake_errors | wake, ff, 1.32 V, 0 C, final design | 0 of 80 | 0 of 80 |
+| vdda below vret in retention, through the wake-up's dip | wake, ff, 1.32 V, 0 C, final design | 2.77 mV | 3.58 mV |
+
+Gear is the integration we take for the switch: the trapezoidal runs ring on the switch currents around W0 (doc/notes/pwrsw-bench-integration.md). Every row holds with both integrations, with the larger figure inside its limit.
 
 ## Recorded runs of the design review
 
-`make records` makes them, each in its own folder under build/records/.
+`make records` makes them, each in its own folder under build/records/. The runs of this section and of the ones after it, up to the TTE sweeps, are on the design of commit 128893a, whose blocks, rf_ctrl and rf_pwrseq are unchanged through a49c61c (the later commits change benches, tests and documents only). The array is extracted from its drawn layout, rf_ctrl with rf_pwrseq is the netlist routed by the flow with its wire capacitance, and the other periphery is schematic with wire loads at 0.25 fF/um. The decks are those of the commit named beside each run.
 
 | Case | Bench and corner | Deck of | Result |
 |---|---|---|---|
@@ -108,4 +147,4 @@ The table gives the median 10th-percentile TTE of 256 bits, in years, with the s
 | 0.50 V | 1.2e30 (1.2e30 to 7.3e30) | 3.1e30 (1.1e30 to 8.8e30) | 3.0e30 (1.1e30 to 1.0e31) | 182.3 mV |
 | 0.60 V | 4.8e30 (4.8e30 to 9.6e30) | 4.4e30 (1.0e30 to 1.2e31) | 3.9e30 (1.0e30 to 1.1e31) | 228.1 mV |
 
-The samples were those of the tte runs of commit 317d6ce at tt, 70 C (sample 77 again the worst by hold SNM, 228.1 mV), and the sweep ran the retention model of this change on them, in two processes split by supply, each with one ngspice thread.
+The samples were those of the tte runs of commit 317d6ce at tt, 70 C (sample 77 again the worst by hold SNM, 228.1 mV), and the sweep ran the retention model of commit e5d00cf on them, in two processes split by supply, each with one ngspice thread.

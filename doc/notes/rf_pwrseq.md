@@ -59,7 +59,7 @@ The gate is slower than the buf_8 it replaces. On the routed rf_ctrl with its wi
 
 ## Sequencer clock gate
 
-The sequencer's clock buffer (u_seq_clk_buf, a buf_2 on clk) drives only the run latch and a kit clock-gate cell, u_state_clk_gate (sg13g2_lgcp_1), whose output clk_state clocks the three state flip-flops at its rising edge and the slp and ready flip-flops at its falling edge. The gate's enable is run OR NOT sleep. Both the run latch and the gate's latch are transparent while clk is low, so the gate takes state != RET OR NOT sleep at the rising edge, and the enable is low exactly when the state is RET and sleep is high. There the state register would take RET again and the slp register 1, which it holds since the falling edge after E1, so clk_state stays low and neither sees an edge. The enable is high in the low phase before W0, so W0 and the falling edge after it reach both registers as before; the sequence and the outputs do not change.
+The sequencer's clock buffer (u_seq_clk_buf, a buf_2 on clk) drives only the run latch and a kit clock-gate cell, u_state_clk_gate (sg13g2_lgcp_1), whose output clk_state clocks the three state flip-flops at its rising edge and the slp and ready flip-flops at its falling edge. The gate's enable is high where the registers can move: in RET only with sleep low, in ACTIVE only with sleep high, and in every other state. Both the run latch and the gate's latch are transparent while clk is low, so the gate takes the state and sleep as they are at the rising edge. In RET with sleep high the state register would take RET again and the slp register 1, and in ACTIVE with sleep low the state would take ACTIVE, slp 0 and ready 1, so clk_state stays low in both and none of them sees an edge. The enable is high in the low phase before E0 and before W0, so those edges and the falling edges after them reach the registers as before; the sequence and the outputs do not change. Stopping the gate in ACTIVE took 18 uA off the macro's active current at tt (doc/notes/active-power-drawn-periphery.md).
 
 - sleep is sampled by the gate's latch at the same rising edge as by the state register, so it keeps the setup and hold of a synchronous input and may move freely only while the clock is stopped. A pulse that rises or falls in a high phase acts at the next rising edge, as before.
 - Clock stopped low in RET: the latch is open, the enable follows sleep, and the first rising edge after sleep falls is W0. Clock stopped high: the latch holds, and the enable takes sleep in the next low phase.
