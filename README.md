@@ -173,6 +173,6 @@ Measured on the run of .ci/run on a clean clone of commit 0f71cbf (8 cores, one 
 | the four faults of signoff/rf16x16.toml | | | 4.2 min of wall time on 8 cores |
 | signoff/rf_array.toml, rf_rdcol.toml, rf_wdrv.toml, rf_rowdec.toml: drc, lvs, pex, their rows and faults | | | 3.5 min of wall time |
 
-The whole of .ci/run took 46.6 minutes and 226.8 CPU minutes (13,412 s of user and 193 s of system time), with 243 pytest tests passed and SIGNOFF PASS for all five configurations. This is over the budget of 130 CPU minutes and over the 30-minute aim, and it stays open in signoff/pending as ci_cpu_budget. The last release took 27.0 minutes and 154.6 CPU minutes.
+The whole of .ci/run took 46.6 minutes and 226.8 CPU minutes (13,412 s of user and 193 s of system time), with 243 pytest tests passed and SIGNOFF PASS for all five configurations. This is over the budget of 130 CPU minutes and over the 30-minute aim, and it stays open in signoff/pending as ci_cpu_budget. On a 2-core machine 1.75 times slower the run would take about 200 minutes, over CI's 120. The last release took 27.0 minutes and 154.6 CPU minutes.
 
 The pattern sets both the wall time and most of the CPU time, 16 minutes a corner in the last release against 24 to 27 now. Three changes of this release add to it, and this run does not separate their shares: every macro deck now holds the array's start state with .ic, since the .nodeset it used was dropped by the gmin stepping after a failed operating point (doc/notes/bench-array-start-state.md; on read_access at tt, 9.5 against 7.1 CPU minutes for its two runs); the drawn periphery adds its extracted wire; and the decks save the 512 storage nodes for the start-state check. The wake bench runs with gear for the switch's rows, 10.4 against 4.1 minutes. In this run it started after the patterns and the mismatch runs, ran last, alone, and set the end of the spec check (37 minutes). The pattern, 56 cycles with a 400 ns retention, was already cut to what its rows need (doc/notes/pattern-bench-cpu.md); a shorter pattern, or a wake bench whose rows move into the pattern, is the next step.
