@@ -89,7 +89,7 @@ The pattern writes the checkerboard to consecutive rows in consecutive cycles, e
 The figures of this release are against the schematic periphery of the last one (its README's table: read access 1.836 ns at ss, 0 C, active power 0.566 mW at tt).
 
 - Read access at ss, 0 C grew from 1.836 to 2.027 ns, still inside the 2.5 ns stretch row. Split from the clk pin: clk to rd_en 0.767 ns (+0.048, the re-encoded sequencer as the flow placed and routed it), rd_en to rwl 0.470 ns (+0.044, the drawn predecoder lines carry 21 to 38 fF each where the schematic had 13.6 fF), rwl to rbl 0.310 ns (+0.018), rbl to the sense output 0.174 ns (+0.033), to the latch 0.114 ns (+0.039) and to dout 0.191 ns (+0.007), the last three from the drawn read column's own wire.
-- Active power at tt grew from 0.566 to 0.596 mW, 0.7 % under its 0.6 mW row. With the three blocks first drawn it read 0.630 mW: the drawn read columns added 24.8 uW, the longer wd, le and pre_b runs of the floorplan about 15 uA of rf_ctrl's current, and every write of the bench now flips its cells, which start from a defined state. The sequencer's registers are no longer clocked in ACTIVE with sleep low, the replica's dummy loads no longer switch, the read column's output inverter moved next to its latch and its le inverter was halved, and dout needs no wire estimate beyond the drawn leaf (doc/notes/active-power-drawn-periphery.md). At ff, 1.32 V the bench reads 0.754 mW at 0 C and 0.767 mW at 70 C (recorded, doc/records.md); the row is at tt.
+- Active power at tt grew from 0.566 to 0.595 mW, 0.7 % under its 0.6 mW row. With the three blocks first drawn it read 0.630 mW: the drawn read columns added 24.8 uW, the longer wd, le and pre_b runs of the floorplan about 15 uA of rf_ctrl's current, and every write of the bench now flips its cells, which start from a defined state. The sequencer's registers are no longer clocked in ACTIVE with sleep low, the replica's dummy loads no longer switch, the read column's output inverter moved next to its latch and its le inverter was halved, and dout needs no wire estimate beyond the drawn leaf (doc/notes/active-power-drawn-periphery.md). At ff, 1.32 V the bench reads 0.754 mW at 0 C and 0.767 mW at 70 C (recorded, doc/records.md); the row is at tt.
 - The mismatch rows' block benches now load the extracted write driver and read column. rdcol_sense at ss, nominal, went from 0.670 ns on the schematic column to 0.760 ns on the drawn one, against a row of 1 ns.
 - The write race's margins grew with the drawn lines: wwl rises 0.514 ns after the last wd line at ff, 1.32 V, 0 C (0.481 ns on the schematic periphery) and 1.244 ns at ss (1.118 ns), since the drawn predecoder lines slow the wordline more than wa and wd. The hold side, from the previous row's wordline falling to the first wd line moving, shrank by 0.01 and 0.07 ns, to 3.42 and 2.57 ns (recorded, doc/records.md).
 

@@ -20,4 +20,7 @@ Changes, each measured on the power bench at tt:
 - The sequencer's state, slp and ready registers were clocked in every cycle, though in ACTIVE with sleep low none of them can move. Its clock gate now also stops there: 0.608 mW (minus 18 uA).
 - Taking the synchronous clear off the write address and data registers removed 20 AND gates, but the flow then put 21 hold-delay cells (dlygate4sd3) on the same inputs, and the bench gave 0.642 mW. The clear stays.
 - The replica's nine dummy loads were inverters whose outputs moved every cycle; they are NAND2 inputs with the other input low, which present the same 2.9 fF and never switch.
-- dout leaves the drawn read columns at the macro's top edge, so the 10 um estimate to the pin went.
+- dout leaves the drawn read columns at the macro's top edge, so the top level no longer estimates 10 um of wire to the pin.
+- rf_rdcol's output inverter moved next to its latch and its le inverter went from 0.6/0.3 to 0.3/0.15 um, which took 18 % off the leaf's switched wire (doc/notes/rdcol-layout.md).
+
+With the last three together the bench gave 0.5955 mW at tt (signoff sim power at tt on 8635947, and the same figure in CI's run of 0f71cbf), 0.7 % under the row. The three attempts of this note are the sequencer's clock gate (0.608 mW), the clear taken off (0.642 mW, reverted) and the last three changes together (0.5955 mW).
