@@ -56,7 +56,7 @@ class Bench:
     late_raddr: tuple = ()                        # requests whose raddr and ren move {setup} ns before their rising edge
     pauses: tuple = ()                            # (cycle, ns): the clock stops low after that cycle's falling edge
     high_ns: dict = field(default_factory=dict)   # cycle: ns, a high phase other than half the period
-    method: str = "trap"                          # the integration of the recorded cross-checks is gear
+    method: str = "trap"                          # or "gear", which adds trtol=1
 
     def edge(self, cycle):
         return edge(cycle, self.pauses)
@@ -139,6 +139,14 @@ def pins():
     names = [("rst_n", None), ("sleep", None), ("ren", None)] + [("raddr", bit) for bit in range(4)] + [("wen", None)]
     names += [("waddr", bit) for bit in range(4)] + [("wdata", bit) for bit in range(BITS)]
     return names
+
+
+def start_word(row):
+    """The array's state at the start of every macro deck: the inverse of the pattern's first pass."""
+    return inverse(word_of(row))
+
+
+ARRAY_NODES = tuple(f"v(xdut.xarray.{node}_{row}_{column})" for node in ("q", "qb") for row in range(16) for column in range(BITS))
 
 
 def fixture(bench):
@@ -528,14 +536,6 @@ def smallest_cell_difference(prefix, at_ns):
     return lines
 
 
-
-
-def start_word(row):
-    """The array's state at the start of every macro deck: the inverse of the pattern's first pass."""
-    return inverse(word_of(row))
-
-
-ARRAY_NODES = tuple(f"v(xdut.xarray.{node}_{row}_{column})" for node in ("q", "qb") for row in range(16) for column in range(BITS))
 
 
 def start_state(prefix="xdut.xarray."):

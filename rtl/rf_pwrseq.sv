@@ -98,7 +98,7 @@ module rf_pwrseq (
   assign active = state == ACTIVE;
 
   // OUTPUTS
-  // ready: user flip-flop, wire and the two request gates, about 11 fF.
+  // ready: user flip-flop and wire, about 7 fF; the request gates take active instead.
   // hdr_en, ret_en: one rf_pwrsw input each and 20 um of wire, about 8 fF.
   (* keep *) sg13g2_buf_2 u_ready_buf (.X(ready),  .A(ready_state));
   (* keep *) sg13g2_inv_2 u_hdr_inv   (.Y(hdr_en), .A(state[2]));
