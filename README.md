@@ -32,7 +32,7 @@ Every analog block is hand-written SPICE of sg13_lv transistors. The control log
 
 ## Results
 
-Every transistor figure comes from ngspice with the kit's corner models. "Extracted" is the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl (rf_pwrseq inside it) as routed by the flow and rf_pwrsw as schematic; signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM, the retention model and the rows on rf_bitcell run on the schematic cell. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 0f71cbf, on 8 cores, which ended in SIGNOFF PASS for all five configurations, with 243 pytest tests passed. The later commits change documents, the plot script and one comment in rtl/rf_pwrseq.sv.
+Every transistor figure comes from ngspice with the kit's corner models. "Extracted" is the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl (rf_pwrseq inside it) as routed by the flow and rf_pwrsw as schematic; signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM, the retention model and the rows on rf_bitcell run on the schematic cell. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 0f71cbf, on 8 cores, which ended in SIGNOFF PASS for all five configurations, with 243 pytest tests passed. The later commits change documents, the plot script, comments in rtl/rf_pwrseq.sv and logic/rf_ctrl_tb.sv, and the order of definitions in benches/make_benches.py; the generated decks and the mapped netlist are unchanged.
 
 | Row of the specification | Limit | Figure | Source | Corner | Run |
 |---|---|---|---|---|---|
