@@ -331,13 +331,17 @@ RACE_ROW = 5             # written back to back after row 4, with every data bit
 
 
 def write_race_figures(bench, cycle, row=RACE_ROW):
-    """Margins of the write race in the cycle that writes row after row - 1: wwl of the row rises after the
-    last wd line and wa0 have settled, and the wwl of the row before has fallen before the first wd line moves.
-    All at 50 %, on the nets between rf_ctrl and the decoder and drivers."""
+    """Margins of the write race in the cycle that reads row - 1 and writes row after it: wwl of the row rises
+    after the last wd line and wa0 have settled and after rwl of the row before has fallen, and the wwl of the
+    row before, written in the cycle before, has fallen before the first wd line moves. All at 50 %, on the
+    nets between rf_ctrl and the decoder and drivers, with the width of the row's wordline."""
     start = bench.edge(cycle)
+    previous_fall = bench.edge(cycle - 1) + bench.high_ns.get(cycle - 1, PERIOD_NS / 2)
     lines = ["meas tran vdd_race find v(vdd) at=1n", "let half_race = vdd_race / 2",
              f"meas tran t_wwl_rise when v(xdut.wwl{row})=$&half_race rise=1 td={start:.7g}n",
-             f"meas tran t_wwl_fall when v(xdut.wwl{row - 1})=$&half_race fall=1 td={start:.7g}n",
+             f"meas tran t_wwl_end when v(xdut.wwl{row})=$&half_race fall=1 td={start:.7g}n",
+             f"meas tran t_wwl_fall when v(xdut.wwl{row - 1})=$&half_race fall=1 td={previous_fall:.7g}n",
+             f"meas tran t_rwl_fall when v(xdut.rwl{row - 1})=$&half_race fall=1 td={start:.7g}n",
              f"meas tran t_wa when v(xdut.wa0)=$&half_race rise=1 td={start:.7g}n"]
     names = []
     for bit in range(BITS):
@@ -347,13 +351,14 @@ def write_race_figures(bench, cycle, row=RACE_ROW):
     lines.append(f"let t_wd_first = {names[0]}")
     lines += [f"let t_wd_first = (t_wd_first + {name} - abs(t_wd_first - {name})) / 2" for name in names[1:]]
     lines += ["let write_wd_margin_ns = 1e9 * (t_wwl_rise - t_wd_last)", "let write_wa_margin_ns = 1e9 * (t_wwl_rise - t_wa)",
+              "let write_after_read_ns = 1e9 * (t_wwl_rise - t_rwl_fall)", "let write_wordline_ns = 1e9 * (t_wwl_end - t_wwl_rise)",
               "let write_hold_ns = 1e9 * (t_wd_first - t_wwl_fall)",
-              "print write_wd_margin_ns write_wa_margin_ns write_hold_ns"]
+              "print write_wd_margin_ns write_wa_margin_ns write_after_read_ns write_wordline_ns write_hold_ns"]
     return lines
 
 
 RACE_SAVES = (tuple(f"v(xdut.wd{bit})" for bit in range(BITS)) + ("v(xdut.wa0)", f"v(xdut.wwl{RACE_ROW})",
-                                                                    f"v(xdut.wwl{RACE_ROW - 1})"))
+                                                                    f"v(xdut.wwl{RACE_ROW - 1})", f"v(xdut.rwl{RACE_ROW - 1})"))
 
 
 def word_of(row):
@@ -607,15 +612,38 @@ def sleep(settle_ns=SETTLE_NS, window_ns=STOPPED_WINDOW_NS):
     return bench
 
 
-def power():
-    """Both ports every cycle on alternating data; the window holds whole cycles with reads and writes in each."""
-    requests = out_of_reset() + [Request(wen=1, waddr=0, wdata=0x5555)]
-    requests.append(Request(ren=1, raddr=0, wen=1, waddr=1, wdata=0xAAAA))
-    for cycle in range(7):
-        requests.append(Request(ren=1, raddr=(cycle + 1) % 2, wen=1, waddr=2 + cycle, wdata=CHECKERBOARD[cycle % 2]))
-    bench = Bench("rf16x16 active power at 125 MHz, both ports every cycle on alternating data", requests)
+def scattered_rows(count):
+    """Rows whose addresses move three or four bits every cycle: an even row, its complement, then the next
+    even row of a Gray code on bits 1 to 3, so that every other step moves all four bits. Even rows take
+    0x5555 and odd rows 0xAAAA in alternating cycles, so every write flips the cells of its row."""
+    rows = []
+    for step in range(8):
+        even = (step ^ (step >> 1)) << 1
+        rows += [even, even ^ 0xF]
+    return rows[:count]
+
+
+def power_bench(title, rows):
+    """Both ports every cycle on alternating data, each cycle reading the row written in the cycle before;
+    the window holds whole cycles with reads and writes in each."""
+    requests = out_of_reset() + [Request(wen=1, waddr=rows[0], wdata=CHECKERBOARD[0])]
+    for index in range(1, len(rows)):
+        requests.append(Request(ren=1, raddr=rows[index - 1], wen=1, waddr=rows[index], wdata=CHECKERBOARD[index % 2]))
+    bench = Bench(title, requests)
     bench.control = supply_power(bench, bench.edge(4), bench.edge(10))
     return bench
+
+
+def power():
+    """The scattered addresses move every predecoder group of both ports in every cycle, the most that
+    alternating data allow while every write flips its cells."""
+    return power_bench("rf16x16 active power at 125 MHz, both ports every cycle on alternating data, addresses "
+                       "moving three or four bits", scattered_rows(9))
+
+
+def power_consecutive():
+    return power_bench("rf16x16 active power at 125 MHz, both ports every cycle on alternating data, consecutive rows",
+                       list(range(9)))
 
 
 def wake(high_at_w0=None, method="gear"):
@@ -839,10 +867,11 @@ def sense_time(stop_ns):
 
 
 def cell_write():
-    """The cell at row 0 written 0 and then 1 by rf_wdrv through 3 ns wordline pulses, with its column."""
+    """The cell at row 0 written 0 and then 1 by rf_wdrv through 1.2 ns wordline pulses, narrower than the
+    write pulse gives at sf and ss, with its column."""
     lines = ["rf_bitcell write of a 0 and then a 1 through rf_wdrv, with the other cells of its column", GENERATED, BITCELL]
     lines += ["* SUPPLY", "vvdd vdd 0 {vdd}", "", "* WORDLINES"]
-    lines += driven("wl0", [(0.0, 0), (1.0, 1), (4.0, 0), (6.0, 1), (9.0, 0)])
+    lines += driven("wl0", [(0.0, 0), (1.0, 1), (2.2, 0), (6.0, 1), (7.2, 0)])
     lines += driven("wl_rest", [(0.0, 0)])
     lines.append(f"cwl0 wl0 0 {WWL_ROW_LOAD_FF}f")
     lines += ["", "* WRITE DRIVER"]
@@ -981,6 +1010,34 @@ def output_hold():
     return bench
 
 
+MIN_LOW_NS = 3.0        # the datasheet's shortest clock low phase, set by the write pulse's end at ss
+MIN_HIGH_NS = 2.9       # the datasheet's shortest clock high phase, set by the wake-up at ss
+
+
+def clock_duty(high_ns):
+    """The checkerboard written back to back on consecutive rows, each cycle reading the row written in the
+    cycle before, then every row read back, with the clock high for high_ns of every period. The write pulse
+    times its own end from the falling edge, so a short low phase leaves less time between the wordline's
+    fall and the next rising edge, which launches the next wa and wd; a short high phase leaves the read less
+    time and the pulse's delay cells less time to reset."""
+    requests = out_of_reset()
+    checks = []
+    for row in range(8):
+        requests.append(Request(ren=int(row > 0), raddr=max(row - 1, 0), wen=1, waddr=row, wdata=word_of(row)))
+        if row == RACE_ROW:
+            race = len(requests)
+        if row > 0:
+            checks.append((len(requests), word_of(row - 1), "checkerboard"))
+    for row in range(8):
+        requests.append(Request(ren=1, raddr=row))
+        checks.append((len(requests), word_of(row), "read_back"))
+    requests.append(Request())
+    bench = Bench(f"rf16x16 checkerboard back to back and read back, clock high for {high_ns:g} ns of every {PERIOD_NS:g} ns",
+                  requests, checks, high_ns={cycle: high_ns for cycle in range(len(requests) + 1)})
+    bench.control = error_count(bench, RACE_SAVES, write_race_figures(bench, race))
+    return bench
+
+
 def reset_in_retention():
     """Two words held in retention with the clock stopped, rst_n low for {rstlow} ns in the pause, then the
     clock runs again and both words are read back. Reset turns the header on and raises slp, and slp falls as
@@ -1020,12 +1077,14 @@ def stretched_retention():
     return bench
 
 
-BENCHES = {"pattern": pattern, "read_access": read_access, "sleep": sleep, "power": power, "wake": wake}
+BENCHES = {"pattern": pattern, "read_access": read_access, "sleep": sleep, "power": power, "wake": wake,
+           "clock_short_low": lambda: clock_duty(PERIOD_NS - MIN_LOW_NS)}
 RECORDED_BENCHES = {"keeper_2us": keeper_2us, "reset_in_write": reset_in_write, "read_setup": read_setup,
                     "stretched_retention": stretched_retention, "output_hold": output_hold,
                     "reset_in_retention": reset_in_retention, "wake_short_high": lambda: wake(high_at_w0=3.3),
                     "pattern_gear": lambda: replace(pattern(), method="gear"), "wake_trap": lambda: wake(method="trap"),
-                    "sleep_settled": lambda: sleep(settle_ns=20000.0, window_ns=1000.0)}
+                    "sleep_settled": lambda: sleep(settle_ns=20000.0, window_ns=1000.0),
+                    "power_consecutive": power_consecutive, "clock_short_high": lambda: clock_duty(MIN_HIGH_NS)}
 BLOCK_BENCHES = {"array_sleep": array_sleep, "cell_write": cell_write, "rdcol_keeper": rdcol_keeper, "rdcol_sense": rdcol_sense,
                  "pwrsw": pwrsw}
 

@@ -214,6 +214,20 @@ module rf_ctrl_tb;
   always @(posedge dut.clk_core) core_edges++;
   always @(clk_state) state_edges++;
 
+  // WRITE PULSE DELAYS
+  // The kit's models give the write pulse's delay cells no delay, which would leave the pulse no
+  // width, so the bench drives their outputs with the macro's delays at tt. The pulse's timing
+  // against the clock is judged on the transistors (clock_short_low and the pattern), not here.
+  localparam realtime PULSE_START = 0.9;   // clk fall to wr_en rise
+  localparam realtime PULSE_WIDTH = 0.95;  // wr_en high
+  wire pulse_start_delayed, pulse_end_delayed;
+  assign #PULSE_START pulse_start_delayed = dut.pulse_0;
+  assign #PULSE_WIDTH pulse_end_delayed = pulse_start_delayed;
+  initial begin
+    force dut.pulse_1 = pulse_start_delayed;
+    force dut.pulse_end = pulse_end_delayed;
+  end
+
   always begin
     #(PERIOD / 2);
     if (!clock_held) begin

@@ -205,6 +205,26 @@ def test_power_without_the_retention_supply_fails(tmp_path):
     assert "p_active_mw" not in figures and "p_vret_mw" not in figures and re.search(ERROR, log), log
 
 
+def test_scattered_addresses_move_both_predecoder_groups_every_cycle():
+    rows = benches.scattered_rows(16)
+    assert sorted(rows) == list(range(16))
+    for before, after in zip(rows, rows[1:]):
+        moved = before ^ after
+        assert bin(moved).count("1") in (3, 4) and moved & 0b0011 and moved & 0b1100, (before, after)
+
+
+@pytest.mark.parametrize("make", [benches.power, benches.power_consecutive])
+def test_power_benches_flip_every_write_and_read_the_row_written_before(make):
+    requests = make().requests[1:]
+    state = {row: benches.start_word(row) for row in range(16)}
+    for index, request in enumerate(requests):
+        assert request.wen == 1 and state[request.waddr] == benches.inverse(request.wdata), index
+        if index:
+            assert request.ren == 1 and request.raddr == requests[index - 1].waddr, index
+            assert request.wdata == benches.inverse(requests[index - 1].wdata), index
+        state[request.waddr] = request.wdata
+
+
 def test_array_current_of_a_known_leak(tmp_path):
     sources = ["vvdda vdda 0 0.6", "rleak vdda 0 1meg", "vvdd vdd 0 1.2", "rother vdd 0 1k"]
     figures, log = simulate(tmp_path, sources, benches.array_current(20, 5, 15))
@@ -579,14 +599,18 @@ def test_start_state_with_a_missing_node_fails(tmp_path, drop):
 
 # WRITE RACE
 
-# The write of cycle 2 starts with its rising edge at 18 ns; wwl4 falls at 19 ns and wwl5 rises at 23 ns.
+# Cycle 2 starts with its rising edge at 18 ns, after row 4's wordline has fallen at 16.5 ns in the low phase
+# of cycle 1; wd and wa0 then move, rwl4 of the read in cycle 2 falls at 22.4 ns, and row 5's wordline is
+# high from 23.0 to 24.2 ns, after the falling edge at 22 ns.
 RACE_BENCH = benches.Bench("test", [benches.Request() for _ in range(4)])
 
 
-def race(tmp_path, wd_ns, wa_ns=22.0, wwl4_fall=19.0, wwl5_rise=23.0, drop=None):
+def race(tmp_path, wd_ns, wa_ns=18.6, wwl4_fall=16.5, wwl5=(23.0, 24.2), rwl4_fall=22.4, drop=None):
     """Each wd line toggles at its own time in wd_ns, wa0 rises at wa_ns."""
     lines = [f"vvdd vdd 0 {VDD}", f"vwwl4 xdut.wwl4 0 pwl(0 {VDD} {ramp(wwl4_fall, False)})",
-             f"vwwl5 xdut.wwl5 0 pwl(0 0 {ramp(wwl5_rise, True)})", f"vwa0 xdut.wa0 0 pwl(0 0 {ramp(wa_ns, True)})"]
+             f"vwwl5 xdut.wwl5 0 pwl(0 0 {ramp(wwl5[0], True)} {ramp(wwl5[1], False)})",
+             f"vrwl4 xdut.rwl4 0 pwl(0 0 {ramp(18.5, True)} {ramp(rwl4_fall, False)})",
+             f"vwa0 xdut.wa0 0 pwl(0 0 {ramp(wa_ns, True)})"]
     for bit, ns in enumerate(wd_ns):
         rising = bit % 2 == 0
         lines.append(f"vwd{bit} xdut.wd{bit} 0 pwl(0 {0 if rising else VDD} {ramp(ns, rising)})")
@@ -598,22 +622,25 @@ def race(tmp_path, wd_ns, wa_ns=22.0, wwl4_fall=19.0, wwl5_rise=23.0, drop=None)
 # The latest wd line sets the setup margin and the earliest the hold, wherever they are among the bits.
 @pytest.mark.parametrize("late, early", [(7, 12), (12, 7)])
 def test_write_race_margins_take_the_latest_and_earliest_wd(tmp_path, late, early):
-    wd = [21.0] * benches.BITS
-    wd[late], wd[early] = 22.5, 20.0
+    wd = [19.0] * benches.BITS
+    wd[late], wd[early] = 19.8, 18.5
     figures, log = race(tmp_path, wd)
     assert not re.search(ERROR, log), log
-    assert figures["write_wd_margin_ns"] == pytest.approx(0.5, abs=0.01), log
-    assert figures["write_wa_margin_ns"] == pytest.approx(1.0, abs=0.01), log
-    assert figures["write_hold_ns"] == pytest.approx(1.0, abs=0.01), log
+    assert figures["write_wd_margin_ns"] == pytest.approx(3.2, abs=0.01), log
+    assert figures["write_wa_margin_ns"] == pytest.approx(4.4, abs=0.01), log
+    assert figures["write_hold_ns"] == pytest.approx(2.0, abs=0.01), log
+    assert figures["write_after_read_ns"] == pytest.approx(0.6, abs=0.01), log
+    assert figures["write_wordline_ns"] == pytest.approx(1.2, abs=0.01), log
 
 
 def test_write_race_margin_keeps_its_sign(tmp_path):
-    figures, log = race(tmp_path, [21.0] * benches.BITS, wa_ns=23.4)
+    figures, log = race(tmp_path, [19.0] * benches.BITS, wa_ns=23.4, rwl4_fall=23.3)
     assert figures["write_wa_margin_ns"] == pytest.approx(-0.4, abs=0.01), log
+    assert figures["write_after_read_ns"] == pytest.approx(-0.3, abs=0.01), log
 
 
-@pytest.mark.parametrize("drop", ["xdut.wwl5", "xdut.wd9"])
+@pytest.mark.parametrize("drop", ["xdut.wwl4", "xdut.wwl5", "xdut.rwl4", "xdut.wd9"])
 def test_write_race_with_a_missing_line_fails(tmp_path, drop):
-    figures, log = race(tmp_path, [21.0] * benches.BITS, drop=drop)
+    figures, log = race(tmp_path, [19.0] * benches.BITS, drop=drop)
     assert re.search(ERROR, log), log
 
