@@ -13,7 +13,7 @@ Every analog block is hand-written SPICE of sg13_lv transistors. The control log
    | rf_ctrl (kit standard cells)                                    | ready
    |   rf_pwrseq: states, slp, clock gate of clk_core, ready --------+------>
    |   read latches, read clock gate: ra, rd_en, le, pre_b           |
-   |   write registers and latches, replica-clocked gate: wa, wr_en  |
+   |   write registers, self-timed write pulse: wa, wd, wr_en        |
    +----+-------------------+---------------------+-----------+------+
         | ra, rd_en         | wa, wr_en           | wd[15:0]  | le, pre_b, slp, hdr_en, ret_en
    +----v------+       +----v------+       +------v------+    |
@@ -99,7 +99,7 @@ signoff/pending holds three open items of the project's own, none a row of the s
 
 The project needs `signoff`, the sign-off tool installed on the chip machine (`signoff help`). It judges every row of the specification from the project's own benches, and the drawn array's DRC, LVS and extraction, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints before the run.
 
-There are five configurations. signoff/rf16x16.toml holds every locked row of the specification and the project's own rows, and simulates the whole macro with the extracted array, read columns, write drivers and row decoders, the schematic rf_pwrsw and the routed rf_ctrl. Its benches are plain ngspice decks, and three commands: tte (the retention model on one mismatch sample of rf_bitcell), logic_bench (the self-checking bench and reset test of rf_ctrl and rf_pwrseq in Icarus) and logic_flow (the timing and router violations of the routed rf_ctrl). It plants four faults: rf_pwrsw's header gate driver pulled up from vret instead of vdd, the read select device wired to qb, an asynchronous clear of the write registers, and the sequencer's slp raised at the rising edge of E1. The read latch's enables swapped in rf_rdcol's schematic, the circuit fault of the last release, no longer reaches the macro, which now simulates the drawn read column, so a slip in rf_pwrsw, still a schematic, took its place. signoff/rf_array.toml judges the drawn array alone: drc, lvs, pex, its vdda current in sleep, and the planted missing-tap fault. signoff/rf_rdcol.toml, rf_wdrv.toml and rf_rowdec.toml judge each drawn block of the periphery alone, with drc, lvs, pex and one row on the extracted block: the sense time of one read column against the keeper at ss, the cell write through one write driver at sf, and the write wordline's rise through the decoder at ss. rf_wdrv.toml plants a write driver whose substrate tie is left out, caught by LU.b.
+There are five configurations. signoff/rf16x16.toml holds every locked row of the specification and the project's own rows, and simulates the whole macro with the extracted array, read columns, write drivers and row decoders, the schematic rf_pwrsw and the routed rf_ctrl. Its benches are plain ngspice decks, and three commands: tte (the retention model on one mismatch sample of rf_bitcell), logic_bench (the self-checking bench and reset test of rf_ctrl and rf_pwrseq in Icarus) and logic_flow (the timing and router violations of the routed rf_ctrl). It plants five faults: rf_pwrsw's header gate driver pulled up from vret instead of vdd, the read select device wired to qb, an asynchronous clear of the write registers, the sequencer's slp moved at the rising edges of E1 and W0, and a fourth delay cell in the write pulse's width, which the short-low-phase bench catches. The read latch's enables swapped in rf_rdcol's schematic, a circuit fault of an earlier release, no longer reaches the macro, which simulates the drawn read column, so a slip in rf_pwrsw, still a schematic, took its place. signoff/rf_array.toml judges the drawn array alone: drc, lvs, pex, its vdda current in sleep, and the planted missing-tap fault. signoff/rf_rdcol.toml, rf_wdrv.toml and rf_rowdec.toml judge each drawn block of the periphery alone, with drc, lvs, pex and one row on the extracted block: the sense time of one read column against the keeper at ss, the cell write through one write driver at sf, and the write wordline's rise through the decoder at ss. rf_wdrv.toml plants a write driver whose substrate tie is left out, caught by LU.b.
 
 The specification asks for a script of our own that measures the latch-up rule LU.b and the wide-metal spacing rules. signoff's drc runs the kit's main deck, which holds LU.b and the wide-metal rules (M1.e, Mn.e and the TopMetal2 spacing), and the project writes no check that signoff makes, so that script is not built. It stays in signoff/pending as rf_array_rules. The planted fault that leaves out the middle tap column shows LU.b caught by signoff's drc.
 
@@ -123,7 +123,7 @@ While designing, one bench runs at one corner with `make sim BENCH=read_access C
 | `model` | the retention model's numba kernels, compiled ahead of time for a generic CPU |
 | `layout` | build/layout/rf_array.gds, rf_rdcol.gds, rf_wdrv.gds and rf_rowdec.gds from layout/draw_array.py, draw_rdcol.py, draw_wdrv.py and draw_rowdec.py (never committed) |
 | `netlists` | ip/rf_array.spice and ip/rf16x16.spice from ip/make_netlists.py |
-| `benches` | the whole-macro decks (pattern, read_access, sleep, power, wake, and the recorded keeper_2us, reset_in_write, read_setup, output_hold and stretched_retention) and the block decks (array_sleep, cell_write, rdcol_keeper, rdcol_sense, pwrsw) from benches/make_benches.py; benches/snm.sp is hand-written, and so are the switch's parts of pwrsw, kept in the generator |
+| `benches` | the whole-macro decks (pattern, read_access, sleep, power, wake, clock_short_low, and the recorded keeper_2us, reset_in_write, read_setup, output_hold, stretched_retention, power_consecutive, clock_short_high and the others of benches/records.toml) and the block decks (array_sleep, cell_write, rdcol_keeper, rdcol_sense, pwrsw) from benches/make_benches.py; benches/snm.sp is hand-written, and so are the switch's parts of pwrsw, kept in the generator |
 | `line-loads` | sizing/tables/line_loads.csv, the wire capacitance of every line of the drawn array from the extracted netlist that signoff simulates, which the block decks load their lines with |
 | `tables` | sizing/tables/gmid.csv and fo4.csv from sizing/tables.py |
 | `check-generated` | fails when a committed generated file differs from its generator |
@@ -134,9 +134,10 @@ While designing, one bench runs at one corner with `make sim BENCH=read_access C
 | `read-setup` | reads with ren and raddr moving late before the edge, at seven setups at ss, outside CI (doc/records.md) |
 | `tte-sweep` | TTE against vret and temperature for the worst of 200 samples, each point walked with 11 fixed seeds (median and spread), outside CI (doc/records.md) |
 | `write-race` | the pattern at ff, 1.32 V, 0 C and at ss, 1.08 V, 0 C, with the write race's margins, outside CI (doc/records.md) |
+| `clock-limits` | the checkerboard back to back and read back at ss with the clock high for 2.9 ns (0 and 70 C) and low for 3 ns (0 C; CI runs 70 C), outside CI (doc/records.md) |
 | `wake-limits` | rst_n pulses of 2 and 8 ns in retention and a 3.3 ns clock high phase at W0, at ss, and retention with the clock stopped for 20 us at tt, outside CI (doc/records.md) |
 | `vret-settle` | rf_pwrsw at ss with vret at 0.5, 0.6 and 0.65 V, outside CI (doc/records.md) |
-| `power-corners` | active power at ss, ff (0 and 70 C), sf and fs, outside CI (doc/records.md) |
+| `power-corners` | active power at ss, ff (0 and 70 C), sf and fs, and on consecutive rows at tt, outside CI (doc/records.md) |
 | `gear-check` | the pattern at ss and ff with gear and the wake bench with trapezoidal integration, against CI's runs, outside CI (doc/records.md) |
 | `power-split` | the vdd current of the power bench at tt and of the sleep bench at ff and tt, split by block (benches/supply_split.py), outside CI (doc/records.md) |
 

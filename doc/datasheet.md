@@ -26,12 +26,12 @@ vdda, the array's supply, is an internal net of the macro and has no pin.
 | vdd | 1.08 to 1.32 V |
 | vret | 0.5 to 0.6 V, 0.6 V for the ten-year figure below (0.5 V is the stretch target, also met by the model); above 0.6 V the retention switch runs near its threshold at ss and vdda settles on vret only slowly (Retention entry) |
 | Temperature | 0 to 70 C |
-| Clock | up to 125 MHz (8 ns); it may stop in either phase and run as slowly as the always-on domain needs |
+| Clock | up to 125 MHz (8 ns), low for at least 3.0 ns and high for at least 2.9 ns of every period; it may stop in either phase and run as slowly as the always-on domain needs |
 | dout load | a flip-flop input and about 5 fF of wire, as in every bench |
 
 ## Operation
 
-A request on the pins is sampled at a rising edge of clk and executed in the cycle that this edge starts. The read wordline fires while clk is high, and the output latches close on the falling edge. The write wordline fires while clk is low, from a replica of the write path's delay after the falling edge until the next rising edge. A read and a write to one address in one cycle therefore return the old word. In a cycle with ren low, dout keeps the word of the last read, and the read bitlines are precharged in every low phase.
+A request on the pins is sampled at a rising edge of clk and executed in the cycle that this edge starts. The read wordline fires while clk is high, and the output latches close on the falling edge. The write wordline fires while clk is low, as a pulse that times itself: it starts about a nanosecond after the falling edge, once the output latches have closed and the read wordline has fallen, and it ends before the next rising edge, which launches the address and data of the next write. A read and a write to one address in one cycle therefore return the old word. In a cycle with ren low, dout keeps the word of the last read, and the read bitlines are precharged in every low phase.
 
 ```
                  sample            sample
@@ -49,12 +49,12 @@ The input timing is given at the pins, against clk rising at 50 % of vdd.
 
 | Input | Setup | Hold | Source |
 |---|---|---|---|
-| ren, raddr[3:0] | 0.3 ns | 0.25 ns | Setup: read-setup runs of the whole macro at ss, 1.08 V, 0 C, where ren and raddr move late before two reads (doc/records.md). Hold: flow timing of the routed rf_ctrl, slow and fast, 5 % derate (0.22 ns at most, raddr at slow). |
-| wen, waddr[3:0], wdata[15:0] | 0.2 ns | 0.25 ns | Flow timing of the routed rf_ctrl, slow and fast corners, 5 % derate (0.07 and 0.22 ns at most) |
-| sleep | 0.3 ns | 0.15 ns | As above (0.29 and 0.15 ns at most) |
-| rst_n (recovery and removal) | 0.9 ns | 0.15 ns | As above (0.83 and 0.10 ns at most) |
+| ren, raddr[3:0] | 0.3 ns | 0.25 ns | Setup: read-setup runs of the whole macro at ss, 1.08 V, 0 C, where ren and raddr move late before two reads (doc/records.md). Hold: flow timing of the routed rf_ctrl, slow and fast, 5 % derate (0.16 ns at most, raddr at slow). |
+| wen, waddr[3:0], wdata[15:0] | 0.2 ns | 0.25 ns | Flow timing of the routed rf_ctrl, slow and fast corners, 5 % derate (0.12 and 0.13 ns at most) |
+| sleep | 0.4 ns | 0.15 ns | As above (0.38 and 0.14 ns at most) |
+| rst_n (recovery and removal) | 0.9 ns | 0.15 ns | As above (0.74 and 0.00 ns at most) |
 
-rst_n clears the read and write enables at once. The write address and data registers clear only at the next rising edge, so a write already in its low phase completes on its own row. Reset and power-up are described under Power modes.
+rst_n clears the read and write enables at once. The write address and data registers clear only at the next rising edge, so a write pulse already under way completes on its own row. Reset and power-up are described under Power modes.
 
 ## Power modes
 
@@ -117,7 +117,7 @@ vdda settles within 5 mV of vret after the entry in 38 ns with vret at 0.5 V and
 
 vret may be present while vdd is absent or ramping. The retention switch is an NMOS whose gate comes from vdd, so it is off without vdd and no junction conducts from vret (0.0098 uA from vret while vdd ramps from 0 to 1.32 V in 10 us at ff, 70 C, schematic switch and extracted array, CI pwrsw). The array holds no data without vdd.
 
-rst_n low turns the header on, the retention switch off and ready low at once. It raises slp only once wr_en is low, so a write already in its low phase completes on its own row. When rst_n rises, the next rising edge of clk enters the active mode, ready rises at the falling edge after it, and requests are executed from the edge after that. Contents are undefined after power-up. The write clock gate's latch has no reset, so with rst_n low a latch that powered up set can pulse one wordline with an unknown word until the first rising edge of clk; no data are lost, since none are held yet, and no rule on sleep is needed at power-up.
+rst_n low turns the header on, the retention switch off and ready low at once. It raises slp only once wr_en is low, so a write pulse already under way completes on its own row. When rst_n rises, the next rising edge of clk enters the active mode, ready rises at the falling edge after it, and requests are executed from the edge after that. Contents are undefined after power-up. The write clock gate's latch has no reset, but its clock, the write pulse, is low whenever the clock is stopped, so the latch is open from power-up and takes the cleared enable, and no wordline pulses under rst_n (read from the netlist, not simulated). No rule on sleep is needed at power-up.
 
 rst_n asserted in retention keeps the stored words: it turns the header on, so vdda returns to vdd while slp still holds the wordlines and bitlines at ground, and the clock need not run. slp is released as soon as rst_n rises, whatever vdda is doing, so rst_n must stay low until vdda has reached vdd. At ss, 1.08 V, 0 C slp falls 1.24 ns after rst_n rises, and vdda needs about 4.1 ns from the header's turn-on to come within 24 mV of vdd, so rst_n must stay low for at least 4 ns in retention. With 8 ns vdda was 0.04 mV below vdd when slp fell, with 2 ns 106 mV below it, and both words read back right in both runs (extracted periphery, recorded runs reset_in_retention, doc/records.md).
 

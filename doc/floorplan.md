@@ -111,7 +111,7 @@ No leaf check sees the seams, so the shapes that meet at each are listed here, a
 
 - The 16 rf_rdcol leaves are placed in one orientation. The sense NMOS (0.15 um, which sets the trip point) lies at least 1 um from every edge of its leaf (pitch.SENSE_CLEARANCE), with dummy poly of the leaf's own on both sides, so it sees the same poly and diffusion whatever stands beside or below the leaf: another column, a slot cell over a tap column (beside columns 0, 7, 8 and 15), or a tap column's shapes below the edge. rbl enters every leaf at the same length and spacing, since the leaf is one.
 - wbl and wblb are drawn symmetrically in rf_wdrv: their tracks lie symmetric about the column's centre (+1.845 um), so the two bitline drivers and their Metal3 are drawn as mirror images about that line. The array loads the two lines alike (15.6 and 15.5 fF on average, 15.9 fF at most, line_loads.csv); the 3 fF spread in that table is from column to column, so every driver is sized for 15.9 fF.
-- The predecoder lines of the two ports are of equal length, since both ports use the same leaf. They run 55 um up the decoder, and the write clock's replica in rf_ctrl carries gate loads only, so the write race is rerun with the drawn lines (doc/records.md), and the replica gets a dummy line only where the margin of wwl after wa and wd shrinks.
+- The predecoder lines of the two ports are of equal length, since both ports use the same leaf. They run 55 um up the decoder. The write wordline is a self-timed pulse in rf_ctrl that starts after the falling edge, about 3 ns after wa and wd have left the write registers, and must end before the next rising edge, so the drawn lines' delay counts against the clock's low phase (the rows write_hold and write_hold_short_low, doc/records.md).
 
 ## Channels
 
