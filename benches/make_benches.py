@@ -1011,7 +1011,7 @@ def output_hold():
 
 
 MIN_LOW_NS = 3.0        # the datasheet's shortest clock low phase, set by the write pulse's end at ss
-MIN_HIGH_NS = 2.9       # the datasheet's shortest clock high phase, set by the wake-up at ss
+MIN_HIGH_NS = 2.9       # a little under the datasheet's shortest clock high phase, 3 ns, set by the wake-up at ss
 
 
 def clock_duty(high_ns):

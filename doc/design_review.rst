@@ -479,8 +479,8 @@ The power bench's scattered addresses broke the active-power row, and the repair
    * - W6
      - With a 1.0 ns high phase at ss the delay cells do not reset in time, and the pulse starts 0.49 ns late and lasts 0.72 ns.
      - Margin
-     - The datasheet asks for a high phase of at least 2.9 ns, which the wake-up already needs.
-     - Done: recorded run clock_short_high at ss, 0 and 70 C (doc/records.md).
+     - The datasheet asks for a high phase of at least 3.0 ns, which the wake-up already needs (2.95 ns at ss).
+     - Done: recorded run clock_short_high with 2.9 ns at ss, 0 and 70 C (doc/records.md), 0 wrong bits at each.
    * - W7
      - The datasheet, the sequence of the power modes and rf_ctrl's note still described the replica, and the power-up wordline pulse of the clock gate's latch can no longer happen.
      - Documentation

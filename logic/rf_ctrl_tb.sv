@@ -25,8 +25,8 @@ module rf_macro_model (
   // to bring it below the retention voltage.
   localparam realtime FLOAT_LIMIT = 1000.0;
   // The macro at ss, 1.08 V, 0 C: vdda reaches vdd - 24 mV this long after the edge that turns the header
-  // on (4.13 ns measured), and slp falls this long after the falling clock edge, or after rst_n rises, that
-  // releases it (1.24 ns measured for both, taken a little short so that the check errs strict). This bench
+  // on (4.15 ns measured), and slp falls this long after the falling clock edge, or after rst_n rises, that
+  // releases it (1.20 ns and 1.24 ns measured, taken a little short so that the check errs strict). This bench
   // has no delays, so the check at slp's fall adds the macro's own.
   localparam realtime VDDA_RISE = 4.2;
   localparam realtime SLP_FALL_DELAY = 1.1;

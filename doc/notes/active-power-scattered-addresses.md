@@ -38,6 +38,6 @@ About 2 uA of every write flip-flop and of every latch is its clock alone, whate
 
 Narrower or wider-spaced predecoder lines would save an estimated 10 to 15 uA on the scattered rows (arithmetic on the extracted capacitances), short of the 43 uA. We removed the third stage instead. The write wordline is now a self-timed pulse that ends before the next rising edge, one delay cell after the falling edge for its start and three more for its width, so the write registers drive wa and wd directly. The 21 write latches, the replica and its loads are gone, and four sg13g2_dlygate4sd3_1 (4.8 uA each at tt) time the pulse. The flip-flops now drive the wa and wd lines themselves, and the clock gate's inv_8 drives 21 fewer clock pins.
 
-The bench then read 0.553 mW on the scattered rows and 0.502 mW on the old sequence (signoff sim power at tt on the design with the pulse). The power bench now runs the scattered rows, and the consecutive rows are a recorded run. A sequence that moves all four bits in every cycle must write rows 0 and 15 in turn, so after the first two writes no cell flips, and it read 0.535 mW.
+The bench then read 0.553 mW on the scattered rows and 0.502 mW on the old sequence (signoff sim power at tt on the design with the pulse; CI's run of 0108a72 gives the same 0.553 mW). The power bench now runs the scattered rows, and the consecutive rows are a recorded run. A sequence that moves all four bits in every cycle must write rows 0 and 15 in turn, so after the first two writes no cell flips, and it read 0.535 mW.
 
 The pulse brings limits of its own. It ends on its own time after the falling edge, while the next wa and wd leave the registers at the rising edge, so the clock must stay low for at least 3 ns, and the rows write_hold, write_hold_short_low and clock_short_low_errors hold that. The wordline is 0.7 to 1.4 ns wide, against about 4 ns before, so cell_write now drives 1.2 ns pulses and its row asks for half of that.

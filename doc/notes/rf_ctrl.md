@@ -36,27 +36,7 @@ clk enters through the sequencer's clock gate, a NAND2 and an inv_8 that drive a
 
 ## Timing on transistors
 
-Figures from the rf_ctrl timing deck of the first rf_ctrl, before rf_pwrseq, which drove sleep as a level. The deck was retired with the sequencer, and the whole-macro benches and the logic bench now cover its checks. It ran with the schematic of the kit's standard-cell transistors, inputs driven through kit buffers from 100 ps edges and the loads above. The write order margin is the time from the last wa or wd bit reaching 90 % of its swing to wr_en at 50 %, taken at two clk falls where every wa and wd bit turns over.
-
-| Figure (ps) | tt, 1.2 V, 25 C | ss, 1.08 V, 0 C | ff, 1.32 V, 70 C | sf, 1.08 V, 70 C | fs, 1.08 V, 70 C | ff, 1.32 V, 0 C |
-|---|---|---|---|---|---|---|
-| Replica delay, clk fall to replica clock rise | 664 | 1050 | 476 | 843 | 847 | 455 |
-| clk fall to wr_en rise | 798 | 1264 | 571 | 1009 | 1023 | 546 |
-| wr_en width | 3983 | 3976 | 3982 | 3965 | 3978 | 3984 |
-| Write order margin, last wa/wd bit at 90 % to wr_en | 382 | 607 | 276 | 504 | 480 | 264 |
-| Write order margin, last wa/wd bit at 50 % to wr_en | 435 | 683 | 315 | 562 | 551 | 300 |
-| Clock gate setup, wen_l to replica clock | 333 | 519 | 244 | 435 | 420 | 232 |
-| wr_en fall to next wa change | 3580 | 3339 | 3702 | 3470 | 3469 | 3715 |
-| clk rise to rd_en rise | 347 | 551 | 246 | 430 | 448 | 236 |
-| clk rise to le rise | 368 | 584 | 263 | 457 | 474 | 252 |
-| clk fall to le fall | 297 | 469 | 211 | 373 | 377 | 202 |
-| pre_b rise ahead of rd_en rise | 24 | 42 | 19 | 31 | 35 | 18 |
-| le fall to pre_b fall | 224 | 367 | 152 | 273 | 291 | 148 |
-| rst_n fall to rd_en fall | 323 | 534 | 221 | 398 | 419 | 215 |
-| clk rise to wr_en fall, write under reset | 775 | 1229 | 545 | 958 | 997 | 523 |
-| Failed checks of the deck | 0 | 0 | 0 | 0 | 0 | 0 |
-
-The deck also checks, at each corner, that rd_en and le stay below 10 % of vdd outside read cycles, that pre_b is never low while le is high and follows clk in idle cycles, that sleep holds rd_en, le and wr_en low with pre_b and slp high, and that a reset inside a write pulse lets the pulse finish with wa and wd held and then clears them at the next write phase. The ff, 0 C column is the fast and cold crossing, where the replica is shortest. The write pulse keeps the full low phase (about 4 ns) and is shifted by the replica delay rather than shortened.
+The write timing on transistors at the five corners (wordline width, the read wordline's fall to the write wordline's rise, the write wordline's fall to the next wd line) is in the datasheet's write timing table, from the pattern in CI, and the clock's shortest phases are the datasheet's clock limits. The read path from clk to rd_en is split in the datasheet's read access table. The first rf_ctrl had a timing deck of its own, which was retired with the sequencer; the whole-macro benches and the logic bench cover its checks.
 
 ## Limits of the first cut
 
