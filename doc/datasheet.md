@@ -135,7 +135,7 @@ vret may be present while vdd is absent or ramping. The retention switch is an N
 
 rst_n low turns the header on, the retention switch off and ready low at once. It raises slp only once wr_en is low, so a write pulse already under way completes on its own row. When rst_n rises, the next rising edge of clk enters the active mode, ready rises at the falling edge after it, and requests are executed from the edge after that. Contents are undefined after power-up. The write clock gate's latch has no reset, but its clock, the write pulse, is low whenever the clock is stopped, so the latch is open from power-up and takes the cleared enable, and no wordline pulses under rst_n (read from the netlist, not simulated). No rule on sleep is needed at power-up.
 
-rst_n asserted in retention keeps the stored words: it turns the header on, so vdda returns to vdd while slp still holds the wordlines and bitlines at ground, and the clock need not run. slp is released as soon as rst_n rises, whatever vdda is doing, so rst_n must stay low until vdda has reached vdd. At ss, 1.08 V, 0 C slp falls 1.20 ns after rst_n rises, and vdda needs about 4.15 ns from the header's turn-on to come within 24 mV of vdd (CI, pattern), so rst_n must stay low for at least 4 ns in retention. With 8 ns vdda was 0.04 mV below vdd when slp fell, with 2 ns 106 mV below it, and both words read back right in both runs (extracted periphery, recorded runs reset_in_retention on the last release's design, doc/records.md).
+rst_n asserted in retention keeps the stored words: it turns the header on, so vdda returns to vdd while slp still holds the wordlines and bitlines at ground, and the clock need not run. slp is released as soon as rst_n rises, whatever vdda is doing, so rst_n must stay low until vdda has reached vdd. At ss, 1.08 V, 0 C slp falls 1.24 ns after rst_n rises (recorded on the last release's design), and vdda needs about 4.15 ns from the header's turn-on to come within 24 mV of vdd (CI, pattern), so rst_n must stay low for at least 4 ns in retention. With 8 ns vdda was 0.04 mV below vdd when slp fell, with 2 ns 106 mV below it, and both words read back right in both runs (extracted periphery, recorded runs reset_in_retention on the last release's design, doc/records.md).
 
 The one-cycle wake-up asks for a clock high phase at W0 long enough for vdda to reach vdd before slp falls, which it does a path delay after the falling edge that follows W0. At ss, 1.08 V, 0 C vdda comes within 24 mV of vdd 4.15 ns after W0 and slp falls 1.20 ns after the falling edge, so the high phase at W0 must last at least 2.95 ns (CI, pattern at ss), and the clock's limits ask for 3.0 ns; at 125 MHz it lasts 4 ns. With a 3.3 ns high phase vdda was 16.6 mV below vdd when slp fell, inside the 24 mV budget, and the word read at W1 was right (recorded run wake_short_high on an earlier design, doc/records.md). A slower clock relaxes both limits.
 
