@@ -16,10 +16,7 @@ set_propagated_clock [get_clocks wr_clk]
 set_output_delay -clock wr_clk -max 0.0 [get_ports {wa[*] wd[*]}]
 
 # CHECKS
-report_clock_properties
 report_checks -path_delay max -group_path_count 3
 report_checks -path_delay min -group_path_count 3
-report_checks -path_delay max -to [get_ports {wa[*] wd[*]}] -group_path_count 1
-report_checks -path_delay max -to [get_pins u_wr_gate/GATE]
 puts "setup_slack_ns = [format %.4f [sta::worst_slack -max]]"
 puts "hold_slack_ns = [format %.4f [sta::worst_slack -min]]"

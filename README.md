@@ -32,7 +32,7 @@ Every analog block is hand-written SPICE of sg13_lv transistors. The control log
 
 ## Results
 
-Every transistor figure comes from ngspice with the kit's corner models. "Extracted" is the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl (rf_pwrseq inside it) as routed by the flow and rf_pwrsw as schematic; signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM, the retention model and the rows on rf_bitcell run on the schematic cell. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 0108a72, on 8 cores, which ended in SIGNOFF PASS for all five configurations, with 248 pytest tests passed. The later commits change documents, two plots redrawn from that run, and comments in benches/make_benches.py and logic/rf_ctrl_tb.sv; the generated decks and the mapped netlist are unchanged.
+Every transistor figure comes from ngspice with the kit's corner models. "Extracted" is the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl (rf_pwrseq inside it) as routed by the flow and rf_pwrsw as schematic; signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM, the retention model and the rows on rf_bitcell run on the schematic cell. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 0108a72, on 8 cores, which ended in SIGNOFF PASS for all five configurations, with 248 pytest tests passed. The later commits change documents, two plots redrawn from that run, comments in benches/make_benches.py and logic/rf_ctrl_tb.sv, three diagnostic reports taken out of logic/flow/timing.tcl (its printed slacks are the same) and the time-out of a recorded bench; the generated decks and the mapped netlist are unchanged.
 
 | Row of the specification | Limit | Figure | Source | Corner | Run |
 |---|---|---|---|---|---|
