@@ -5,7 +5,7 @@ CONFIG := signoff/rf16x16.toml
 BENCH ?= pattern
 CORNER ?= tt
 
-.PHONY: all model layout netlists benches tables line-loads check-generated test unit signoff sim pattern records crossings tte-sweep read-setup power-split power-corners gear-check write-race clock-limits wake-limits vret-settle clean
+.PHONY: all model layout netlists benches tables line-loads check-generated test unit signoff sim pattern records crossings tte-sweep read-setup power-split power-corners gear-check write-race wake-limits vret-settle clean
 
 all: rf_ctrl rf_ctrl_routed layout model check-generated
 
@@ -125,18 +125,6 @@ power-corners: all
 	  > $(RECORDS)/power_consecutive.log 2>&1 & \
 	signoff sim $(CONFIG) power --corner ff --at temp=0 --samples 0 --out $(RECORDS)/power_ff_0c > $(RECORDS)/power_ff_0c.log 2>&1; wait
 	grep -h "p_active_mw" $(RECORDS)/power_*/spec/power*/*/run.log
-
-# The clock's shortest phases at the slow corner: high for 2.9 ns at 0 and 70 C, and low for 3 ns at 0 C (CI runs
-# the low phase at 70 C)
-clock-limits: all
-	mkdir -p $(RECORDS)
-	for temp in 0 70; do \
-	  signoff sim benches/records.toml clock_short_high --corner ss --at temp=$$temp --samples 0 \
-	    --out $(RECORDS)/clock_short_high_$$temp > $(RECORDS)/clock_short_high_$$temp.log 2>&1 & \
-	done; \
-	signoff sim $(CONFIG) clock_short_low --corner ss --at temp=0 --samples 0 --out $(RECORDS)/clock_short_low_0 \
-	  > $(RECORDS)/clock_short_low_0.log 2>&1; wait
-	tail -n 3 $(RECORDS)/clock_short_*.log
 
 # Every power-mode row once with the other integration: the pattern with gear, the wake bench with trap
 # (the wake and pwrsw benches of CI are gear)

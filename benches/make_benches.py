@@ -867,8 +867,7 @@ def sense_time(stop_ns):
 
 
 def cell_write():
-    """The cell at row 0 written 0 and then 1 by rf_wdrv through 1.2 ns wordline pulses, narrower than the
-    write pulse gives at sf and ss, with its column."""
+    """The cell at row 0 written 0 and then 1 by rf_wdrv through 1.2 ns wordline pulses, with its column."""
     lines = ["rf_bitcell write of a 0 and then a 1 through rf_wdrv, with the other cells of its column", GENERATED, BITCELL]
     lines += ["* SUPPLY", "vvdd vdd 0 {vdd}", "", "* WORDLINES"]
     lines += driven("wl0", [(0.0, 0), (1.0, 1), (2.2, 0), (6.0, 1), (7.2, 0)])
@@ -1010,34 +1009,6 @@ def output_hold():
     return bench
 
 
-MIN_LOW_NS = 3.0        # the datasheet's shortest clock low phase, set by the write pulse's end at ss
-MIN_HIGH_NS = 2.9       # a little under the datasheet's shortest clock high phase, 3 ns, set by the wake-up at ss
-
-
-def clock_duty(high_ns):
-    """The checkerboard written back to back on consecutive rows, each cycle reading the row written in the
-    cycle before, then every row read back, with the clock high for high_ns of every period. The write pulse
-    times its own end from the falling edge, so a short low phase leaves less time between the wordline's
-    fall and the next rising edge, which launches the next wa and wd; a short high phase leaves the read less
-    time and the pulse's delay cells less time to reset."""
-    requests = out_of_reset()
-    checks = []
-    for row in range(8):
-        requests.append(Request(ren=int(row > 0), raddr=max(row - 1, 0), wen=1, waddr=row, wdata=word_of(row)))
-        if row == RACE_ROW:
-            race = len(requests)
-        if row > 0:
-            checks.append((len(requests), word_of(row - 1), "checkerboard"))
-    for row in range(8):
-        requests.append(Request(ren=1, raddr=row))
-        checks.append((len(requests), word_of(row), "read_back"))
-    requests.append(Request())
-    bench = Bench(f"rf16x16 checkerboard back to back and read back, clock high for {high_ns:g} ns of every {PERIOD_NS:g} ns",
-                  requests, checks, high_ns={cycle: high_ns for cycle in range(len(requests) + 1)})
-    bench.control = error_count(bench, RACE_SAVES, write_race_figures(bench, race))
-    return bench
-
-
 def reset_in_retention():
     """Two words held in retention with the clock stopped, rst_n low for {rstlow} ns in the pause, then the
     clock runs again and both words are read back. Reset turns the header on and raises slp, and slp falls as
@@ -1077,14 +1048,13 @@ def stretched_retention():
     return bench
 
 
-BENCHES = {"pattern": pattern, "read_access": read_access, "sleep": sleep, "power": power, "wake": wake,
-           "clock_short_low": lambda: clock_duty(PERIOD_NS - MIN_LOW_NS)}
+BENCHES = {"pattern": pattern, "read_access": read_access, "sleep": sleep, "power": power, "wake": wake}
 RECORDED_BENCHES = {"keeper_2us": keeper_2us, "reset_in_write": reset_in_write, "read_setup": read_setup,
                     "stretched_retention": stretched_retention, "output_hold": output_hold,
                     "reset_in_retention": reset_in_retention, "wake_short_high": lambda: wake(high_at_w0=3.3),
                     "pattern_gear": lambda: replace(pattern(), method="gear"), "wake_trap": lambda: wake(method="trap"),
                     "sleep_settled": lambda: sleep(settle_ns=20000.0, window_ns=1000.0),
-                    "power_consecutive": power_consecutive, "clock_short_high": lambda: clock_duty(MIN_HIGH_NS)}
+                    "power_consecutive": power_consecutive}
 BLOCK_BENCHES = {"array_sleep": array_sleep, "cell_write": cell_write, "rdcol_keeper": rdcol_keeper, "rdcol_sense": rdcol_sense,
                  "pwrsw": pwrsw}
 

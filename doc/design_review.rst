@@ -18,7 +18,7 @@ First review
    * - 1
      - The write latches open on the falling edge that also raises wr_en, so for a gate delay or two the predecoder still selects the previous address and a row is pulsed with the next word (0x5555 to row 3 then 0xAAAA to row 4 leaves row 3 reading 0xAAAA).
      - Loses data
-     - The write clock gate is clocked from the inverted clock delayed by a replica of the write latch, predecoder and driver. The write latches and the replica have since given way to write registers that drive wa and wd and a self-timed pulse that ends before the next rising edge (W1 to W7).
+     - The write clock gate is clocked from the inverted clock delayed by a replica of the write latch, predecoder and driver.
      - pattern bench, done: writes to consecutive rows in consecutive cycles, three writes after a cycle with wen low, another waddr and inverted wdata, and adjacent rows hold opposite words. The run at ff, 0 C, 1.32 V outside CI is recorded in doc/records.md.
    * - 2
      - The output latch opened every cycle, so an idle cycle turned dout to the precharged word.
@@ -97,7 +97,7 @@ Second review
      - The write ordering is shown on the mapped netlist of rf_ctrl, but clock tree synthesis in the routed flow could delay the write latches and not the replica, so wwl would rise before wa and wd settle.
      - Loses data
      - Simulate the routed netlist with its clock tree in the macro benches, keep the replica cells out of optimisation and balancing, and constrain wr_en to follow wa and wd in the flow.
-     - Done: every macro bench simulates the routed netlist with its clock tree and the wire capacitance of each routed net. The write pulse's cells keep their sizes in the flow, and the flow's timing checks the write clock gate's enable and the write address and data against the pulse's start at slow and fast with a 5% derate (logic_setup_slack).
+     - Done: every macro bench simulates the routed netlist with its clock tree and the wire capacitance of each routed net. The replica cells keep their sizes in the flow, and the flow's timing checks the write clock gate's enable and the write address and data against the replica's edge at slow and fast with a 5% derate (logic_setup_slack).
    * - 3
      - No bench showed that data survive sleep and wake-up on the whole circuit, so a wordline pulse on entry or exit could destroy a row with every row of the specification met.
      - Loses data
@@ -168,6 +168,11 @@ These were found by running the new parts, not by a reviewer, and no independent
      - Model optimistic
      - PMOS charge moves in packets of 1.85 q, and both rms figures cover the same band to ten times the corner.
      - tte_noise_scale in CI (doc/notes/retention-noise-shelf.md).
+   * - L5
+     - Addresses moving three or four bits every cycle drew 0.651 mW, over the 0.6 mW row; the power bench had moved one or two.
+     - Fails a row
+     - The bench runs such addresses (doc/notes/active-power-scattered-addresses.md).
+     - power in CI, row open.
 
 The specification asks for a review of the layout plan, before the array is drawn, by a reviewer who had no part in it. No such reviewer was at hand when the array was drawn. The plan of the drawn periphery, which also covers the array's edges, was reviewed so before any of it was drawn (below, F1 to F11).
 
@@ -218,7 +223,7 @@ The power-modes section of the plan (vret and vdda switched inside the macro, th
    * - P7
      - Reset raising slp without a clock grounds both write bitlines through three stages of rf_wdrv while the wordline falls only after about nine, so the row being written sees 0.3 ns of both bitlines low.
      - Loses data
-     - rst_n raises slp only once wr_en is low. The reset term does not feed the write pulse, so no combinational loop runs through the clock gate.
+     - rst_n raises slp only once wr_en is low. The reset term does not feed the write clock's replica, so no combinational loop runs through the clock gate.
      - Done: logic bench (reset in a write phase, in a wake-up and in retention). The recorded transistor run of rst_n in a write phase, checking the written row and the others, is in doc/records.md.
    * - P8
      - With the clock running in sleep, rf_ctrl's clock buffer, flip-flops and latches draw 130 uA at tt and 161 uA at ff, 70 C, against 1.31 uA of leakage with the clock stopped.
@@ -431,60 +436,3 @@ The floorplan of rf_rdcol, rf_wdrv and rf_rowdec (doc/floorplan.md) and the pitc
 
 The reviewer found sound: one rf_rowdec leaf with Metal3 bars and the stubs drawn at the level above meets the right tracks on both sides (stubs placed from pitch.wordline_y beside the array were clean on both decks); NW.b1 between a decoder's vdd well and the array's vdda wells at 1.80 um; a column leaf's well reaching its edge over a bit column; the array's rails and wordlines ending exactly on its side edges; latch-up ties only adding up on assembly; the sizes of the leaves; the wire estimates; and equal predecoder lines for the two ports.
 
-
-Review of the self-timed write pulse
-------------------------------------
-
-The power bench's scattered addresses broke the active-power row, and the repair changed the write timing of rf_ctrl: the write latches and the replica were removed, the write registers drive wa and wd, and the write wordline became a pulse of kit delay cells that ends before the next rising edge. One reviewer who had no part in the change read it against the plan and the prototype, ran the logic bench, OpenSTA and reduced and whole-macro ngspice decks on it, and worked the other cases by reading. Each fix below is built.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 34 10 26 26
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Test or run
-   * - W0
-     - Scattered addresses, three or four bits a cycle on both ports, read 0.651 mW against the 0.6 mW row; the bench's addresses had moved one or two.
-     - Row missed
-     - Self-timed write pulse (doc/notes/active-power-scattered-addresses.md).
-     - power bench, scattered addresses, CI.
-   * - W1
-     - The pulse ends on its own time, so a short low phase leaves the wordline up after the next launch of wa and wd. At ss, 1.08 V, 0 C with the clock low for 2 ns, rows 0 to 7 written back to back and read back gave 42 wrong bits of 240 (the earlier design 0 of 240). Data are lost below a low phase of 2.39 ns at ss, 0 C and 2.59 ns at ss, 70 C.
-     - Loses data
-     - The datasheet asks for a low phase of at least 3 ns. The bench clock_short_low writes back to back and reads back with that low phase, in CI at ss, 70 C, where the pulse ends latest, and recorded at ss, 0 C.
-     - Done: write_hold_short_low (0.2 ns or more) and clock_short_low_errors in CI, write_hold (1.2 ns or more at an even duty cycle, which leaves 0.2 ns at 3 ns) at every corner of the pattern, and the planted fault of a fourth width cell, which write_hold_short_low catches.
-   * - W2
-     - STA took the pulse's end from the next rising edge, since the clock is stopped at the input that ends it; wa and wd were unconstrained, and timing.tcl still named the replica.
-     - False pass
-     - The sign-off timing checks wa and wd against the pulse's start, a clock generated at the pulse gate. The end against the next rising edge is left to the transistor rows of W1, which run at the macro's own corners.
-     - Done: logic_setup_slack in CI, and W1.
-   * - W3
-     - In the zero-delay logic bench the pulse had no width, so the checks on wa, wd and slp under wr_en could never fire, and a chain eight cells long passed.
-     - False pass
-     - The bench drives the delay cells' outputs with the macro's delays at tt (0.9 ns to the start, 0.95 ns wide), so writes, a reset inside a pulse and those checks see a real pulse. A slip in the delays themselves is left to W1's rows, since a model of the delays cannot see it.
-     - Done: logic_failures in CI; the planted async clear of the write registers is caught inside a pulse.
-   * - W4
-     - No macro bench ran a short low phase, and the pattern runs ss at 0 C only, while the pulse ends latest at ss, 70 C.
-     - False pass
-     - As W1, with clock_short_low at ss, 70 C in CI.
-     - As W1.
-   * - W5
-     - The wordline is 0.71 ns (ff, 1.32 V, 0 C) to 1.38 ns (ss, 70 C) wide, while cell_write drove 3 ns pulses and its 1 ns row took the wordline as 3 ns.
-     - Margin
-     - cell_write drives 1.2 ns pulses, and cell_write_flip and cell_write_extracted ask for 0.6 ns, half of that. At ff, 1.32 V, 0 C the cell settles 0.154 ns after the wordline rises (a design run). The pattern prints the wordline's width at every corner.
-     - Done: cell_write_flip and cell_write_extracted in CI, write_wordline_ns printed by the pattern.
-   * - W6
-     - With a 1.0 ns high phase at ss the delay cells do not reset in time, and the pulse starts 0.49 ns late and lasts 0.72 ns.
-     - Margin
-     - The datasheet asks for a high phase of at least 3.0 ns, which the wake-up already needs (2.95 ns at ss).
-     - Done: recorded run clock_short_high with 2.9 ns at ss, 0 and 70 C (doc/records.md), 0 wrong bits at each.
-   * - W7
-     - The datasheet, the sequence of the power modes and rf_ctrl's note still described the replica, and the power-up wordline pulse of the clock gate's latch can no longer happen.
-     - Documentation
-     - Rewritten. The write pulse is low at every DC point, so the clock gate's latch is open from power-up and takes the cleared enable (read, not simulated).
-     - Reading.
-
-The reviewer found sound: a read and a write of one row in one cycle (the read latch closes 0.56 to 1.28 ns before wwl rises, and the old word was read at every corner run); the entry and the wake-up, where a runt at the falling edge after E1 and a full pulse after W0 reach the clock gate with wen_r at 0; a reset before or inside a pulse; a clock stopped in either phase; and the write bitlines now moving in the read phase, which dip an rbl holding a 1 by 15 to 22 mV, far from the sense trip. The read access at ss fell to 1.908 ns at 0 C and 1.895 ns at 70 C on the prototype.

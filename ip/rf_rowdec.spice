@@ -45,7 +45,7 @@ xnld0 pln3 en nld0a vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xnld1 nld0a a1 nld0b vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xnld2 nld0b a0 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 
-* four row NAND inputs (12.8 fF) and 55 um of wire up the decoder (21 to 38 fF extracted), fanout 7 to 9
+* four row NAND inputs (12.8 fF) and 11 to 52 um of wire up the decoder (10 to 21 fF extracted), fanout 5 to 7
 xplo0 pl0 pln0 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
 xnlo0 pl0 pln0 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xplo1 pl1 pln1 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1

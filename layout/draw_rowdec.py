@@ -48,8 +48,20 @@ TRACK = {"pl0": 0, "pl1": 1, "pl2": 2, "pl3": 3, "ph0": 4, "ph1": 5, "ph2": 6, "
 GAP = 255                                 # contact centre to gate centre
 PAD_GAP = 165                             # more below a source contact whose Metal1 passes the gate pads
 
+# ROW TRACKS
+# In the rows the predecoder lines spread over the whole width up to the vdd line, to cut their coupling to
+# each other. The pitch leaves ph3 as far from the vdd line as from ph2. pl0 and pl1 lie on their row tracks
+# from their outputs. The others move over on a staircase of Metal3 jogs above the end of a0, the leftmost
+# line lowest, so that no jog crosses a line.
+ROW_TRACK_X0, ROW_TRACK_PITCH = -2430, 725
+ROW_TRACK = ("pl0", "pl1", "pl2", "pl3", "ph0", "ph1", "ph2", "ph3")
+JOG_Y = {"ph3": -1310, "ph2": -900, "ph1": -490, "ph0": -80, "pl3": 330, "pl2": 740}
 
-def track_x(name):
+
+def track_x(name, y=None):
+    """The line's x at height y; a predecoder line is on its row track above its jog."""
+    if name in ROW_TRACK and (name not in JOG_Y or y is not None and y > JOG_Y[name]):
+        return ROW_TRACK_X0 - ROW_TRACK_PITCH * ROW_TRACK.index(name)
     return TRACK_X0 - TRACK_PITCH * TRACK[name]
 
 
@@ -81,7 +93,7 @@ def via1_pad(cell, x, y):
 
 def to_track(cell, x, y, name):
     """Metal2 from a Via1 at x to the track's Via2, at height y."""
-    xt = track_x(name)
+    xt = track_x(name, y)
     x0, x1 = min(x, xt) - 145, max(x, xt) + 145
     box(cell, METAL2, min(x0, x1 - 760), y - 100, x1, y + 100)     # 0.152 um2, past the least area
     via(cell, VIA2, xt, y)
@@ -253,12 +265,16 @@ def rowdec(library):
             use(name, gate)
 
     # LINES ALONG Y
-    # pl and ph run the whole height of the rows, so that every line carries the same wire.
+    # Every line ends just past its last via.
     for name, (low, high) in lines.items():
-        if name.startswith("p"):
-            high = ARRAY_HEIGHT - 145
-        x = track_x(name)
-        box(cell, METAL3, x - 100, low - 145 if low > bottom else bottom, x + 100, high + 145)
+        x = track_x(name, low)
+        start = low - 145 if low > bottom else bottom
+        if name in JOG_Y:
+            jog, x_row = JOG_Y[name], track_x(name, high)
+            box(cell, METAL3, x - 100, start, x + 100, jog + 100)
+            box(cell, METAL3, min(x, x_row) - 100, jog - 100, max(x, x_row) + 100, jog + 100)
+            x, start = x_row, jog - 100
+        box(cell, METAL3, x - 100, start, x + 100, high + 145)
     top = ARRAY_HEIGHT
     box(cell, METAL1, VSS_RAIL[0], bottom, VSS_RAIL[1], top)
     box(cell, METAL1, VDD_RAIL[0], bottom, VDD_RAIL[1], top)

@@ -25,8 +25,8 @@ module rf_macro_model (
   // to bring it below the retention voltage.
   localparam realtime FLOAT_LIMIT = 1000.0;
   // The macro at ss, 1.08 V, 0 C: vdda reaches vdd - 24 mV this long after the edge that turns the header
-  // on (4.15 ns measured), and slp falls this long after the falling clock edge, or after rst_n rises, that
-  // releases it (1.20 ns and 1.24 ns measured, taken a little short so that the check errs strict). This bench
+  // on (4.13 ns measured), and slp falls this long after the falling clock edge, or after rst_n rises, that
+  // releases it (1.24 ns measured for both, taken a little short so that the check errs strict). This bench
   // has no delays, so the check at slp's fall adds the macro's own.
   localparam realtime VDDA_RISE = 4.2;
   localparam realtime SLP_FALL_DELAY = 1.1;
@@ -213,20 +213,6 @@ module rf_ctrl_tb;
 
   always @(posedge dut.clk_core) core_edges++;
   always @(clk_state) state_edges++;
-
-  // WRITE PULSE DELAYS
-  // The kit's models give the write pulse's delay cells no delay, which would leave the pulse no
-  // width, so the bench drives their outputs with the macro's delays at tt. The pulse's timing
-  // against the clock is judged on the transistors (clock_short_low and the pattern), not here.
-  localparam realtime PULSE_START = 0.9;   // clk fall to wr_en rise
-  localparam realtime PULSE_WIDTH = 0.95;  // wr_en high
-  wire pulse_start_delayed, pulse_end_delayed;
-  assign #PULSE_START pulse_start_delayed = dut.pulse_0;
-  assign #PULSE_WIDTH pulse_end_delayed = pulse_start_delayed;
-  initial begin
-    force dut.pulse_1 = pulse_start_delayed;
-    force dut.pulse_end = pulse_end_delayed;
-  end
 
   always begin
     #(PERIOD / 2);

@@ -27,11 +27,12 @@ select -assert-none t:$*
 select -assert-count 2 t:sg13g2_lgcp_1
 select -assert-count 1 w:wr_en %ci1:+\[GCLK\] t:sg13g2_lgcp_1 %i
 foreach cell {u_awake_inv u_slp_buf u_rd_en_buf u_le_buf u_pre_buf u_wr_gate
-              u_pulse_low u_pulse_start u_pulse_width0 u_pulse_width1 u_pulse_width2 u_pulse_gate
+              u_replica_latch u_replica_inv1 u_replica_nand u_replica_inv2 u_replica_nor u_replica_inv3
               u_pwrseq.u_seq_clk_buf u_pwrseq.u_state_clk_gate u_pwrseq.u_clk_nand u_pwrseq.u_clk_inv
               u_pwrseq.u_ready_buf u_pwrseq.u_hdr_inv u_pwrseq.u_ret_buf} {
     select -assert-count 1 c:$cell
 }
+select -assert-count 9 c:*u_load*
 
 # clk_core comes from the gate's inverter alone, and its enable from a latch
 select -assert-count 1 w:clk_core %ci1:+\[Y\] t:sg13g2_inv_8 %i

@@ -599,13 +599,13 @@ def test_start_state_with_a_missing_node_fails(tmp_path, drop):
 
 # WRITE RACE
 
-# Cycle 2 starts with its rising edge at 18 ns, after row 4's wordline has fallen at 16.5 ns in the low phase
-# of cycle 1; wd and wa0 then move, rwl4 of the read in cycle 2 falls at 22.4 ns, and row 5's wordline is
-# high from 23.0 to 24.2 ns, after the falling edge at 22 ns.
+# Cycle 2 starts with its rising edge at 18 ns and row 4's wordline falls at 19 ns; wd and wa0 move after
+# the falling edge at 22 ns, rwl4 of the read in cycle 2 falls at 22.4 ns, and row 5's wordline is high
+# from 23 to 27 ns.
 RACE_BENCH = benches.Bench("test", [benches.Request() for _ in range(4)])
 
 
-def race(tmp_path, wd_ns, wa_ns=18.6, wwl4_fall=16.5, wwl5=(23.0, 24.2), rwl4_fall=22.4, drop=None):
+def race(tmp_path, wd_ns, wa_ns=22.0, wwl4_fall=19.0, wwl5=(23.0, 27.0), rwl4_fall=22.4, drop=None):
     """Each wd line toggles at its own time in wd_ns, wa0 rises at wa_ns."""
     lines = [f"vvdd vdd 0 {VDD}", f"vwwl4 xdut.wwl4 0 pwl(0 {VDD} {ramp(wwl4_fall, False)})",
              f"vwwl5 xdut.wwl5 0 pwl(0 0 {ramp(wwl5[0], True)} {ramp(wwl5[1], False)})",
@@ -622,25 +622,25 @@ def race(tmp_path, wd_ns, wa_ns=18.6, wwl4_fall=16.5, wwl5=(23.0, 24.2), rwl4_fa
 # The latest wd line sets the setup margin and the earliest the hold, wherever they are among the bits.
 @pytest.mark.parametrize("late, early", [(7, 12), (12, 7)])
 def test_write_race_margins_take_the_latest_and_earliest_wd(tmp_path, late, early):
-    wd = [19.0] * benches.BITS
-    wd[late], wd[early] = 19.8, 18.5
+    wd = [22.2] * benches.BITS
+    wd[late], wd[early] = 22.5, 21.9
     figures, log = race(tmp_path, wd)
     assert not re.search(ERROR, log), log
-    assert figures["write_wd_margin_ns"] == pytest.approx(3.2, abs=0.01), log
-    assert figures["write_wa_margin_ns"] == pytest.approx(4.4, abs=0.01), log
-    assert figures["write_hold_ns"] == pytest.approx(2.0, abs=0.01), log
+    assert figures["write_wd_margin_ns"] == pytest.approx(0.5, abs=0.01), log
+    assert figures["write_wa_margin_ns"] == pytest.approx(1.0, abs=0.01), log
+    assert figures["write_hold_ns"] == pytest.approx(2.9, abs=0.01), log
     assert figures["write_after_read_ns"] == pytest.approx(0.6, abs=0.01), log
-    assert figures["write_wordline_ns"] == pytest.approx(1.2, abs=0.01), log
+    assert figures["write_wordline_ns"] == pytest.approx(4.0, abs=0.01), log
 
 
 def test_write_race_margin_keeps_its_sign(tmp_path):
-    figures, log = race(tmp_path, [19.0] * benches.BITS, wa_ns=23.4, rwl4_fall=23.3)
+    figures, log = race(tmp_path, [22.2] * benches.BITS, wa_ns=23.4, rwl4_fall=23.3)
     assert figures["write_wa_margin_ns"] == pytest.approx(-0.4, abs=0.01), log
     assert figures["write_after_read_ns"] == pytest.approx(-0.3, abs=0.01), log
 
 
 @pytest.mark.parametrize("drop", ["xdut.wwl4", "xdut.wwl5", "xdut.rwl4", "xdut.wd9"])
 def test_write_race_with_a_missing_line_fails(tmp_path, drop):
-    figures, log = race(tmp_path, [19.0] * benches.BITS, drop=drop)
+    figures, log = race(tmp_path, [22.2] * benches.BITS, drop=drop)
     assert re.search(ERROR, log), log
 

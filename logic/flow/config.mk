@@ -14,7 +14,7 @@ export PLACE_DENSITY = 0.30
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# The clock is distributed as the RTL draws it, clk_core from the clock gate's inv_8 to about 30 clock
+# The clock is distributed as the RTL draws it, clk_core from the clock gate's inv_8 to about 50 clock
 # pins, so the tree builder is pointed at the net between the gate's NAND2 and inverter, which has one
 # load and is left as it is. A built tree (of buf_4 or buf_1, with balancing buffers) added 0.4 to 0.7 ns
 # of latency, hold buffers on every data input, a read access of 2.5 to 3.0 ns at ss, and 0.69 to
@@ -31,7 +31,7 @@ export SKIP_REPAIR_TIE_FANOUT = 1
 # No decap cells among the fillers
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# The write pulse's delay line, the clock gates and the hand-sized buffers keep their sizes.
+# The replica delay line, its loads, the clock gate and the hand-sized buffers keep their sizes.
 export PRE_FLOORPLAN_TCL = $(RF_ROOT)/logic/flow/dont_touch.tcl
 
 # The outputs leave through the hand-sized buffers, and the inputs come from the user's flip-flops.

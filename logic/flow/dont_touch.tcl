@@ -1,7 +1,7 @@
 # u_pwrseq.u_* holds the sequencer's clock buffer, its state clock gate, the core clock gate and the
 # output buffers.
 foreach pattern {u_awake_inv u_slp_buf u_rd_en_buf u_le_buf u_pre_buf u_wr_gate
-                 u_pulse_* u_pwrseq.u_*} {
+                 u_replica_* u_load_* u_pwrseq.u_*} {
   foreach inst [get_cells $pattern] {
     set_dont_touch $inst
   }

@@ -29,7 +29,3 @@ set_output_delay -clock clk -min 0.0 [get_ports ready]
 # edge after reset whatever the release time, since the state is still RESET there, so rst_n is not timed
 # against the falling edge.
 set_false_path -from [get_ports rst_n] -fall_to [get_clocks clk]
-
-# WRITE PULSE
-# The delayed copy at u_pulse_gate/A only ever ends the pulse, so no clock edge is taken through it.
-set_sense -type clock -stop_propagation -clocks [get_clocks clk] [get_pins u_pulse_gate/A]

@@ -13,7 +13,7 @@ Every analog block is hand-written SPICE of sg13_lv transistors. The control log
    | rf_ctrl (kit standard cells)                                    | ready
    |   rf_pwrseq: states, slp, clock gate of clk_core, ready --------+------>
    |   read latches, read clock gate: ra, rd_en, le, pre_b           |
-   |   write registers, self-timed write pulse: wa, wd, wr_en        |
+   |   write registers and latches, replica-clocked gate: wa, wr_en  |
    +----+-------------------+---------------------+-----------+------+
         | ra, rd_en         | wa, wr_en           | wd[15:0]  | le, pre_b, slp, hdr_en, ret_en
    +----v------+       +----v------+       +------v------+    |
@@ -32,24 +32,24 @@ Every analog block is hand-written SPICE of sg13_lv transistors. The control log
 
 ## Results
 
-Every transistor figure comes from ngspice with the kit's corner models. "Extracted" is the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl (rf_pwrseq inside it) as routed by the flow and rf_pwrsw as schematic; signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM, the retention model and the rows on rf_bitcell run on the schematic cell. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 0108a72, on 8 cores, which ended in SIGNOFF PASS for all five configurations, with 248 pytest tests passed. The later commits change documents, two plots redrawn from that run, comments in benches/make_benches.py and logic/rf_ctrl_tb.sv, three diagnostic reports taken out of logic/flow/timing.tcl (its printed slacks are the same) and the time-out of a recorded bench; the generated decks and the mapped netlist are unchanged.
+Every transistor figure comes from ngspice with the kit's corner models. "Extracted" is the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl (rf_pwrseq inside it) as routed by the flow and rf_pwrsw as schematic; signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM, the retention model and the rows on rf_bitcell run on the schematic cell. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 0f71cbf, on 8 cores, which ended in SIGNOFF PASS for all five configurations, with 243 pytest tests passed. The later commits change documents, the plot script, comments in rtl/rf_pwrseq.sv and logic/rf_ctrl_tb.sv, and the order of definitions in benches/make_benches.py; the generated decks and the mapped netlist are unchanged.
 
 | Row of the specification | Limit | Figure | Source | Corner | Run |
 |---|---|---|---|---|---|
 | Pattern at 125 MHz, wrong bits, typical corner | 0 | 0 of 832 | extracted | tt | CI, pattern |
 | Pattern at 125 MHz, wrong bits, every corner | 0 | 0 of 832 at each | extracted | tt, ss, ff, sf, fs | CI, pattern |
-| Read access, clock rise to dout at 50 % | 3.5 ns | 1.908 ns | extracted | ss, 1.08 V, 0 C (1.895 ns at 70 C) | CI, read_access |
-| Read access, stretch | 2.5 ns | 1.908 ns, met | extracted | as above | CI, read_access |
+| Read access, clock rise to dout at 50 % | 3.5 ns | 2.027 ns | extracted | ss, 1.08 V, 0 C (1.968 ns at 70 C) | CI, read_access |
+| Read access, stretch | 2.5 ns | 2.027 ns, met | extracted | as above | CI, read_access |
 | Hold SNM at 0.6 V, mean minus 4 sigma of 200 samples | 50 mV | 205.5 mV (233.9 - 4 x 7.10) | schematic cell | worst mean (fs) and worst sigma (sf) | CI, snm |
 | Array sleep current at 0.6 V | 500 nA | 120.4 nA | extracted | ff, 1.32 V, 70 C | CI, sleep |
-| Active power at 125 MHz and 1.2 V | 0.6 mW | 0.553 mW with read and write addresses that move three or four bits every cycle (rows 0, 15, 2, 13, 6, 9, 4, 11, 12 in turn, each read in the cycle after its write); 0.509 mW on consecutive rows (recorded) | extracted | tt | CI, power |
+| Active power at 125 MHz and 1.2 V | 0.6 mW | 0.595 mW | extracted | tt | CI, power |
 | 10th-percentile TTE of 256 bits at 0.6 V, worst of 200 samples | 10 years | at least 1.02e6 years (a bound) | model | tt, 70 C | CI, tte |
 | Model DRV against the DC butterfly, worst of 200 samples | 20 mV | 0.57 mV (equal by construction, see Retention in the datasheet) | model and schematic cell | tt, 70 C | CI, tte |
 | 10th-percentile TTE of 256 bits at 0.5 V, stretch | 10 years | at least 1.00e6 years (a bound) | model | tt, 70 C | CI, tte |
 | Logic bench failures | 0 | 0 of 20,415 checks on the RTL and on the mapped netlist | Icarus | | CI, logic_bench |
 | Unknown outputs after reset | 0 | 0 | Icarus | | CI, logic_bench |
-| Setup slack of the routed rf_ctrl, 5 % derate | 0 ns | 1.719 ns | routed | slow 1.08 V 125 C and fast 1.32 V -40 C | CI, logic_flow |
-| Hold slack, as above | 0 ns | 0.139 ns | routed | as above | CI, logic_flow |
+| Setup slack of the routed rf_ctrl, 5 % derate | 0 ns | 0.121 ns | routed | slow 1.08 V 125 C and fast 1.32 V -40 C | CI, logic_flow |
+| Hold slack, as above | 0 ns | 0.066 ns | routed | as above | CI, logic_flow |
 | Router violations of the routed rf_ctrl | 0 | 0 | routed | | CI, logic_flow |
 
 The TTE figures are lower bounds on all 200 samples. With fF nodes nearly every stage of the walk is censored at 0.6 V (19 to 21 of the 20 to 22 stages walked). Only the censored stages are bounded, so that all of them hold together at 95 %. Stage 1 and every crossed stage are a single walk's draw, so a figure moves by decades from seed to seed: over 11 seeds of the worst sample the 0.4 V figure spans 2.0 decades at 0 C and 2.4 at 70 C (the TTE sweep over seeds in doc/records.md). The walk stops once the 256-bit figure passes 10^6 years, as the plan asks. On 71 of the 200 samples at 0.6 V every stage walked is censored (the bench prints tte_crossed_stages = 0), and their figure is a closed form of the walk's settings: the first stage's 10^6 steps times the time step over -ln(0.05/k), times B / -ln(0.05/k) for each later stage (B = 100 loop exits, k censored stages), times 4.1e-4; it depends on the cell only through the time step. The worst of the 200 samples (1.02e6 years) is sample 86, whose hold SNM of 251.3 mV is near the mean of 245.4 mV, with 19 of its 20 stages censored (tte runs of 317d6ce, doc/notes/retention-untested-paths.md). The bench prints for every sample whether its figure is an estimate or a bound, how many stages were censored and where the walk stopped. A figure is a bound only where a stage of its own chain was censored or the walk stopped short of the flip.
@@ -60,42 +60,38 @@ The project's own rows hold the blocks where matching matters, each over 200 fix
 
 | Row | Limit | Figure | Source | Corner | Run |
 |---|---|---|---|---|---|
-| Cell write through rf_wdrv with 1.2 ns wordline pulses, wordline to the cell settled (cell_write_flip) | 0.6 ns | 0.358 ns (worst of 400 samples, 0.254 to 0.358) | schematic cell, extracted rf_wdrv, line loads of the drawn array | sf, 70 C and ss, 0 C, 1.08 V | CI, cell_write |
+| Cell write through rf_wdrv, wordline to the cell settled (cell_write_flip) | 1.0 ns | 0.358 ns (worst of 400 samples, 0.254 to 0.358) | schematic cell, extracted rf_wdrv, line loads of the drawn array | sf, 70 C and ss, 0 C, 1.08 V | CI, cell_write |
 | rbl droop under the half-keeper, 16 stacks leaking, 200 ns (rdcol_keeper_droop) | 100 mV | 0.90 mV (0.57 to 0.90) (worst of 200) | schematic cells, extracted rf_rdcol, as above | ff, 1.32 V, 70 C | CI, rdcol_keeper |
 | One read stack against the keeper, rwl to dout (rdcol_sense_time) | 1.0 ns | 0.814 ns (0.710 to 0.814) (worst of 200) | as above | ss, 1.08 V, 0 C | CI, rdcol_sense |
 | Model noise against ngspice .noise (tte_noise_scale) | 20 % | 8.1 % (4.9 to 8.1) | model and schematic cell | tt, 70 C | CI, tte |
 | Wake-up, W0 to the first edge whose requests are executed (wake_up_cycles) | 1 cycle | 1 at each corner | extracted | tt, ss, ff, sf, fs | CI, pattern |
-| vdda below vdd when slp falls after W0 (wake_shortfall) | 24 mV | 4.94 mV | extracted | ss, 1.08 V, 0 C | CI, pattern |
-| Header inrush between W0 and W1 (wake_peak_current) | 5 mA | 3.29 mA (the vdd pin peaks at 9.39 mA in the wake-up and 9.36 mA in active cycles) | extracted, gear | ff, 1.32 V, 0 C | CI, wake |
-| vdda below vdd with both ports every cycle (header_droop, header_droop_cold) | 20 mV | 11.36 mV at ss, 14.68 mV at ff, 70 C, 7.15 mV at ff, 0 C | extracted | ss, 0 C; ff, 70 C; ff, 0 C | CI, pattern and wake |
-| vdda below vret from E2 until it is back on the header, through the wake-up's dip (retention_vdda_low) | 10 mV | 2.69 mV (3.41 mV with gear, recorded on the last release's design) | extracted | ff, 1.32 V, 70 C | CI, pattern |
+| vdda below vdd when slp falls after W0 (wake_shortfall) | 24 mV | 4.55 mV | extracted | ss, 1.08 V, 0 C | CI, pattern |
+| Header inrush between W0 and W1 (wake_peak_current) | 5 mA | 3.29 mA (the vdd pin peaks at 9.40 mA in the wake-up and 10.06 mA in active cycles) | extracted, gear | ff, 1.32 V, 0 C | CI, wake |
+| vdda below vdd with both ports every cycle (header_droop, header_droop_cold) | 20 mV | 8.47 mV at ss, 14.61 mV at ff, 70 C, 6.42 mV at ff, 0 C | extracted | ss, 0 C; ff, 70 C; ff, 0 C | CI, pattern and wake |
+| vdda below vret from E2 until it is back on the header, through the wake-up's dip (retention_vdda_low) | 10 mV | 2.99 mV (3.41 mV with gear, recorded) | extracted | ff, 1.32 V, 70 C | CI, pattern |
 | Word written with the sleep request, read at W1, then both ports every cycle (wake_errors) | 0 | 0 of 80 | extracted, gear | ff, 1.32 V, 0 C | CI, wake |
-| Whole retention current with the clock running at 125 MHz (retention_current_clocked) | 20 uA | 8.82 uA | extracted | ff, 1.32 V, 70 C | CI, sleep |
+| Whole retention current with the clock running at 125 MHz (retention_current_clocked) | 20 uA | 8.99 uA | extracted | ff, 1.32 V, 70 C | CI, sleep |
 | rf_pwrsw alone: header leakage into vdda at 0.6 V (pwrsw_header_leakage) | 50 nA | 16.6 nA | schematic switch, extracted array | ff, 1.32 V, 70 C | CI, pwrsw |
 | rf_pwrsw alone: largest vret current while vdd ramps from 0 in 10 us (pwrsw_vret_powerup) | 1 uA | 0.0098 uA | as above | ff, 70 C | CI, pwrsw |
 | rf_pwrsw alone: vdda below the lower supply at either switchover (pwrsw_switch_shortfall) | 10 mV | 3.5 mV at ff (2.1 to 3.5 mV over the five corners) | as above | every corner | CI, pwrsw |
-| wwl of the row written before down before the first wd line moves, clock low for 3 ns of every period (write_hold_short_low) | 0.2 ns | 0.273 ns | extracted | ss, 1.08 V, 70 C | CI, clock_short_low |
-| The same rows read back, clock low for 3 ns (clock_short_low_errors) | 0 | 0 of 240 | extracted | ss, 1.08 V, 70 C | CI, clock_short_low |
-| The same margin at an even duty cycle (write_hold) | 1.2 ns | 1.392 ns at ss (1.39 to 2.55 ns over the five corners) | extracted | every corner | CI, pattern |
-| Array in its intended state at the first output point of every macro deck (pattern_start_off and start_split, and the same for read_access, sleep, power, wake and clock_short_low) | 0 cells off, 500 mV | 0 cells off at every run, smallest q - qb equal to vdd (1080 to 1320 mV) | extracted | the corners of each bench's rows | CI |
+| Array in its intended state at the first output point of every macro deck (pattern_start_off and start_split, and the same for read_access, sleep, power and wake) | 0 cells off, 500 mV | 0 cells off at every run, smallest q - qb equal to vdd (1080 to 1320 mV) | extracted | the corners of each bench's rows | CI |
 | rf_array alone: drc, lvs, and vdda current at 0.6 V (array_sleep_current) | 0 markers, a match, 500 nA | no marker, match, 120.7 nA | extracted array | ff, 70 C | CI, signoff/rf_array.toml |
 | rf_rdcol alone: drc, lvs, one read stack against the keeper, rwl to dout (rdcol_sense_extracted) | 0 markers, a match, 1.0 ns | no marker, match (17 devices), 0.760 ns (0.670 ns on the schematic) | extracted rf_rdcol, schematic cells | ss, 1.08 V, 0 C | CI, signoff/rf_rdcol.toml |
-| rf_wdrv alone: drc, lvs, cell write through the driver with 1.2 ns wordline pulses (cell_write_extracted) | 0 markers, a match, 0.6 ns | no marker, match (14 devices), 0.274 ns | extracted rf_wdrv, schematic cells | sf, 1.08 V, 70 C | CI, signoff/rf_wdrv.toml |
+| rf_wdrv alone: drc, lvs, cell write through the driver (cell_write_extracted) | 0 markers, a match, 1.0 ns | no marker, match (14 devices), 0.274 ns (0.273 ns on the schematic) | extracted rf_wdrv, schematic cells | sf, 1.08 V, 70 C | CI, signoff/rf_wdrv.toml |
 | rf_rowdec alone: drc, lvs, write wordline rise 10 to 90 % (rowdec_wordline_rise) | 0 markers, a match, 0.25 ns | no marker, match (160 devices), 0.118 ns (0.064 ns on the schematic) | extracted rf_rowdec and array | ss, 1.08 V, 0 C | CI, signoff/rf_rowdec.toml |
 
-The seven planted faults were caught in the same run: rf_pwrsw's header gate driver pulled up from vret (pwrsw_header_leakage, 659,882 nA), the read select device wired to qb (drv_agreement, 36.8 mV), an asynchronous clear of the write registers and the sequencer's slp moved at the rising edges of E1 and W0 (both logic_failures), a fourth delay cell in the write pulse's width (write_hold_short_low, -0.227 ns), the array's middle tap column left out (drc, in signoff/rf_array.toml), and rf_wdrv's substrate tie left out (LU.b, in signoff/rf_wdrv.toml).
+The six planted faults were caught in the same run: rf_pwrsw's header gate driver pulled up from vret (pwrsw_header_leakage, 659,882 nA), the read select device wired to qb (drv_agreement), an asynchronous clear of the write registers and the sequencer's slp raised at the rising edge of E1 (both logic_failures), the array's middle tap column left out (drc, in signoff/rf_array.toml), and rf_wdrv's substrate tie left out (LU.b, in signoff/rf_wdrv.toml).
 
-The pattern writes the checkerboard to consecutive rows in consecutive cycles, each cycle reading back the row written in the cycle before, and three of the writes follow a cycle with wen low, another waddr and inverted wdata. It then reads every row while writing the inverse to the same row in the same cycle, and requests sleep together with the last of those reads and writes, which must both be executed. The read and write sampled at E1 must both be ignored, dout must hold through the entry and through retention, the clock stops for 400 ns in retention while vdda settles on vret, and after the one-cycle wake-up every row is read back. The wake bench adds the cold fast corner. clock_short_low writes rows 0 to 7 back to back with the clock low for only 3 ns of every period at ss, 70 C, where the write pulse ends latest, and reads them back. The recorded runs and the corner crossings are in doc/records.md. The datasheet (doc/datasheet.md) has the pins, the timing, the power modes, the plots and the layout.
+The pattern writes the checkerboard to consecutive rows in consecutive cycles, each cycle reading back the row written in the cycle before, and three of the writes follow a cycle with wen low, another waddr and inverted wdata. It then reads every row while writing the inverse to the same row in the same cycle, and requests sleep together with the last of those reads and writes, which must both be executed. The read and write sampled at E1 must both be ignored, dout must hold through the entry and through retention, the clock stops for 400 ns in retention while vdda settles on vret, and after the one-cycle wake-up every row is read back. The wake bench adds the cold fast corner. The recorded runs and the corner crossings are in doc/records.md. The datasheet (doc/datasheet.md) has the pins, the timing, the power modes, the plots and the layout.
 
 ### Margins that shrank
 
-The figures of this release are against the last one (commit 0f71cbf and its CI run), whose write wordline lasted the whole low phase and was held by write latches into the next high phase.
+The figures of this release are against the schematic periphery of the last one (its README's table: read access 1.836 ns at ss, 0 C, active power 0.566 mW at tt).
 
-- The write wordline now ends before the next rising edge on its own time, so the clock must stay low for at least 3 ns, a limit the last release did not have. The wordline of the row written before falls 1.392 ns before the first wd line moves at ss, 1.08 V, 0 C at an even duty cycle (CI, pattern), and 0.273 ns before it at ss, 70 C with a 3 ns low phase (CI, clock_short_low), where the last release had 2.57 ns at ss (recorded).
-- The wordline is 0.87 to 1.39 ns wide at 125 MHz (CI, pattern, ff to ss), against about 4 ns. The cell settles within 0.358 ns of its rise, worst of 400 samples at sf and ss, unchanged, and within 0.154 ns at ff, 1.32 V, 0 C, where the wordline is 0.72 ns wide (recorded).
-- vdda's droop under the header with both ports every cycle grew from 8.47 to 11.36 mV at ss and from 6.42 to 7.15 mV at ff, 0 C, against 20 mV; at ff, 70 C it is 14.68 mV, as before. vdda below vdd when slp falls after W0 grew from 4.55 to 4.94 mV at ss, against 24 mV, and the high phase that the one-cycle wake-up needs at W0 from 2.89 to 2.95 ns, so the datasheet now asks for 3 ns.
-
-Active power at tt is 0.553 mW, 7.8 % under its 0.6 mW row, with read and write addresses that move three or four bits every cycle, the most that alternating data allow while every write flips its cells (doc/notes/active-power-scattered-addresses.md). The read access at ss, 0 C fell from 2.027 to 1.908 ns, mostly clk to rd_en (0.767 to 0.682 ns), since the clock gate's inv_8 now drives 21 fewer clock pins.
+- Read access at ss, 0 C grew from 1.836 to 2.027 ns, still inside the 2.5 ns stretch row. Split from the clk pin: clk to rd_en 0.767 ns (+0.048, the re-encoded sequencer as the flow placed and routed it), rd_en to rwl 0.470 ns (+0.044, the drawn predecoder lines carry 21 to 38 fF each where the schematic had 13.6 fF), rwl to rbl 0.310 ns (+0.018), rbl to the sense output 0.174 ns (+0.033), to the latch 0.114 ns (+0.039) and to dout 0.191 ns (+0.007), the last three from the drawn read column's own wire.
+- Active power at tt grew from 0.566 to 0.595 mW, 0.7 % under its 0.6 mW row. With the three blocks first drawn it read 0.630 mW: the drawn read columns added 24.8 uW, the longer wd, le and pre_b runs of the floorplan about 15 uA of rf_ctrl's current, and every write of the bench now flips its cells, which start from a defined state. The sequencer's registers are no longer clocked in ACTIVE with sleep low, the replica's dummy loads no longer switch, the read column's output inverter moved next to its latch and its le inverter was halved, and dout needs no wire estimate beyond the drawn leaf (doc/notes/active-power-drawn-periphery.md). At ff, 1.32 V the bench reads 0.754 mW at 0 C and 0.767 mW at 70 C (recorded, doc/records.md); the row is at tt.
+- The mismatch rows' block benches now load the extracted write driver and read column. rdcol_sense at ss, nominal, went from 0.670 ns on the schematic column to 0.760 ns on the drawn one, against a row of 1 ns.
+- The write race's margins grew with the drawn lines: wwl rises 0.514 ns after the last wd line at ff, 1.32 V, 0 C (0.481 ns on the schematic periphery) and 1.244 ns at ss (1.118 ns), since the drawn predecoder lines slow the wordline more than wa and wd. The hold side, from the previous row's wordline falling to the first wd line moving, shrank by 0.01 and 0.07 ns, to 3.42 and 2.57 ns (recorded, doc/records.md).
 
 signoff/pending holds three open items of the project's own, none a row of the specification: the script of our own for two of the kit's rules (not built, since signoff's drc holds them), the seams of the drawn periphery against the array, which are drawn and checked only with the assembled macro, and the CPU budget of CI, which this version exceeds (see CPU time).
 
@@ -103,7 +99,7 @@ signoff/pending holds three open items of the project's own, none a row of the s
 
 The project needs `signoff`, the sign-off tool installed on the chip machine (`signoff help`). It judges every row of the specification from the project's own benches, and the drawn array's DRC, LVS and extraction, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints before the run.
 
-There are five configurations. signoff/rf16x16.toml holds every locked row of the specification and the project's own rows, and simulates the whole macro with the extracted array, read columns, write drivers and row decoders, the schematic rf_pwrsw and the routed rf_ctrl. Its benches are plain ngspice decks, and three commands: tte (the retention model on one mismatch sample of rf_bitcell), logic_bench (the self-checking bench and reset test of rf_ctrl and rf_pwrseq in Icarus) and logic_flow (the timing and router violations of the routed rf_ctrl). It plants five faults: rf_pwrsw's header gate driver pulled up from vret instead of vdd, the read select device wired to qb, an asynchronous clear of the write registers, the sequencer's slp moved at the rising edges of E1 and W0, and a fourth delay cell in the write pulse's width, which the short-low-phase bench catches. The read latch's enables swapped in rf_rdcol's schematic, a circuit fault of an earlier release, no longer reaches the macro, which simulates the drawn read column, so a slip in rf_pwrsw, still a schematic, took its place. signoff/rf_array.toml judges the drawn array alone: drc, lvs, pex, its vdda current in sleep, and the planted missing-tap fault. signoff/rf_rdcol.toml, rf_wdrv.toml and rf_rowdec.toml judge each drawn block of the periphery alone, with drc, lvs, pex and one row on the extracted block: the sense time of one read column against the keeper at ss, the cell write through one write driver at sf, and the write wordline's rise through the decoder at ss. rf_wdrv.toml plants a write driver whose substrate tie is left out, caught by LU.b.
+There are five configurations. signoff/rf16x16.toml holds every locked row of the specification and the project's own rows, and simulates the whole macro with the extracted array, read columns, write drivers and row decoders, the schematic rf_pwrsw and the routed rf_ctrl. Its benches are plain ngspice decks, and three commands: tte (the retention model on one mismatch sample of rf_bitcell), logic_bench (the self-checking bench and reset test of rf_ctrl and rf_pwrseq in Icarus) and logic_flow (the timing and router violations of the routed rf_ctrl). It plants four faults: rf_pwrsw's header gate driver pulled up from vret instead of vdd, the read select device wired to qb, an asynchronous clear of the write registers, and the sequencer's slp raised at the rising edge of E1. The read latch's enables swapped in rf_rdcol's schematic, the circuit fault of the last release, no longer reaches the macro, which now simulates the drawn read column, so a slip in rf_pwrsw, still a schematic, took its place. signoff/rf_array.toml judges the drawn array alone: drc, lvs, pex, its vdda current in sleep, and the planted missing-tap fault. signoff/rf_rdcol.toml, rf_wdrv.toml and rf_rowdec.toml judge each drawn block of the periphery alone, with drc, lvs, pex and one row on the extracted block: the sense time of one read column against the keeper at ss, the cell write through one write driver at sf, and the write wordline's rise through the decoder at ss. rf_wdrv.toml plants a write driver whose substrate tie is left out, caught by LU.b.
 
 The specification asks for a script of our own that measures the latch-up rule LU.b and the wide-metal spacing rules. signoff's drc runs the kit's main deck, which holds LU.b and the wide-metal rules (M1.e, Mn.e and the TopMetal2 spacing), and the project writes no check that signoff makes, so that script is not built. It stays in signoff/pending as rf_array_rules. The planted fault that leaves out the middle tap column shows LU.b caught by signoff's drc.
 
@@ -127,7 +123,7 @@ While designing, one bench runs at one corner with `make sim BENCH=read_access C
 | `model` | the retention model's numba kernels, compiled ahead of time for a generic CPU |
 | `layout` | build/layout/rf_array.gds, rf_rdcol.gds, rf_wdrv.gds and rf_rowdec.gds from layout/draw_array.py, draw_rdcol.py, draw_wdrv.py and draw_rowdec.py (never committed) |
 | `netlists` | ip/rf_array.spice and ip/rf16x16.spice from ip/make_netlists.py |
-| `benches` | the whole-macro decks (pattern, read_access, sleep, power, wake, clock_short_low, and the recorded keeper_2us, reset_in_write, read_setup, output_hold, stretched_retention, power_consecutive, clock_short_high and the others of benches/records.toml) and the block decks (array_sleep, cell_write, rdcol_keeper, rdcol_sense, pwrsw) from benches/make_benches.py; benches/snm.sp is hand-written, and so are the switch's parts of pwrsw, kept in the generator |
+| `benches` | the whole-macro decks (pattern, read_access, sleep, power, wake, and the recorded keeper_2us, reset_in_write, read_setup, output_hold, stretched_retention, power_consecutive and the others of benches/records.toml) and the block decks (array_sleep, cell_write, rdcol_keeper, rdcol_sense, pwrsw) from benches/make_benches.py; benches/snm.sp is hand-written, and so are the switch's parts of pwrsw, kept in the generator |
 | `line-loads` | sizing/tables/line_loads.csv, the wire capacitance of every line of the drawn array from the extracted netlist that signoff simulates, which the block decks load their lines with |
 | `tables` | sizing/tables/gmid.csv and fo4.csv from sizing/tables.py |
 | `check-generated` | fails when a committed generated file differs from its generator |
@@ -138,7 +134,6 @@ While designing, one bench runs at one corner with `make sim BENCH=read_access C
 | `read-setup` | reads with ren and raddr moving late before the edge, at seven setups at ss, outside CI (doc/records.md) |
 | `tte-sweep` | TTE against vret and temperature for the worst of 200 samples, each point walked with 11 fixed seeds (median and spread), outside CI (doc/records.md) |
 | `write-race` | the pattern at ff, 1.32 V, 0 C and at ss, 1.08 V, 0 C, with the write race's margins, outside CI (doc/records.md) |
-| `clock-limits` | the checkerboard back to back and read back at ss with the clock high for 2.9 ns (0 and 70 C) and low for 3 ns (0 C; CI runs 70 C), outside CI (doc/records.md) |
 | `wake-limits` | rst_n pulses of 2 and 8 ns in retention and a 3.3 ns clock high phase at W0, at ss, and retention with the clock stopped for 20 us at tt, outside CI (doc/records.md) |
 | `vret-settle` | rf_pwrsw at ss with vret at 0.5, 0.6 and 0.65 V, outside CI (doc/records.md) |
 | `power-corners` | active power at ss, ff (0 and 70 C), sf and fs, and on consecutive rows at tt, outside CI (doc/records.md) |
@@ -161,24 +156,23 @@ While designing, one bench runs at one corner with `make sim BENCH=read_access C
 
 ## CPU time
 
-Measured on the run of .ci/run on a clean clone of commit 0108a72 (8 cores, one ngspice thread a run, with no other run of ours on the machine). The total is the user and system time of the whole run, from /usr/bin/time. signoff's logs carry no CPU time, so each bench's figure is the wall time of its runs, from the time a deck was written to the time the last file of its run folder was written, to the second. signoff ran at most one run a core, so that wall time is close to the CPU time. Each whole-macro run holds 4,252 sg13_lv devices in the macro (4,710 in the last release), and the extracted array, read columns, write drivers and decoders and the routed wires add about 10,000 capacitors.
+Measured on the run of .ci/run on a clean clone of commit 0f71cbf (8 cores, one ngspice thread a run). The total is the user and system time of the whole run, from /usr/bin/time. signoff's logs carry no CPU time, so each bench's figure is the wall time of its runs, from the time a deck was written to the time its log was last written, to the second. signoff ran at most one run a core, so that wall time is close to the CPU time. For the first 22 minutes one recorded run of ours (the pattern with gear) shared the machine, one process beside CI's eight. Each whole-macro run holds about 5,000 sg13_lv devices, and the extracted array, read columns, write drivers and decoders and the routed wires add about 10,000 capacitors.
 
 | Bench | Runs | Wall time each | Total |
 |---|---|---|---|
-| pattern | 5 | 24.4 to 26.4 min | 125.9 min |
-| read_access | 2 | 4.2 and 4.4 min | 8.6 min |
-| power, sleep | 1 each | 5.3 and 4.4 min | 9.7 min |
-| wake (gear) | 1 | 14.0 min | 14.0 min |
-| clock_short_low | 1 | 7.9 min | 7.9 min |
-| pwrsw | 5 | 58 to 72 s | 5.4 min |
-| snm | 1000 | 0.5 to 1.5 s | 11.9 min (to the second) |
-| tte | 400 | 1.5 to 4.7 s | 19.5 min |
-| cell_write | 400 | 1.6 to 4.1 s | 16.7 min |
-| rdcol_keeper, rdcol_sense | 200 each | 1.0 to 2.2 s | 10.9 min |
+| pattern | 5 | 24.1 to 26.7 min | 125.7 min |
+| read_access | 2 | 7.3 min | 14.6 min |
+| power, sleep | 1 each | 5.3 and 6.6 min | 11.9 min |
+| wake (gear) | 1 | 10.4 min | 10.4 min |
+| pwrsw | 5 | 42 to 64 s | 4.3 min |
+| snm | 1000 | under 1 s | 6.5 min (to the second, so a floor) |
+| tte | 400 | 1 to 6 s | 25.2 min |
+| cell_write | 400 | 1 to 3 s | 12.5 min |
+| rdcol_keeper, rdcol_sense | 200 each | under 2 s | 8.9 min |
 | logic_bench, logic_flow | 1 each | about 1 s | under 0.1 min |
-| the five faults of signoff/rf16x16.toml, one of them with its own run of the flow | | | 10.6 min of wall time on 8 cores |
-| signoff/rf_array.toml, rf_rdcol.toml, rf_wdrv.toml, rf_rowdec.toml: drc, lvs, pex, their rows and faults | | | 3.7 min of wall time |
+| the four faults of signoff/rf16x16.toml | | | 4.2 min of wall time on 8 cores |
+| signoff/rf_array.toml, rf_rdcol.toml, rf_wdrv.toml, rf_rowdec.toml: drc, lvs, pex, their rows and faults | | | 3.5 min of wall time |
 
-The whole of .ci/run took 55.8 minutes and 258.9 CPU minutes (15,192 s of user and 342 s of system time), with 248 pytest tests passed and SIGNOFF PASS for all five configurations. This is over the budget of 130 CPU minutes and over the 30-minute aim, and it stays open in signoff/pending as ci_cpu_budget. On a 2-core machine 1.75 times slower the run would take about 230 minutes, over CI's 120. The last release took 46.6 minutes and 226.8 CPU minutes.
+The whole of .ci/run took 46.6 minutes and 226.8 CPU minutes (13,412 s of user and 193 s of system time), with 243 pytest tests passed and SIGNOFF PASS for all five configurations. This is over the budget of 130 CPU minutes and over the 30-minute aim, and it stays open in signoff/pending as ci_cpu_budget. On a 2-core machine 1.75 times slower the run would take about 200 minutes, over CI's 120. The last release took 27.0 minutes and 154.6 CPU minutes.
 
-The pattern sets most of the CPU time, 24 to 26 minutes a corner, as in the last release; rf_ctrl lost 21 latches and the replica, 458 of the macro's devices, and the pattern did not get shorter. This release adds the clock_short_low bench (7.9 minutes) and the planted long write pulse, which runs the flow again and then clock_short_low (10.6 minutes of wall time for the five faults, against 4.2). The wake bench, with gear, took 14.0 against 10.4 minutes; read_access and sleep took 8.6 and 4.4 against 14.6 and 6.6 minutes. The faults start after the spec check, which ended at 40 minutes with the wake bench. A shorter pattern, or a wake bench whose rows move into the pattern, is the next step.
+The pattern sets both the wall time and most of the CPU time, 16 minutes a corner in the last release against 24 to 27 now. Three changes of this release add to it, and this run does not separate their shares: every macro deck now holds the array's start state with .ic, since the .nodeset it used was dropped by the gmin stepping after a failed operating point (doc/notes/bench-array-start-state.md; on read_access at tt, 9.5 against 7.1 CPU minutes for its two runs); the drawn periphery adds its extracted wire; and the decks save the 512 storage nodes for the start-state check. The wake bench runs with gear for the switch's rows, 10.4 against 4.1 minutes. In this run it started after the patterns and the mismatch runs, ran last, alone, and set the end of the spec check (37 minutes). The pattern, 56 cycles with a 400 ns retention, was already cut to what its rows need (doc/notes/pattern-bench-cpu.md); a shorter pattern, or a wake bench whose rows move into the pattern, is the next step.

@@ -26,12 +26,12 @@ vdda, the array's supply, is an internal net of the macro and has no pin.
 | vdd | 1.08 to 1.32 V |
 | vret | 0.5 to 0.6 V, 0.6 V for the ten-year figure below (0.5 V is the stretch target, also met by the model); above 0.6 V the retention switch runs near its threshold at ss and vdda settles on vret only slowly (Retention entry) |
 | Temperature | 0 to 70 C |
-| Clock | up to 125 MHz (8 ns), low for at least 3.0 ns and high for at least 3.0 ns of every period; it may stop in either phase and run as slowly as the always-on domain needs |
+| Clock | up to 125 MHz (8 ns); it may stop in either phase and run as slowly as the always-on domain needs |
 | dout load | a flip-flop input and about 5 fF of wire, as in every bench |
 
 ## Operation
 
-A request on the pins is sampled at a rising edge of clk and executed in the cycle that this edge starts. The read wordline fires while clk is high, and the output latches close on the falling edge. The write wordline fires while clk is low, as a pulse that times itself: it starts about a nanosecond after the falling edge, once the output latches have closed and the read wordline has fallen, and it ends before the next rising edge, which launches the address and data of the next write. A read and a write to one address in one cycle therefore return the old word. In a cycle with ren low, dout keeps the word of the last read, and the read bitlines are precharged in every low phase.
+A request on the pins is sampled at a rising edge of clk and executed in the cycle that this edge starts. The read wordline fires while clk is high, and the output latches close on the falling edge. The write wordline fires while clk is low, from a replica of the write path's delay after the falling edge until the next rising edge. A read and a write to one address in one cycle therefore return the old word. In a cycle with ren low, dout keeps the word of the last read, and the read bitlines are precharged in every low phase.
 
 ```
                  sample            sample
@@ -49,28 +49,12 @@ The input timing is given at the pins, against clk rising at 50 % of vdd.
 
 | Input | Setup | Hold | Source |
 |---|---|---|---|
-| ren, raddr[3:0] | 0.3 ns | 0.25 ns | Setup: read-setup runs of the whole macro at ss, 1.08 V, 0 C, where ren and raddr move late before two reads (doc/records.md). Hold: flow timing of the routed rf_ctrl, slow and fast, 5 % derate (0.16 ns at most, raddr at slow). |
-| wen, waddr[3:0], wdata[15:0] | 0.2 ns | 0.25 ns | Flow timing of the routed rf_ctrl, slow and fast corners, 5 % derate (0.12 and 0.13 ns at most) |
-| sleep | 0.4 ns | 0.15 ns | As above (0.38 and 0.14 ns at most) |
-| rst_n (recovery and removal) | 0.9 ns | 0.15 ns | As above (0.74 and 0.00 ns at most) |
+| ren, raddr[3:0] | 0.3 ns | 0.25 ns | Setup: read-setup runs of the whole macro at ss, 1.08 V, 0 C, where ren and raddr move late before two reads (doc/records.md). Hold: flow timing of the routed rf_ctrl, slow and fast, 5 % derate (0.22 ns at most, raddr at slow). |
+| wen, waddr[3:0], wdata[15:0] | 0.2 ns | 0.25 ns | Flow timing of the routed rf_ctrl, slow and fast corners, 5 % derate (0.07 and 0.22 ns at most) |
+| sleep | 0.3 ns | 0.15 ns | As above (0.29 and 0.15 ns at most) |
+| rst_n (recovery and removal) | 0.9 ns | 0.15 ns | As above (0.83 and 0.10 ns at most) |
 
-rst_n clears the read and write enables at once. The write address and data registers clear only at the next rising edge, so a write pulse already under way completes on its own row. Reset and power-up are described under Power modes.
-
-The write pulse sets the clock's shortest low phase. It ends a fixed delay after the falling edge, while the next rising edge launches the address and data of the next write, so the low phase must leave the wordline time to fall first. The high phase must carry the read and, at W0, the wake-up.
-
-| Limit | Value | What sets it | Run |
-|---|---|---|---|
-| Clock low phase | 3.0 ns or more | At ss, 1.08 V, 70 C, where the pulse ends latest, the wordline of one write falls 0.273 ns before the first wd line of the next moves with a 3 ns low phase (0.457 ns at 0 C). The margin reaches zero at a low phase of 2.39 ns at ss, 0 C and 2.59 ns at ss, 70 C, and a bit was lost at 2.0 ns at ss, 0 C (runs of the design review). | CI, clock_short_low (70 C); recorded (0 C) |
-| Clock high phase | 3.0 ns or more | The wake-up needs 2.95 ns at W0 at ss, 1.08 V, 0 C (Power modes). Reads and writes back to back were right with 2.9 ns at ss, 0 and 70 C. | CI, pattern; recorded, clock_short_high |
-
-| Write timing at 125 MHz, even duty cycle | tt | ss, 0 C | ff, 70 C | sf, 70 C | fs, 70 C |
-|---|---|---|---|---|---|
-| Write wordline width at 50 % | 0.99 ns | 1.39 ns | 0.87 ns | 1.32 ns | 1.28 ns |
-| Read wordline's fall to the write wordline's rise, one cycle | 0.64 ns | 0.90 ns | 0.47 ns | 0.75 ns | 0.83 ns |
-| Write wordline's fall to the next write's first wd line | 2.14 ns | 1.39 ns | 2.55 ns | 1.67 ns | 1.69 ns |
-| Last wd line to the write wordline's rise | 4.83 ns | 5.20 ns | 4.58 ns | 4.98 ns | 5.06 ns |
-
-The table is the pattern of CI's run of 0108a72 (extracted), at row 5 written after row 4 with row 4 read in the same cycle, all at 50 %.
+rst_n clears the read and write enables at once. The write address and data registers clear only at the next rising edge, so a write already in its low phase completes on its own row. Reset and power-up are described under Power modes.
 
 ## Power modes
 
@@ -94,17 +78,17 @@ vdda     ~vdd~~~~~~~~~~~~~~~~~\__________ vret ___________________/~~ vdd ~~~~~~
 requests  done   ignored ignored                          ignored  done
 ```
 
-![Wake-up at ff, 1.32 V, 0 C: clk, sleep, ready, slp and vdda, and the header's current, drawn periphery (CI's run of 0108a72, the wake bench)](plots/wake_waveform.png)
+![Wake-up at ff, 1.32 V, 0 C: clk, sleep, ready, slp and vdda, and the header's current, drawn periphery (recorded, the wake bench on the design of CI's run)](plots/wake_waveform.png)
 
 The wake-up therefore takes one cycle from W0. sleep may rise or fall in any cycle and for any number of cycles, because the sequencer samples it only when the macro is active or in retention, and each step that samples it moves one bit of the state register, so a sleep edge inside the setup and hold window leaves either the old state or the next one. The two switches are requested by one register bit through an inverter and a buffer, whose outputs cross at every wake-up (both above vdd/2 for 33 to 82 ps, runs of the design review of the power modes as built); rf_pwrsw's own interlock turns each switch on only once the other's gate is at its off level. sleep sampled high at W1 starts a new entry with W1 as E0. dout holds its word through retention, since vdd stays on.
 
 | Figure | Value | Corner | Source | Run |
 |---|---|---|---|---|
 | Wake-up, W0 to the first edge whose requests are executed | 1 cycle | every corner | extracted | CI, pattern |
-| vdda below vdd when slp falls after W0 | 4.94 mV | ss, 1.08 V, 0 C | extracted | CI, pattern |
-| Largest current through the header between W0 and W1 | 3.29 mA (the vdd pin 9.39 mA) | ff, 1.32 V, 0 C | extracted, gear | CI, wake |
-| vdda below vdd with both ports every cycle | 11.36 mV at ss; 7.15 and 14.68 mV at ff, 0 and 70 C | ss, 0 C; ff, 1.32 V, 0 and 70 C | extracted | CI, pattern and wake |
-| vdda below vret from E2 until it is back on the header, through the wake-up's dip | 2.69 mV (3.41 mV with gear on the last release's design); settled, before W0, 0.05 mV | ff, 1.32 V, 70 C | extracted | CI, pattern; recorded |
+| vdda below vdd when slp falls after W0 | 4.55 mV | ss, 1.08 V, 0 C | extracted | CI, pattern |
+| Largest current through the header between W0 and W1 | 3.29 mA (the vdd pin 9.40 mA) | ff, 1.32 V, 0 C | extracted, gear | CI, wake |
+| vdda below vdd with both ports every cycle | 8.47 mV at ss; 6.42 and 14.61 mV at ff, 0 and 70 C | ss, 0 C; ff, 1.32 V, 0 and 70 C | extracted | CI, pattern and wake |
+| vdda below vret from E2 until it is back on the header, through the wake-up's dip | 2.99 mV (3.41 mV with gear); settled, before W0, 0.05 mV | ff, 1.32 V, 70 C | extracted | CI, pattern; recorded |
 | vdda below vret with 30 us clock periods across every step of the entry and the wake-up | 2.3 mV, 0 wrong bits | ff, 1.32 V, 70 C | extracted array, schematic periphery | recorded, doc/records.md |
 
 Each power-mode row was run once with the other integration; the figures above take the larger of the two where they differ (doc/records.md, integration of the power-mode rows).
@@ -117,15 +101,15 @@ The array's own current is the specification's sleep row. The integrator's suppl
 |---|---|---|---|---|
 | Into the array (vdda) | 120.4 nA | 1.88 nA | extracted | CI, sleep (ff); recorded, sleep_settled (tt) |
 | vret pin | 104.0 nA | 1.64 nA | extracted | as above |
-| vdd pin, clock stopped | 1.314 uA | 0.042 uA | extracted | as above |
-| Whole, clock stopped | 1.42 uA | 0.043 uA | extracted | as above |
-| Whole, clock running at 125 MHz | 8.82 uA | 6.58 uA | extracted | as above |
+| vdd pin, clock stopped | 1.545 uA | 0.042 uA | extracted | as above |
+| Whole, clock stopped | 1.65 uA | 0.043 uA | extracted | as above |
+| Whole, clock running at 125 MHz | 8.99 uA | 6.58 uA | extracted | as above |
 
-At tt the vdd pin's leakage takes microseconds to settle: the 400 ns window of the sleep bench read 57.3 nA in the last release, and the run held 20 us before a 1 us window reads 41.5 nA, which the table gives (recorded on an earlier design, with rf_ctrl's write latches, whose leakage the vdd pin no longer carries). The review of the power modes found the window settled to 0.7 % at ff, 70 C, where this release did not run it longer.
+At tt the vdd pin's leakage takes microseconds to settle: the 400 ns window of the sleep bench read 57.3 nA in the last release, and the run held 20 us before a 1 us window reads 41.5 nA, which the table gives (recorded on the design before the last changes to rf_ctrl and rf_rdcol). The review of the power modes found the window settled to 0.7 % at ff, 70 C, where this release did not run it longer.
 
 ### Retention entry
 
-At E2 vdda gives the charge of the array and of its 1.9 pF reservoir back into vret, so the retention supply must sink current as well as source it. The macro does not burn that charge itself, since a bleed from vdda to ground would add to the retention current. At ff, 1.32 V the vret pin takes up to 0.45 mA and 1.88 pC in the 30 ns after E2 (CI, wake at 0 C and pattern at 70 C); at ss, 1.08 V, 0 C the switch is slower and the pin takes 0.014 mA and 0.34 pC in the same 30 ns (CI, pattern). A regulator that can only source current sees its output rise by Q/C, so vret needs at least 200 pF of decoupling at the macro to stay within 10 mV, or a regulator that sinks 0.5 mA.
+At E2 vdda gives the charge of the array and of its 1.9 pF reservoir back into vret, so the retention supply must sink current as well as source it. The macro does not burn that charge itself, since a bleed from vdda to ground would add to the retention current. At ff, 1.32 V the vret pin takes up to 0.45 mA and 1.87 pC in the 30 ns after E2 (CI, wake at 0 C and pattern at 70 C); at ss, 1.08 V, 0 C the switch is slower and the pin takes 0.015 mA and 0.34 pC in the same 30 ns (CI, pattern). A regulator that can only source current sees its output rise by Q/C, so vret needs at least 200 pF of decoupling at the macro to stay within 10 mV, or a regulator that sinks 0.5 mA.
 
 vdda settles within 5 mV of vret after the entry in 38 ns with vret at 0.5 V and in 200 ns at 0.6 V at ss, 1.08 V, 0 C, the slowest corner. At 0.65 V it is still 125 mV above vret 400 ns after the entry, because the retention switch's gate (vdd) is then only about 0.4 V above its source (schematic switch and extracted array, recorded runs, make vret-settle). vdda settles from above, so the array's hold margin is never below that at vret, but the retention current is higher until it has settled.
 
@@ -133,23 +117,22 @@ vdda settles within 5 mV of vret after the entry in 38 ns with vret at 0.5 V and
 
 vret may be present while vdd is absent or ramping. The retention switch is an NMOS whose gate comes from vdd, so it is off without vdd and no junction conducts from vret (0.0098 uA from vret while vdd ramps from 0 to 1.32 V in 10 us at ff, 70 C, schematic switch and extracted array, CI pwrsw). The array holds no data without vdd.
 
-rst_n low turns the header on, the retention switch off and ready low at once. It raises slp only once wr_en is low, so a write pulse already under way completes on its own row. When rst_n rises, the next rising edge of clk enters the active mode, ready rises at the falling edge after it, and requests are executed from the edge after that. Contents are undefined after power-up. The write clock gate's latch has no reset, but its clock, the write pulse, is low whenever the clock is stopped, so the latch is open from power-up and takes the cleared enable, and no wordline pulses under rst_n (read from the netlist, not simulated). No rule on sleep is needed at power-up.
+rst_n low turns the header on, the retention switch off and ready low at once. It raises slp only once wr_en is low, so a write already in its low phase completes on its own row. When rst_n rises, the next rising edge of clk enters the active mode, ready rises at the falling edge after it, and requests are executed from the edge after that. Contents are undefined after power-up. The write clock gate's latch has no reset, so with rst_n low a latch that powered up set can pulse one wordline with an unknown word until the first rising edge of clk; no data are lost, since none are held yet, and no rule on sleep is needed at power-up.
 
-rst_n asserted in retention keeps the stored words: it turns the header on, so vdda returns to vdd while slp still holds the wordlines and bitlines at ground, and the clock need not run. slp is released as soon as rst_n rises, whatever vdda is doing, so rst_n must stay low until vdda has reached vdd. At ss, 1.08 V, 0 C slp falls 1.24 ns after rst_n rises (recorded on the last release's design), and vdda needs about 4.15 ns from the header's turn-on to come within 24 mV of vdd (CI, pattern), so rst_n must stay low for at least 4 ns in retention. With 8 ns vdda was 0.04 mV below vdd when slp fell, with 2 ns 106 mV below it, and both words read back right in both runs (extracted periphery, recorded runs reset_in_retention on the last release's design, doc/records.md).
+rst_n asserted in retention keeps the stored words: it turns the header on, so vdda returns to vdd while slp still holds the wordlines and bitlines at ground, and the clock need not run. slp is released as soon as rst_n rises, whatever vdda is doing, so rst_n must stay low until vdda has reached vdd. At ss, 1.08 V, 0 C slp falls 1.24 ns after rst_n rises, and vdda needs about 4.1 ns from the header's turn-on to come within 24 mV of vdd, so rst_n must stay low for at least 4 ns in retention. With 8 ns vdda was 0.04 mV below vdd when slp fell, with 2 ns 106 mV below it, and both words read back right in both runs (extracted periphery, recorded runs reset_in_retention, doc/records.md).
 
-The one-cycle wake-up asks for a clock high phase at W0 long enough for vdda to reach vdd before slp falls, which it does a path delay after the falling edge that follows W0. At ss, 1.08 V, 0 C vdda comes within 24 mV of vdd 4.15 ns after W0 and slp falls 1.20 ns after the falling edge, so the high phase at W0 must last at least 2.95 ns (CI, pattern at ss), and the clock's limits ask for 3.0 ns; at 125 MHz it lasts 4 ns. With a 3.3 ns high phase vdda was 16.6 mV below vdd when slp fell, inside the 24 mV budget, and the word read at W1 was right (recorded run wake_short_high on an earlier design, doc/records.md). A slower clock relaxes both limits.
+The one-cycle wake-up asks for a clock high phase at W0 long enough for vdda to reach vdd before slp falls, which it does a path delay after the falling edge that follows W0. At ss, 1.08 V, 0 C vdda comes within 24 mV of vdd 4.13 ns after W0 and slp falls 1.24 ns after the falling edge, so the high phase at W0 must last at least 2.9 ns (CI, pattern at ss); at 125 MHz it lasts 4 ns. With a 3.3 ns high phase vdda was 16.6 mV below vdd when slp fell, inside the 24 mV budget, and the word read at W1 was right (recorded run wake_short_high on the design before the last changes to rf_ctrl and rf_rdcol, doc/records.md). A slower clock relaxes both limits.
 
 ## Results
 
-Every figure comes from ngspice with the kit's corner models, or from the retention model, as the table says. "Extracted" means the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl and rf_pwrseq as the flow routed them (with the wire capacitance of each routed net), rf_pwrsw as schematic, and the wire between blocks estimated at 0.25 fF/um; "schematic" means transistors with no layout. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 0108a72; "recorded" runs are in doc/records.md. The figures of the power modes are in their section above.
+Every figure comes from ngspice with the kit's corner models, or from the retention model, as the table says. "Extracted" means the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl and rf_pwrseq as the flow routed them (with the wire capacitance of each routed net), rf_pwrsw as schematic, and the wire between blocks estimated at 0.25 fF/um; "schematic" means transistors with no layout. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 0f71cbf; "recorded" runs are in doc/records.md. The figures of the power modes are in their section above.
 
 | Figure | Limit | Corner | Value | Source | Run |
 |---|---|---|---|---|---|
 | Pattern, wrong bits of 832 checked | 0 | tt, ss, ff, sf, fs | 0 at each | extracted | CI, pattern |
-| Read access, clk rise to dout at 50 %, slowest bit | 3.5 ns (stretch 2.5) | ss, 1.08 V, 0 C and 70 C | 1.908 ns and 1.895 ns | extracted | CI, read_access |
-| Active power, 125 MHz, both ports every cycle on alternating data, read and write addresses moving three or four bits every cycle (rows 0, 15, 2, 13, 6, 9, 4, 11, 12 in turn, each read in the cycle after its write) | 0.6 mW | tt, 1.2 V | 0.553 mW (all from vdd; vret under 1 nW) | extracted | CI, power |
-| Active power at the other corners, the same addresses | | ss, 1.08 V, 0 C / sf and fs, 1.08 V, 70 C / ff, 1.32 V, 0 and 70 C | 0.438 / 0.450 and 0.451 / 0.699 and 0.717 mW | extracted | recorded, doc/records.md |
-| Active power on consecutive rows (writes to rows 0 to 8 in order, each read in the cycle after its write) | | tt, 1.2 V | 0.509 mW | extracted | recorded, doc/records.md |
+| Read access, clk rise to dout at 50 %, slowest bit | 3.5 ns (stretch 2.5) | ss, 1.08 V, 0 C and 70 C | 2.027 ns and 1.968 ns | extracted | CI, read_access |
+| Active power, 125 MHz, both ports every cycle | 0.6 mW | tt, 1.2 V | 0.595 mW (all from vdd; vret under 1 nW) | extracted | CI, power |
+| Active power at the other corners, on earlier addresses (rows 0 and 1 read in turn, rows 0 to 8 written in order) | | ss, 1.08 V, 0 C / sf and fs, 1.08 V, 70 C / ff, 1.32 V, 0 and 70 C | 0.469 / 0.483 and 0.481 / 0.754 and 0.767 mW, on the design of 8635947 | extracted | recorded, doc/records.md |
 | Array sleep current at 0.6 V | 500 nA | ff, 1.32 V, 70 C | 120.4 nA | extracted | CI, sleep, and the array alone in signoff/rf_array.toml |
 | Hold SNM at 0.6 V, mean minus 4 sigma of 200 samples | 50 mV | worst mean fs, worst sigma sf | 205.5 mV (233.9 - 4 x 7.10) | schematic | CI, snm |
 | Hold SNM at 0.6 V, 200 samples, mean | | tt / ss / ff / sf / fs | 252.3 / 256.8 / 236.8 / 235.0 / 233.9 mV | schematic | CI, snm |
@@ -158,9 +141,9 @@ Every figure comes from ngspice with the kit's corner models, or from the retent
 | Model DRV against the DC butterfly, worst of 200 samples | 20 mV | tt, 70 C | 0.57 mV | model and schematic | CI, tte |
 | Model noise against ngspice .noise, worst error of rms and corner of q and qb | 20 % | tt, 70 C, 200 samples | 8.1 % (4.9 to 8.1) | model and schematic | CI, tte |
 | Logic bench failures, unknown outputs after reset | 0, 0 | zero-delay | 0, 0 (20,415 checks on the RTL and on the mapped netlist) | RTL and kit cells in Icarus | CI, logic_bench |
-| Setup and hold slack of the routed rf_ctrl, 5 % derate | 0 ns or more | slow 1.08 V 125 C, fast 1.32 V -40 C | 1.719 ns and 0.139 ns | routed | CI, logic_flow |
+| Setup and hold slack of the routed rf_ctrl, 5 % derate | 0 ns or more | slow 1.08 V 125 C, fast 1.32 V -40 C | 0.121 ns and 0.066 ns | routed | CI, logic_flow |
 | Router and antenna violations of the routed rf_ctrl | 0 | | 0 | routed | CI, logic_flow |
-| Cell write time through 1.2 ns wordline pulses, worst of 200 samples | 0.6 ns (design budget) | sf, 70 C and ss, 0 C, 1.08 V | 0.358 ns (400 samples, 0.254 to 0.358) | schematic cell, extracted rf_wdrv, line loads of the drawn array | CI, cell_write |
+| Cell write time, worst of 200 samples | 1.0 ns (design budget) | sf, 70 C and ss, 0 C, 1.08 V | 0.358 ns (400 samples, 0.254 to 0.358) | schematic cell, extracted rf_wdrv, line loads of the drawn array | CI, cell_write |
 | Read of one stack against the keeper, rwl to dout, worst of 200 samples | 1.0 ns (design budget) | ss, 1.08 V, 0 C | 0.814 ns (0.710 to 0.814) | schematic cells, extracted rf_rdcol, as above | CI, rdcol_sense |
 | rbl droop under the keeper with 16 stacks leaking, worst of 200 samples | 100 mV (design budget) | ff, 1.32 V, 70 C | 0.90 mV (0.57 to 0.90) | schematic cells, extracted rf_rdcol, as above | CI, rdcol_keeper |
 | Pattern at the write-race corner | 0 | ff, 1.32 V, 0 C | 0 of 832 | extracted | recorded, doc/records.md |
@@ -170,15 +153,15 @@ The read bench splits the access of bit 0 at ss, 1.08 V, 0 C (a read of zeros af
 
 | Stage | Time |
 |---|---|
-| clk pin to rd_en (sequencer's clock gate, clk_core, read clock gate, buffer) | 0.682 ns |
-| rd_en to rwl (predecoder and its drawn lines, row NAND2, wordline driver) | 0.460 ns |
-| rwl to rbl at 50 % | 0.309 ns |
-| rbl to the sense output | 0.165 ns |
-| Sense output to the latch node | 0.148 ns |
-| Latch node to dout | 0.144 ns |
-| Read access, clk to dout | 1.908 ns |
+| clk pin to rd_en (sequencer's clock gate, clk_core, read clock gate, buffer) | 0.767 ns |
+| rd_en to rwl (predecoder and its drawn lines, row NAND2, wordline driver) | 0.470 ns |
+| rwl to rbl at 50 % | 0.310 ns |
+| rbl to the sense output | 0.174 ns |
+| Sense output to the latch node | 0.114 ns |
+| Latch node to dout | 0.191 ns |
+| Read access, clk to dout | 2.027 ns |
 
-The plan's target was 1.5 ns. The access is 0.41 ns over it and inside the 2.5 ns stretch row. rf_ctrl takes the largest share, about 0.09 ns of it the sequencer's clock gate on clk_core; against the schematic periphery's 1.836 ns, the drawn decoder's predecoder lines and the drawn read column's own wire add about 0.14 ns. clk to rd_en fell from 0.767 ns in the last release, since clk_core's inv_8 drives 21 fewer clock pins.
+The plan's target was 1.5 ns. The access is 0.53 ns over it and inside the 2.5 ns stretch row. rf_ctrl takes the largest share, about 0.09 ns of it the sequencer's clock gate on clk_core; against the schematic periphery's 1.836 ns, the drawn decoder's predecoder lines and the drawn read column's own wire add about 0.14 ns, and rf_ctrl as routed again with the re-encoded sequencer 0.05 ns.
 
 The output latch opens when rd_en rises, before rwl, onto the precharged rbl. A read of a 0 after a 0 therefore pulses dout high until rbl has discharged (a full swing to 1.33 V at ff, 1.32 V, 0 C), and a read of a 1 after a 1 leaves dout still. dout may change from the output hold time after the clock, 0.078 ns at ff, 1.32 V, 0 C (recorded run output_hold, doc/records.md), and is valid from the access time on. A latch held closed until rbl were valid would add that wait to every read, so the glitch is kept and specified:
 
@@ -193,7 +176,7 @@ dout (1,1) ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ![Hold butterfly of one cell at 0.6 V, tt, nominal](plots/hold_butterfly.png)
 
-![Reads of rows 0, 1 and 0 of bit 0 at ss, 1.08 V, 0 C, drawn periphery and routed rf_ctrl (CI's run of 0108a72, the read_access bench)](plots/read_waveform.png)
+![Reads of rows 0, 1 and 0 of bit 0 at ss, 1.08 V, 0 C, drawn periphery and routed rf_ctrl (recorded, the read_access bench on the design of CI's run)](plots/read_waveform.png)
 
 ## Retention
 
@@ -227,4 +210,4 @@ The sense NMOS of each read column lies at least 1 um from every edge of its lea
 
 ![rf_array with the drawn periphery placed beside it (a picture of the floorplan; the stubs, slot cells and rf_pwrsw are not drawn yet)](plots/periphery_layout.png)
 
-The plots are drawn by doc/plots/make_plots.py from the run folders of `signoff sim` and from the GDS of build/layout/. The reads and the wake-up are from CI's run of 0108a72 (read_access at ss, 0 C; wake at ff, 0 C), redrawn by the script's own functions; the butterfly (snm at tt, nominal), the TTE sweep over seeds (doc/records.md) and the layouts are from the design of commit 8635947, whose cell and drawn blocks this release keeps.
+The plots are drawn by doc/plots/make_plots.py from the run folders of `signoff sim` on the design of commit 8635947, which CI's run of 0f71cbf simulates (snm at tt, nominal; read_access at ss, 0 C; wake at ff, 0 C), the log of the TTE sweep over seeds (doc/records.md) and the GDS of build/layout/.

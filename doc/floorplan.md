@@ -94,7 +94,7 @@ Each drawing script names these heights at its head, from the leaf's edge that f
 | rf_rowdec | wl0 to wl15 | Metal3 | bars at x = -0.44 to -0.04 um, 0.87 to 2.54 um above each row's lower edge |
 | rf_rowdec | a0, a1, a2, a3, en | Metal3 | bottom edge (y = -30.20 um), x = -6.18, -6.59, -2.90, -3.31 and -7.82 um |
 | rf_rowdec | vdd, vss | Metal3 | lines over the whole height at x = -8.43 to -8.13 and -8.94 to -8.64 um; Metal1 rails at -6.76 to -6.46 (vdd) and -2.10 to -1.80 um (vss, the band's edge) |
-| rf_rowdec | pl0 to pl3, ph0 to ph3 | Metal3 | x = -2.90 - 0.41 k um, all to the top edge (y = 54.56 um), where the Metal1 rails end too |
+| rf_rowdec | pl0 to pl3, ph0 to ph3 | Metal3 | x = -2.90 - 0.41 k um in the predecoders and -2.43 - 0.725 k um in the rows (pl0 and pl1 throughout), with jogs between y = -1.31 and 0.74 um. Each ends 0.145 um past its last row's via, ph0, ph1 and ph2 at y = 11.40, 25.04 and 38.68 um and the others from 41.58 to 52.32 um. The Metal1 rails run to the top edge (y = 54.56 um) |
 
 ## Seams
 
@@ -111,7 +111,7 @@ No leaf check sees the seams, so the shapes that meet at each are listed here, a
 
 - The 16 rf_rdcol leaves are placed in one orientation. The sense NMOS (0.15 um, which sets the trip point) lies at least 1 um from every edge of its leaf (pitch.SENSE_CLEARANCE), with dummy poly of the leaf's own on both sides, so it sees the same poly and diffusion whatever stands beside or below the leaf: another column, a slot cell over a tap column (beside columns 0, 7, 8 and 15), or a tap column's shapes below the edge. rbl enters every leaf at the same length and spacing, since the leaf is one.
 - wbl and wblb are drawn symmetrically in rf_wdrv: their tracks lie symmetric about the column's centre (+1.845 um), so the two bitline drivers and their Metal3 are drawn as mirror images about that line. The array loads the two lines alike (15.6 and 15.5 fF on average, 15.9 fF at most, line_loads.csv); the 3 fF spread in that table is from column to column, so every driver is sized for 15.9 fF.
-- The predecoder lines of the two ports are of equal length, since both ports use the same leaf. They run 55 um up the decoder. The write wordline is a self-timed pulse in rf_ctrl that starts after the falling edge, about 3 ns after wa and wd have left the write registers, and must end before the next rising edge, so the drawn lines' delay counts against the clock's low phase (the rows write_hold and write_hold_short_low, doc/records.md).
+- The predecoder lines of the two ports are of equal length, since both ports use the same leaf. They run up the decoder to the last row each serves (11 to 52 um), and the write clock's replica in rf_ctrl carries gate loads only, so the write race is rerun with the drawn lines (doc/records.md), and the replica gets a dummy line only where the margin of wwl after wa and wd shrinks.
 
 ## Channels
 
@@ -130,6 +130,6 @@ Until the macro is placed, the wire between blocks is estimated at the top level
 | ra, wa, rd_en, wr_en | 20 um from rf_ctrl to the predecoders | 5 fF | |
 | dout0 to dout15 | 10 um from the read columns to the pins; a drawn leaf ends at the macro's top edge, where dout is its pin | 2.5 fF | none |
 | ready | 10 um from rf_ctrl to its pin | 2.5 fF | |
-| pl0 to pl3, ph0 to ph3 | 55 um up the decoder and through the predecoders, inside rf_rowdec | 13.6 fF each, in rf_rowdec's schematic until it was drawn | 21 to 38 fF each, from its extraction |
+| pl0 to pl3, ph0 to ph3 | Up the decoder to the last row each serves (11 to 52 um) and through the predecoders, inside rf_rowdec | 13.6 fF each, in rf_rowdec's schematic until it was drawn | 10 to 21 fF each, from its extraction |
 
 A block counts as drawn in ip/make_netlists.py once it has a layout key in signoff/rf16x16.toml, so the estimates follow the keys.

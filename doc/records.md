@@ -2,30 +2,15 @@
 
 These runs are too long for CI, or lie outside its corners, so they are made by hand and their results kept here, failures too. Each section names the design it ran on. None of the runs below failed unless the table says so.
 
-## Runs of the self-timed write pulse
-
-The runs of this section are `signoff sim` on the design of commit 18e2fa7, in which the write wordline is a self-timed pulse and the write registers drive wa and wd, with the array, rf_rdcol, rf_wdrv and rf_rowdec extracted from their drawn layouts, rf_ctrl with rf_pwrseq routed by the flow, and rf_pwrsw schematic. The runs of the sections after this one are on earlier designs, as each says.
-
-| Case | Bench and corner | Result |
-|---|---|---|
-| Active power at the other corners, the power bench's scattered addresses | power | 0.438 mW at ss (1.08 V, 0 C), 0.450 mW at sf and 0.451 mW at fs (1.08 V, 70 C), 0.699 mW at ff, 1.32 V, 0 C and 0.717 mW at ff, 1.32 V, 70 C; the row, at tt, is in CI |
-| Active power on consecutive rows, writes to rows 0 to 8 in order, each cycle reading the row written in the cycle before | power_consecutive, tt, 1.2 V, 25 C | 0.509 mW |
-| Write race: the pattern, row 5 written after row 4 and row 4 read in the same cycle | pattern, ff, 1.32 V, 0 C | 0 wrong bits of 832. wwl5 rises 4.54 ns after the last wd line and 0.43 ns after rwl4 falls, and is 0.72 ns wide; wwl4 falls 2.71 ns before the first wd line moves. vdda 15.6 mV below vdd at most with both ports every cycle, wake-up in 1 cycle |
-| Clock low for 3 ns of every period: rows 0 to 7 written back to back, each cycle reading the row before, then read back | clock_short_low, ss, 1.08 V, 0 C | 0 wrong bits of 240; wwl4 falls 0.457 ns before the first wd line moves, and the wordline is 1.32 ns wide (CI runs the same at 70 C) |
-| Clock high for 2.9 ns of every period, as above | clock_short_high, ss, 1.08 V, 0 and 70 C | 0 wrong bits of 240 at each; the wordline is 1.40 and 1.52 ns wide |
-| Reset in a write phase: rst_n falls 1 ns into the low phase of the write to row 6, inside its pulse, and stays low over the next rising edge; then all 16 rows are read | reset_in_write, tt, 1.2 V, 25 C | 0 wrong bits of 256: row 6 holds the word of the interrupted write and every other row is unchanged |
-
-The power bench split by block (benches/supply_split.py on the run at tt): rf_ctrl with rf_pwrseq 267.7 uA, read decoder 29.1 uA, write decoder 27.6 uA, write drivers 62.7 uA, read columns 67.7 uA, rf_pwrsw and the array 6.3 uA. The split of the design before, on the same addresses and on the old ones, is in doc/notes/active-power-scattered-addresses.md. A design run of cell_write at ff, 1.32 V, 0 C, where the wordline is narrowest, gave a cell settled 0.154 ns after the wordline rose.
-
 ## Runs of the drawn periphery
 
-The runs of this section are `signoff sim` with the array, rf_rdcol, rf_wdrv and rf_rowdec extracted from their drawn layouts, rf_ctrl with rf_pwrseq routed by the flow, and rf_pwrsw schematic. "Final" is the design of commit 8635947, the last release's, which still had the write latches and the replica; the write race and the power at the other corners were run again on the write pulse (above). "Earlier" is the design of 1899bf2, the first with all three blocks drawn; after it, rf_ctrl gated its sequencer's clock in ACTIVE with sleep low and gave the replica dummy loads that never switch, rf_rdcol was rerouted with its le inverter halved, and the top level lost its dout wire estimate. "Schematic periphery" is the design of d38b7d8, with only the array drawn.
+The runs of this section are `signoff sim` with the array, rf_rdcol, rf_wdrv and rf_rowdec extracted from their drawn layouts, rf_ctrl with rf_pwrseq routed by the flow, and rf_pwrsw schematic. "Final" is the design of commit 8635947, on which the later commits change only faults, tests and documents. "Earlier" is the design of 1899bf2, the first with all three blocks drawn; after it, rf_ctrl gated its sequencer's clock in ACTIVE with sleep low and gave the replica dummy loads that never switch, rf_rdcol was rerouted with its le inverter halved, and the top level lost its dout wire estimate. "Schematic periphery" is the design of d38b7d8, with only the array drawn.
 
 | Case | Bench and corner | Design | Result |
 |---|---|---|---|
 | Write race with the drawn predecoder lines (21 to 38 fF each) and wd lines, writes back to back on consecutive rows | pattern, ff, 1.32 V, 0 C | final | 0 wrong bits of 832. Row 5 written after row 4: wwl5 rises 0.514 ns after the last wd line and 0.510 ns after wa0, and wwl4 falls 3.42 ns before the first wd line moves (schematic periphery: 0.481, 0.504 and 3.43 ns) |
 | The same | pattern, ss, 1.08 V, 0 C | final | 0 wrong bits of 832. wwl5 rises 1.244 ns after the last wd line and 1.238 ns after wa0, and wwl4 falls 2.57 ns before the first wd line moves (schematic periphery: 1.118, 1.173 and 2.64 ns) |
-| Active power at the other corners, both ports every cycle on alternating data, reads alternating between rows 0 and 1 and writes to rows 0 to 8 in order | power | final | 0.469 mW at ss (1.08 V, 0 C), 0.483 mW at sf and 0.481 mW at fs (1.08 V, 70 C), 0.754 mW at ff, 1.32 V, 0 C and 0.767 mW at ff, 1.32 V, 70 C |
+| Active power at the other corners, both ports every cycle on alternating data, on the power bench's earlier addresses (rows 0 and 1 read in turn, rows 0 to 8 written in order) | power, deck of 8635947 | final | 0.469 mW at ss (1.08 V, 0 C), 0.483 mW at sf and 0.481 mW at fs (1.08 V, 70 C), 0.754 mW at ff, 1.32 V, 0 C and 0.767 mW at ff, 1.32 V, 70 C. The bench now runs scattered addresses, and its row, at tt, is in CI |
 | rst_n low for 2 ns in retention with the clock stopped, then both words read back | reset_in_retention, ss, 1.08 V, 0 C | final | 0 wrong bits of 32; slp fell 1.24 ns after rst_n rose, with vdda 106 mV below vdd |
 | rst_n low for 8 ns, as above | reset_in_retention, ss, 1.08 V, 0 C | final | 0 wrong bits of 32; slp fell 1.24 ns after rst_n rose, with vdda 0.04 mV below vdd |
 | Clock high for 3.3 ns at W0, a word written with the sleep request and read back at W1 | wake_short_high, ss, 1.08 V, 0 C | earlier | 0 wrong bits of 80, wake-up in 1 cycle, vdda 16.6 mV below vdd when slp fell (row 24 mV) |
@@ -109,7 +94,7 @@ Every read was right, so at this corner the setup at which a read fails lies bel
 
 `make power-split` runs the power bench at tt and the sleep bench at ff and tt, then runs each deck again with every block of rf16x16 fed from a vdd source of its own at the same voltage (benches/supply_split.py), and averages each source over the bench's own window.
 
-The power bench is the run at tt of a49c61c's deck, whose reads alternated between rows 0 and 1 and whose writes went to rows 0 to 8 in order, and the sleep bench the runs at ff and tt of the same deck. The split of this release's power bench is in the first section. "rf_pwrsw and the array" is the vdd current of rf_pwrsw, which in the active mode carries the array's own current through the header and in retention only the header's leakage and its drivers'. Each split adds up to the vdd pin's current of the same run.
+The power bench is the run at tt of a49c61c's deck, and the sleep bench the runs at ff and tt of the same deck. "rf_pwrsw and the array" is the vdd current of rf_pwrsw, which in the active mode carries the array's own current through the header and in retention only the header's leakage and its drivers'. Each split adds up to the vdd pin's current of the same run.
 
 | Block | Active, tt, 1.2 V, both ports every cycle | Retention, ff, 70 C, clock stopped | Retention, ff, clock at 125 MHz | Retention, tt, clock stopped | Retention, tt, clock at 125 MHz |
 |---|---|---|---|---|---|

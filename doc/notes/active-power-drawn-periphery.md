@@ -24,5 +24,3 @@ Changes, each measured on the power bench at tt:
 - rf_rdcol's output inverter moved next to its latch and its le inverter went from 0.6/0.3 to 0.3/0.15 um, which took 18 % off the leaf's switched wire (doc/notes/rdcol-layout.md).
 
 With the last three together the bench gave 0.5955 mW at tt (signoff sim power at tt on 8635947, and the same figure in CI's run of 0f71cbf), 0.7 % under the row. The three attempts of this note are the sequencer's clock gate (0.608 mW), the clear taken off (0.642 mW, reverted) and the last three changes together (0.5955 mW).
-
-With addresses that move three or four bits every cycle the same design read 0.651 mW; the write latches and the replica were then removed (doc/notes/active-power-scattered-addresses.md).

@@ -47,9 +47,9 @@ E0 is the rising edge that samples sleep high in ACTIVE, and W0 the one that sam
 | W0 | ACTIVE | ignored | high from the falling edge after W0 | falls at the falling edge after W0 | 1, 0 from W0 | held low |
 | W1 | ACTIVE (ENTER1 if sleep) | executed | high (low if sleep) | low | 1, 0 | runs |
 
-The write sampled at E0 ends in the low phase after E0, a cycle before slp rises. The clock may stop from E2 on. sleep sampled high at W1 starts a new entry with W1 as E0.
+The write sampled at E0 ends a replica delay after E1, about 3 ns before slp rises at 125 MHz. The clock may stop from E2 on. sleep sampled high at W1 starts a new entry with W1 as E0.
 
-Requests are gated by active. wen is registered as wen & active at the rising edge, and ren is latched as ren & active while clk_core is low, so each takes the state as it was before the edge. The write pulse's NOR2 takes the slp register and the read clock gate its inverse, and precharge is held off by slp (pre_b = clk_core | le | slp).
+Requests are gated by active. wen is registered as wen & active at the rising edge, and ren is latched as ren & active while clk_core is low, so each takes the state as it was before the edge. The replica NAND3 and the read clock gate take the inverted slp register, and precharge is held off by slp (pre_b = clk_core | le | slp).
 
 ## Core clock gate
 
@@ -74,7 +74,7 @@ The first version decoded the enable as NOT (state == RET AND sleep). The flow's
 
 ## Reset
 
-rst_n low clears the state register and the slp register at once, which turns the header on, the retention switch off and ready low. The slp pin is the slp register OR (!rst_n AND !wr_en), so reset raises slp only once wr_en is low and a write pulse under way finishes on its own row. The write pulse's NOR2 takes the register alone, since the reset term passes through wr_en and would close a loop through the write clock gate. The run latch has no reset, so clk_core keeps running in reset (the write address and data registers clear at a rising edge). When rst_n rises, slp falls with it, the next rising edge enters ACTIVE, ready rises at the falling edge after it, and requests are executed from the edge after that.
+rst_n low clears the state register and the slp register at once, which turns the header on, the retention switch off and ready low. The slp pin is the slp register OR (!rst_n AND !wr_en), so reset raises slp only once wr_en is low and a write in its low phase finishes on its own row. The replica's awake input takes the register alone, since the reset term passes through wr_en and would close a loop through the write clock gate. The run latch has no reset, so clk_core keeps running in reset (the write address and data registers clear at a rising edge). When rst_n rises, slp falls with it, the next rising edge enters ACTIVE, ready rises at the falling edge after it, and requests are executed from the edge after that.
 
 The slp register takes 0 for at least two cycles after reset, so the release of rst_n is not timed against the falling edge (a false path in the constraints).
 
@@ -82,24 +82,26 @@ The slp register takes 0 for at least two cycles after reset, so the release of 
 
 The latch inside the write clock gate (sg13g2_lgcp_1) has no reset and can power up set. The sequencer's own registers are cleared by rst_n, so hdr_en is 1, ret_en is 0 and ready is 0 as soon as rst_n is low.
 
-The gate's clock is the write pulse, which is low at every DC point and returns low by itself after each falling edge, so whatever the clock does the gate's latch is open from power-up and takes the cleared enable, and no wordline pulses while rst_n is low (read from the netlist, not simulated). slp rises once wr_en is low.
+- Clock running with rst_n low: while clk_core is low the gate's clock is high and its latch is closed, so a latch that powered up set holds wr_en high, and slp stays low, until clk_core first rises plus the replica delay. That is the first rising edge of clk, or the second if the run latch powered up at 0 in a high phase. The pulse writes the word on wd to the row on wa, both unknown. The first high phase of clk_core lets the latch take the cleared enable, wr_en falls and slp rises, and no wordline pulses after that while rst_n is low.
+- Clock stopped low with rst_n low: the same pulse lasts until the clock starts. With the latch powered up clear, wr_en stays low and slp high.
+- Clock stopped high with rst_n low: if the run latch powered up at 1, clk_core is high, the gate's clock is low and its latch takes the cleared enable, so wr_en is low and slp high. If the run latch powered up at 0, clk_core is low and the case is that of a clock stopped low.
 
-The latch inside the sequencer's clock gate has no reset either, but the state and slp registers are cleared by rst_n whatever their clock does, and the gate takes the cleared state in the first low phase of clk. The former rule of powering up with sleep high no longer holds the gate's clock low, because sleep is now only sampled at rising edges. The logic bench starts its kit-cell models unknown and sees every output known after two cycles of reset with the clock running. It cannot show a latch that powers up set.
+The latch inside the sequencer's clock gate has no reset either, but the state and slp registers are cleared by rst_n whatever their clock does, and the gate takes the cleared state in the first low phase of clk. The array holds no data at power-up, so the stray write loses nothing. The former rule of powering up with sleep high no longer holds the gate's clock low, because sleep is now only sampled at rising edges. The logic bench starts its kit-cell models unknown and sees every output known after two cycles of reset with the clock running. It cannot show a latch that powers up set.
 
 ## Timing of the routed rf_ctrl
 
-From `python3 logic/flow/report.py` and `make pin-timing` on the routed rf_ctrl (routed, slow 1.08 V 125 C and fast 1.32 V -40 C, 5 % derate): on the version without rf_pwrseq, on the first version with it, on the version with the sequencer clock gate, and on this version, whose write wordline is a self-timed pulse and whose write registers drive wa and wd (commit 18e2fa7). The sequencer itself is the same in the last two.
+From `python3 logic/flow/report.py` and `make pin-timing` on the routed rf_ctrl of this version, with the sequencer clock gate (routed, slow 1.08 V 125 C and fast 1.32 V -40 C, 5 % derate). The earlier figures are from the same commands on the version without rf_pwrseq and on the first version with it, before the sequencer clock gate.
 
-| Figure | Without rf_pwrseq | With rf_pwrseq | With the sequencer clock gate | With the write pulse |
-|---|---|---|---|---|
-| Setup slack | 0.107 ns | 0.102 ns | 0.105 ns | 1.719 ns |
-| Hold slack | 0.155 ns | 0.060 ns | 0.078 ns | 0.139 ns |
-| Router violations | 0 | 0 | 0 | 0 |
-| Cells, mapped (routed) | 95 (99) | 123 (127) | 124 (129) | 94 (97) |
-| raddr hold at the pins, slow (fast) | 0.111 (0.046) ns | 0.240 (0.113) ns | 0.222 (0.097) ns | 0.161 (0.074) ns |
-| wen setup at the pins, slow (fast) | 0.121 (0.033) ns | 0.015 (-0.015) ns | 0.009 (-0.020) ns | 0.084 (0.022) ns |
-| rst_n setup at the pins, slow (fast) | 0.895 (0.367) ns | 0.850 (0.343) ns | 0.826 (0.352) ns | 0.744 (0.299) ns |
-| sleep setup at the pins, slow (fast) | 4.110 (4.033) ns | 0.469 (0.184) ns | 0.285 (0.107) ns | 0.376 (0.145) ns |
+| Figure | Without rf_pwrseq | With rf_pwrseq | With the sequencer clock gate |
+|---|---|---|---|
+| Setup slack | 0.107 ns | 0.102 ns | 0.105 ns |
+| Hold slack | 0.155 ns | 0.060 ns | 0.078 ns |
+| Router violations | 0 | 0 | 0 |
+| Cells, mapped (routed) | 95 (99) | 123 (127) | 124 (129) |
+| raddr hold at the pins, slow (fast) | 0.111 (0.046) ns | 0.240 (0.113) ns | 0.222 (0.097) ns |
+| wen setup at the pins, slow (fast) | 0.121 (0.033) ns | 0.015 (-0.015) ns | 0.009 (-0.020) ns |
+| rst_n setup at the pins, slow (fast) | 0.895 (0.367) ns | 0.850 (0.343) ns | 0.826 (0.352) ns |
+| sleep setup at the pins, slow (fast) | 4.110 (4.033) ns | 0.469 (0.184) ns | 0.285 (0.107) ns |
 
 The worst hold is now raddr into the read address latches, which close on clk_core. The repair of the flow would have put four delay gates (0.53 ns at slow) on raddr, which would add to the read setup time, so the raddr nets are held as they are. sleep is now sampled at the rising edge, so its setup is that of a flip-flop. The state flip-flops take clk_state, later than clk by the clock gate, and the gate's own latch is one gate from the pin, so the setup of sleep is smaller with the gate; the hold slack at the gate's enable is 0.35 ns at slow.
 
