@@ -32,24 +32,24 @@ Every analog block is hand-written SPICE of sg13_lv transistors. The control log
 
 ## Results
 
-Every transistor figure comes from ngspice with the kit's corner models. "Extracted" is the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl (rf_pwrseq inside it) as routed by the flow and rf_pwrsw as schematic; signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM, the retention model and the rows on rf_bitcell run on the schematic cell. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 0f71cbf, on 8 cores, which ended in SIGNOFF PASS for all five configurations, with 243 pytest tests passed. The later commits change documents, the plot script, comments in rtl/rf_pwrseq.sv and logic/rf_ctrl_tb.sv, and the order of definitions in benches/make_benches.py; the generated decks and the mapped netlist are unchanged.
+Every transistor figure comes from ngspice with the kit's corner models. "Extracted" is the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl (rf_pwrseq inside it) as routed by the flow and rf_pwrsw as schematic; signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM, the retention model and the rows on rf_bitcell run on the schematic cell. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 662c5fd, on 8 cores, with 248 pytest tests passed. It ended in SIGNOFF OPEN for rf16x16, since the active-power row failed and stands on the pending list, with every other row met, and in SIGNOFF PASS for the other four configurations. The later commits change documents, plots and the reasons written in signoff/pending.
 
 | Row of the specification | Limit | Figure | Source | Corner | Run |
 |---|---|---|---|---|---|
 | Pattern at 125 MHz, wrong bits, typical corner | 0 | 0 of 832 | extracted | tt | CI, pattern |
 | Pattern at 125 MHz, wrong bits, every corner | 0 | 0 of 832 at each | extracted | tt, ss, ff, sf, fs | CI, pattern |
-| Read access, clock rise to dout at 50 % | 3.5 ns | 2.027 ns | extracted | ss, 1.08 V, 0 C (1.968 ns at 70 C) | CI, read_access |
-| Read access, stretch | 2.5 ns | 2.027 ns, met | extracted | as above | CI, read_access |
+| Read access, clock rise to dout at 50 % | 3.5 ns | 1.954 ns | extracted | ss, 1.08 V, 0 C (1.911 ns at 70 C) | CI, read_access |
+| Read access, stretch | 2.5 ns | 1.954 ns, met | extracted | as above | CI, read_access |
 | Hold SNM at 0.6 V, mean minus 4 sigma of 200 samples | 50 mV | 205.5 mV (233.9 - 4 x 7.10) | schematic cell | worst mean (fs) and worst sigma (sf) | CI, snm |
 | Array sleep current at 0.6 V | 500 nA | 120.4 nA | extracted | ff, 1.32 V, 70 C | CI, sleep |
-| Active power at 125 MHz and 1.2 V | 0.6 mW | 0.595 mW | extracted | tt | CI, power |
+| Active power at 125 MHz and 1.2 V | 0.6 mW | 0.629 mW with read and write addresses that move three or four bits every cycle (rows 0, 15, 2, 13, 6, 9, 4, 11, 12 in turn, each read in the cycle after its write): failing, on the pending list | extracted | tt | CI, power |
 | 10th-percentile TTE of 256 bits at 0.6 V, worst of 200 samples | 10 years | at least 1.02e6 years (a bound) | model | tt, 70 C | CI, tte |
 | Model DRV against the DC butterfly, worst of 200 samples | 20 mV | 0.57 mV (equal by construction, see Retention in the datasheet) | model and schematic cell | tt, 70 C | CI, tte |
 | 10th-percentile TTE of 256 bits at 0.5 V, stretch | 10 years | at least 1.00e6 years (a bound) | model | tt, 70 C | CI, tte |
 | Logic bench failures | 0 | 0 of 20,415 checks on the RTL and on the mapped netlist | Icarus | | CI, logic_bench |
 | Unknown outputs after reset | 0 | 0 | Icarus | | CI, logic_bench |
-| Setup slack of the routed rf_ctrl, 5 % derate | 0 ns | 0.121 ns | routed | slow 1.08 V 125 C and fast 1.32 V -40 C | CI, logic_flow |
-| Hold slack, as above | 0 ns | 0.066 ns | routed | as above | CI, logic_flow |
+| Setup slack of the routed rf_ctrl, 5 % derate | 0 ns | 0.094 ns | routed | slow 1.08 V 125 C and fast 1.32 V -40 C | CI, logic_flow |
+| Hold slack, as above | 0 ns | 0.072 ns | routed | as above | CI, logic_flow |
 | Router violations of the routed rf_ctrl | 0 | 0 | routed | | CI, logic_flow |
 
 The TTE figures are lower bounds on all 200 samples. With fF nodes nearly every stage of the walk is censored at 0.6 V (19 to 21 of the 20 to 22 stages walked). Only the censored stages are bounded, so that all of them hold together at 95 %. Stage 1 and every crossed stage are a single walk's draw, so a figure moves by decades from seed to seed: over 11 seeds of the worst sample the 0.4 V figure spans 2.0 decades at 0 C and 2.4 at 70 C (the TTE sweep over seeds in doc/records.md). The walk stops once the 256-bit figure passes 10^6 years, as the plan asks. On 71 of the 200 samples at 0.6 V every stage walked is censored (the bench prints tte_crossed_stages = 0), and their figure is a closed form of the walk's settings: the first stage's 10^6 steps times the time step over -ln(0.05/k), times B / -ln(0.05/k) for each later stage (B = 100 loop exits, k censored stages), times 4.1e-4; it depends on the cell only through the time step. The worst of the 200 samples (1.02e6 years) is sample 86, whose hold SNM of 251.3 mV is near the mean of 245.4 mV, with 19 of its 20 stages censored (tte runs of 317d6ce, doc/notes/retention-untested-paths.md). The bench prints for every sample whether its figure is an estimate or a bound, how many stages were censored and where the walk stopped. A figure is a bound only where a stage of its own chain was censored or the walk stopped short of the flip.
@@ -60,40 +60,43 @@ The project's own rows hold the blocks where matching matters, each over 200 fix
 
 | Row | Limit | Figure | Source | Corner | Run |
 |---|---|---|---|---|---|
-| Cell write through rf_wdrv, wordline to the cell settled (cell_write_flip) | 1.0 ns | 0.358 ns (worst of 400 samples, 0.254 to 0.358) | schematic cell, extracted rf_wdrv, line loads of the drawn array | sf, 70 C and ss, 0 C, 1.08 V | CI, cell_write |
+| Cell write through rf_wdrv, wordline to the cell settled, 1.2 ns wordline pulses (cell_write_flip) | 0.6 ns | 0.358 ns (worst of 400 samples, 0.254 to 0.358) | schematic cell, extracted rf_wdrv, line loads of the drawn array | sf, 70 C and ss, 0 C, 1.08 V | CI, cell_write |
 | rbl droop under the half-keeper, 16 stacks leaking, 200 ns (rdcol_keeper_droop) | 100 mV | 0.90 mV (0.57 to 0.90) (worst of 200) | schematic cells, extracted rf_rdcol, as above | ff, 1.32 V, 70 C | CI, rdcol_keeper |
 | One read stack against the keeper, rwl to dout (rdcol_sense_time) | 1.0 ns | 0.814 ns (0.710 to 0.814) (worst of 200) | as above | ss, 1.08 V, 0 C | CI, rdcol_sense |
 | Model noise against ngspice .noise (tte_noise_scale) | 20 % | 8.1 % (4.9 to 8.1) | model and schematic cell | tt, 70 C | CI, tte |
 | Wake-up, W0 to the first edge whose requests are executed (wake_up_cycles) | 1 cycle | 1 at each corner | extracted | tt, ss, ff, sf, fs | CI, pattern |
-| vdda below vdd when slp falls after W0 (wake_shortfall) | 24 mV | 4.55 mV | extracted | ss, 1.08 V, 0 C | CI, pattern |
-| Header inrush between W0 and W1 (wake_peak_current) | 5 mA | 3.29 mA (the vdd pin peaks at 9.40 mA in the wake-up and 10.06 mA in active cycles) | extracted, gear | ff, 1.32 V, 0 C | CI, wake |
-| vdda below vdd with both ports every cycle (header_droop, header_droop_cold) | 20 mV | 8.47 mV at ss, 14.61 mV at ff, 70 C, 6.42 mV at ff, 0 C | extracted | ss, 0 C; ff, 70 C; ff, 0 C | CI, pattern and wake |
-| vdda below vret from E2 until it is back on the header, through the wake-up's dip (retention_vdda_low) | 10 mV | 2.99 mV (3.41 mV with gear, recorded) | extracted | ff, 1.32 V, 70 C | CI, pattern |
+| vdda below vdd when slp falls after W0 (wake_shortfall) | 24 mV | 4.77 mV | extracted | ss, 1.08 V, 0 C | CI, pattern |
+| Header inrush between W0 and W1 (wake_peak_current) | 5 mA | 3.30 mA (the vdd pin peaks at 8.78 mA in the wake-up and 10.07 mA in active cycles) | extracted, gear | ff, 1.32 V, 0 C | CI, wake |
+| vdda below vdd with both ports every cycle (header_droop, header_droop_cold) | 20 mV | 10.47 mV at ss, 15.86 mV at ff, 70 C, 6.48 mV at ff, 0 C | extracted | ss, 0 C; ff, 70 C; ff, 0 C | CI, pattern and wake |
+| vdda below vret from E2 until it is back on the header, through the wake-up's dip (retention_vdda_low) | 10 mV | 2.82 mV (3.41 mV with gear, recorded on the design of 8635947) | extracted | ff, 1.32 V, 70 C | CI, pattern |
 | Word written with the sleep request, read at W1, then both ports every cycle (wake_errors) | 0 | 0 of 80 | extracted, gear | ff, 1.32 V, 0 C | CI, wake |
-| Whole retention current with the clock running at 125 MHz (retention_current_clocked) | 20 uA | 8.99 uA | extracted | ff, 1.32 V, 70 C | CI, sleep |
+| Whole retention current with the clock running at 125 MHz (retention_current_clocked) | 20 uA | 8.92 uA | extracted | ff, 1.32 V, 70 C | CI, sleep |
 | rf_pwrsw alone: header leakage into vdda at 0.6 V (pwrsw_header_leakage) | 50 nA | 16.6 nA | schematic switch, extracted array | ff, 1.32 V, 70 C | CI, pwrsw |
 | rf_pwrsw alone: largest vret current while vdd ramps from 0 in 10 us (pwrsw_vret_powerup) | 1 uA | 0.0098 uA | as above | ff, 70 C | CI, pwrsw |
+| Write hold, from the fall of the wordline of the row written before to the first wd line moving, both at 50 %, writes back to back at an even duty cycle (write_hold) | 1.2 ns | 2.61 ns at ss (2.61 to 3.40 over the five corners) | extracted | tt, ss, ff, sf, fs | CI, pattern |
 | rf_pwrsw alone: vdda below the lower supply at either switchover (pwrsw_switch_shortfall) | 10 mV | 3.5 mV at ff (2.1 to 3.5 mV over the five corners) | as above | every corner | CI, pwrsw |
 | Array in its intended state at the first output point of every macro deck (pattern_start_off and start_split, and the same for read_access, sleep, power and wake) | 0 cells off, 500 mV | 0 cells off at every run, smallest q - qb equal to vdd (1080 to 1320 mV) | extracted | the corners of each bench's rows | CI |
 | rf_array alone: drc, lvs, and vdda current at 0.6 V (array_sleep_current) | 0 markers, a match, 500 nA | no marker, match, 120.7 nA | extracted array | ff, 70 C | CI, signoff/rf_array.toml |
 | rf_rdcol alone: drc, lvs, one read stack against the keeper, rwl to dout (rdcol_sense_extracted) | 0 markers, a match, 1.0 ns | no marker, match (17 devices), 0.760 ns (0.670 ns on the schematic) | extracted rf_rdcol, schematic cells | ss, 1.08 V, 0 C | CI, signoff/rf_rdcol.toml |
-| rf_wdrv alone: drc, lvs, cell write through the driver (cell_write_extracted) | 0 markers, a match, 1.0 ns | no marker, match (14 devices), 0.274 ns (0.273 ns on the schematic) | extracted rf_wdrv, schematic cells | sf, 1.08 V, 70 C | CI, signoff/rf_wdrv.toml |
-| rf_rowdec alone: drc, lvs, write wordline rise 10 to 90 % (rowdec_wordline_rise) | 0 markers, a match, 0.25 ns | no marker, match (160 devices), 0.118 ns (0.064 ns on the schematic) | extracted rf_rowdec and array | ss, 1.08 V, 0 C | CI, signoff/rf_rowdec.toml |
+| rf_wdrv alone: drc, lvs, cell write through the driver (cell_write_extracted) | 0 markers, a match, 0.6 ns | no marker, match (14 devices), 0.274 ns (0.273 ns on the schematic) | extracted rf_wdrv, schematic cells | sf, 1.08 V, 70 C | CI, signoff/rf_wdrv.toml |
+| rf_rowdec alone: drc, lvs, write wordline rise 10 to 90 % (rowdec_wordline_rise) | 0 markers, a match, 0.25 ns | no marker, match (160 devices), 0.117 ns (0.064 ns on the schematic) | extracted rf_rowdec and array | ss, 1.08 V, 0 C | CI, signoff/rf_rowdec.toml |
 
 The six planted faults were caught in the same run: rf_pwrsw's header gate driver pulled up from vret (pwrsw_header_leakage, 659,882 nA), the read select device wired to qb (drv_agreement), an asynchronous clear of the write registers and the sequencer's slp raised at the rising edge of E1 (both logic_failures), the array's middle tap column left out (drc, in signoff/rf_array.toml), and rf_wdrv's substrate tie left out (LU.b, in signoff/rf_wdrv.toml).
 
 The pattern writes the checkerboard to consecutive rows in consecutive cycles, each cycle reading back the row written in the cycle before, and three of the writes follow a cycle with wen low, another waddr and inverted wdata. It then reads every row while writing the inverse to the same row in the same cycle, and requests sleep together with the last of those reads and writes, which must both be executed. The read and write sampled at E1 must both be ignored, dout must hold through the entry and through retention, the clock stops for 400 ns in retention while vdda settles on vret, and after the one-cycle wake-up every row is read back. The wake bench adds the cold fast corner. The recorded runs and the corner crossings are in doc/records.md. The datasheet (doc/datasheet.md) has the pins, the timing, the power modes, the plots and the layout.
 
-### Margins that shrank
+### Changes against the last release
 
-The figures of this release are against the schematic periphery of the last one (its README's table: read access 1.836 ns at ss, 0 C, active power 0.566 mW at tt).
+The figures of this release are against those of the last one (its README's table, CI of 0f71cbf).
 
-- Read access at ss, 0 C grew from 1.836 to 2.027 ns, still inside the 2.5 ns stretch row. Split from the clk pin: clk to rd_en 0.767 ns (+0.048, the re-encoded sequencer as the flow placed and routed it), rd_en to rwl 0.470 ns (+0.044, the drawn predecoder lines carry 21 to 38 fF each where the schematic had 13.6 fF), rwl to rbl 0.310 ns (+0.018), rbl to the sense output 0.174 ns (+0.033), to the latch 0.114 ns (+0.039) and to dout 0.191 ns (+0.007), the last three from the drawn read column's own wire.
-- Active power at tt grew from 0.566 to 0.595 mW, 0.7 % under its 0.6 mW row. With the three blocks first drawn it read 0.630 mW: the drawn read columns added 24.8 uW, the longer wd, le and pre_b runs of the floorplan about 15 uA of rf_ctrl's current, and every write of the bench now flips its cells, which start from a defined state. The sequencer's registers are no longer clocked in ACTIVE with sleep low, the replica's dummy loads no longer switch, the read column's output inverter moved next to its latch and its le inverter was halved, and dout needs no wire estimate beyond the drawn leaf (doc/notes/active-power-drawn-periphery.md). At ff, 1.32 V the bench reads 0.754 mW at 0 C and 0.767 mW at 70 C (recorded, doc/records.md); the row is at tt.
-- The mismatch rows' block benches now load the extracted write driver and read column. rdcol_sense at ss, nominal, went from 0.670 ns on the schematic column to 0.760 ns on the drawn one, against a row of 1 ns.
-- The write race's margins grew with the drawn lines: wwl rises 0.514 ns after the last wd line at ff, 1.32 V, 0 C (0.481 ns on the schematic periphery) and 1.244 ns at ss (1.118 ns), since the drawn predecoder lines slow the wordline more than wa and wd. The hold side, from the previous row's wordline falling to the first wd line moving, shrank by 0.01 and 0.07 ns, to 3.42 and 2.57 ns (recorded, doc/records.md).
+- The power bench now moves three or four bits of both addresses every cycle, reading in each cycle the row written in the cycle before, where it read rows 0 and 1 in turn and wrote rows 0 to 8 in order. On those addresses the last release's design drew 0.651 mW (our signoff sim run of 6ec7675), over the 0.6 mW row, against 0.595 mW on the earlier ones. The predecoder lines now end past the last row each serves and lie 0.525 um apart in the rows, and le and pre_b take buf_2 instead of buf_4, so the bench reads 0.629 mW, and 0.588 mW on consecutive rows (recorded, doc/records.md). That is still 4.9 % over the row, which stands in signoff/pending. The rest lies in the write data's three clocked stages in rf_ctrl (doc/notes/active-power-scattered-addresses.md). The other corners are recorded on the earlier addresses only (doc/records.md).
+- Read access at ss, 0 C fell from 2.027 to 1.954 ns. Split from the clk pin: clk to rd_en 0.764 ns, rd_en to rwl 0.407 ns (0.470 ns, since the predecoder lines now carry 10 to 21 fF instead of 21 to 38 fF), rwl to rbl 0.314 ns, rbl to the sense output 0.204 ns, to the latch 0.061 ns and to dout 0.204 ns.
+- vdda's droop under the header with both ports every cycle grew from 8.47 to 10.47 mV at ss and from 14.61 to 15.86 mV at ff, 70 C, against a row of 20 mV. With buf_1 on rd_en as well it reached 13.1 mV at ss, and rd_en keeps buf_2.
+- The setup slack of the routed rf_ctrl fell from 0.121 to 0.094 ns, at the fast corner.
+- The write race at ff, 1.32 V, 70 C keeps 0.494 ns from the last wd line to the rise of wwl (0.535 ns before the predecoder lines were spaced, in our pattern run at that corner), since the lighter lines bring the wordline earlier.
+- The pattern now holds the write hold at every corner (row write_hold, at least 1.2 ns, 2.61 ns at ss), and cell_write drives 1.2 ns wordline pulses, a third of the wordline's width, with its rows at 0.6 ns.
 
-signoff/pending holds three open items of the project's own, none a row of the specification: the script of our own for two of the kit's rules (not built, since signoff's drc holds them), the seams of the drawn periphery against the array, which are drawn and checked only with the assembled macro, and the CPU budget of CI, which this version exceeds (see CPU time).
+signoff/pending holds the specification's active-power row, which this version fails (above), and three open items of the project's own: the script of our own for two of the kit's rules (not built, since signoff's drc holds them), the seams of the drawn periphery against the array, which are drawn and checked only with the assembled macro, and the CPU budget of CI, which this version exceeds (see CPU time).
 
 ## Sign-off
 
@@ -156,23 +159,25 @@ While designing, one bench runs at one corner with `make sim BENCH=read_access C
 
 ## CPU time
 
-Measured on the run of .ci/run on a clean clone of commit 0f71cbf (8 cores, one ngspice thread a run). The total is the user and system time of the whole run, from /usr/bin/time. signoff's logs carry no CPU time, so each bench's figure is the wall time of its runs, from the time a deck was written to the time its log was last written, to the second. signoff ran at most one run a core, so that wall time is close to the CPU time. For the first 22 minutes one recorded run of ours (the pattern with gear) shared the machine, one process beside CI's eight. Each whole-macro run holds about 5,000 sg13_lv devices, and the extracted array, read columns, write drivers and decoders and the routed wires add about 10,000 capacitors.
+Measured on the run of .ci/run on a clean clone of commit 662c5fd (8 cores, one ngspice thread a run), with nothing else of ours on the machine. The total is the user and system time of the whole run, from /usr/bin/time. signoff's logs carry no CPU time, so each bench's figure is the wall time of its runs, from the time a deck was written to the time its log was last written, to the second. signoff ran at most one run a core, so that wall time is close to the CPU time. Each whole-macro run holds about 5,000 sg13_lv devices, and the extracted array, read columns, write drivers and decoders and the routed wires add about 10,000 capacitors.
 
 | Bench | Runs | Wall time each | Total |
 |---|---|---|---|
-| pattern | 5 | 24.1 to 26.7 min | 125.7 min |
-| read_access | 2 | 7.3 min | 14.6 min |
-| power, sleep | 1 each | 5.3 and 6.6 min | 11.9 min |
-| wake (gear) | 1 | 10.4 min | 10.4 min |
-| pwrsw | 5 | 42 to 64 s | 4.3 min |
-| snm | 1000 | under 1 s | 6.5 min (to the second, so a floor) |
-| tte | 400 | 1 to 6 s | 25.2 min |
-| cell_write | 400 | 1 to 3 s | 12.5 min |
-| rdcol_keeper, rdcol_sense | 200 each | under 2 s | 8.9 min |
+| pattern | 5 | 24.9 to 27.4 min | 129.3 min |
+| read_access | 2 | 4.3 and 4.9 min | 9.2 min |
+| power, sleep | 1 each | 6.6 and 5.6 min | 12.2 min |
+| wake (gear) | 1 | 12.5 min | 12.5 min |
+| pwrsw | 5 | 55 to 71 s | 5.4 min |
+| snm | 1000 | under 1 s | 12.5 min (to the second, so rough) |
+| tte | 400 | 2 to 5 s | 21.5 min |
+| cell_write | 400 | 2 to 4 s | 18.0 min |
+| rdcol_keeper, rdcol_sense | 200 each | under 2 s | 10.6 min |
 | logic_bench, logic_flow | 1 each | about 1 s | under 0.1 min |
-| the four faults of signoff/rf16x16.toml | | | 4.2 min of wall time on 8 cores |
-| signoff/rf_array.toml, rf_rdcol.toml, rf_wdrv.toml, rf_rowdec.toml: drc, lvs, pex, their rows and faults | | | 3.5 min of wall time |
+| the four faults of signoff/rf16x16.toml | | | 5.6 min of wall time on 8 cores |
+| signoff/rf_array.toml, rf_rdcol.toml, rf_wdrv.toml, rf_rowdec.toml: drc, lvs, pex, their rows and faults | | | 4.6 min of wall time |
 
-The whole of .ci/run took 46.6 minutes and 226.8 CPU minutes (13,412 s of user and 193 s of system time), with 243 pytest tests passed and SIGNOFF PASS for all five configurations. This is over the budget of 130 CPU minutes and over the 30-minute aim, and it stays open in signoff/pending as ci_cpu_budget. On a 2-core machine 1.75 times slower the run would take about 200 minutes, over CI's 120. The last release took 27.0 minutes and 154.6 CPU minutes.
+The whole of .ci/run took 51.4 minutes and 252.3 CPU minutes (14,805 s of user and 332 s of system time). This is over the budget of 130 CPU minutes and over the 30-minute aim, and it stays open in signoff/pending as ci_cpu_budget. On a 2-core machine 1.75 times slower the run would take about 220 minutes, over CI's 120.
 
-The pattern sets both the wall time and most of the CPU time, 16 minutes a corner in the last release against 24 to 27 now. Three changes of this release add to it, and this run does not separate their shares: every macro deck now holds the array's start state with .ic, since the .nodeset it used was dropped by the gmin stepping after a failed operating point (doc/notes/bench-array-start-state.md; on read_access at tt, 9.5 against 7.1 CPU minutes for its two runs); the drawn periphery adds its extracted wire; and the decks save the 512 storage nodes for the start-state check. The wake bench runs with gear for the switch's rows, 10.4 against 4.1 minutes. In this run it started after the patterns and the mismatch runs, ran last, alone, and set the end of the spec check (37 minutes). The pattern, 56 cycles with a 400 ns retention, was already cut to what its rows need (doc/notes/pattern-bench-cpu.md); a shorter pattern, or a wake bench whose rows move into the pattern, is the next step.
+The last release's own run (commit 0f71cbf) took 46.6 minutes and 226.8 CPU minutes when it landed. Run again on a clean clone on the same machine as this release, right after it and with nothing else of ours running, it took 49.3 minutes and 238.3 CPU minutes (13,979 s and 318 s), so the machine ran the same work 5 % slower on that day. Against that run this release takes 5.9 % more CPU time and 4.4 % more wall time, nearly all of it in the pattern (129.3 against 120.2 minutes over its five corners), whose decks now carry the redrawn predecoder lines and the smaller le and pre_b buffers; this run does not separate the two.
+
+The pattern sets both the wall time and most of the CPU time. Every macro deck holds the array's start state with .ic (doc/notes/bench-array-start-state.md), the drawn periphery adds its extracted wire, and the decks save the 512 storage nodes for the start-state check. The wake bench runs with gear for the switch's rows. The pattern, 56 cycles with a 400 ns retention, was already cut to what its rows need (doc/notes/pattern-bench-cpu.md); a shorter pattern, or a wake bench whose rows move into the pattern, is the next step.

@@ -2,6 +2,14 @@
 
 These runs are too long for CI, or lie outside its corners, so they are made by hand and their results kept here, failures too. Each section names the design it ran on. None of the runs below failed unless the table says so.
 
+## Runs of the release with scattered addresses
+
+These are `signoff sim` on the design of 662c5fd: rf_ctrl's write path of the latches and the replica, le and pre_b on buf_2, and rf_rowdec's predecoder lines ending past their last rows at a wider pitch, with the same extracted and routed netlists as CI.
+
+| Case | Bench and corner | Result |
+|---|---|---|
+| Active power with both ports every cycle on alternating data and consecutive rows, each cycle reading the row written in the cycle before | power_consecutive, tt, 1.2 V | 0.588 mW, against 0.629 mW on the scattered rows of the power bench (CI) |
+
 ## Runs of the drawn periphery
 
 The runs of this section are `signoff sim` with the array, rf_rdcol, rf_wdrv and rf_rowdec extracted from their drawn layouts, rf_ctrl with rf_pwrseq routed by the flow, and rf_pwrsw schematic. "Final" is the design of commit 8635947, on which the later commits change only faults, tests and documents. "Earlier" is the design of 1899bf2, the first with all three blocks drawn; after it, rf_ctrl gated its sequencer's clock in ACTIVE with sleep low and gave the replica dummy loads that never switch, rf_rdcol was rerouted with its le inverter halved, and the top level lost its dout wire estimate. "Schematic periphery" is the design of d38b7d8, with only the array drawn.

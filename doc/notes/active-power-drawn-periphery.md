@@ -24,3 +24,5 @@ Changes, each measured on the power bench at tt:
 - rf_rdcol's output inverter moved next to its latch and its le inverter went from 0.6/0.3 to 0.3/0.15 um, which took 18 % off the leaf's switched wire (doc/notes/rdcol-layout.md).
 
 With the last three together the bench gave 0.5955 mW at tt (signoff sim power at tt on 8635947, and the same figure in CI's run of 0f71cbf), 0.7 % under the row. The three attempts of this note are the sequencer's clock gate (0.608 mW), the clear taken off (0.642 mW, reverted) and the last three changes together (0.5955 mW).
+
+These figures are on the bench's earlier addresses. On the scattered addresses that the bench now runs, the design of 6ec7675 read 0.651 mW, over the row (doc/notes/active-power-scattered-addresses.md).

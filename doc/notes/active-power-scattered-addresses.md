@@ -53,7 +53,7 @@ Two changes, each measured with `signoff sim power` at tt on the scattered rows:
 - The predecoder lines of rf_rowdec end just past the last row that each serves and lie 0.525 um apart in the rows instead of 0.21 um, which leaves the seven neighbour pairs 31 % of their coupling (doc/notes/rowdec-layout.md, section Predecoder lines at a wider pitch). 0.6363 mW, 12.6 uA less.
 - le and pre_b take buf_2 instead of buf_4 (doc/notes/rf_ctrl.md). 0.6294 mW with both, 5.7 uA less. buf_1 on rd_en saved another 1 uA but deepened vdda's droop at ss from 10.5 to 13.1 mV, and it was left out.
 
-The bench reads 0.629 mW, 4.9 % over the row, which stays in signoff/pending. No bench, row or fault was added, so CI's time is that of the last release's design. The write race at ff keeps 0.50 ns between the last wd line and the wordline (0.535 ns before), and vdda's droop at ss grew from 8.47 to 10.47 mV against its 20 mV row.
+The bench reads 0.629 mW in CI's run of 662c5fd, 4.9 % over the row, which stays in signoff/pending. The write race at ff, 70 C keeps 0.494 ns from the last wd line to the wordline (0.535 ns before), and vdda's droop at ss grew from 8.47 to 10.47 mV against its 20 mV row. The attempt adds no bench, row or fault. CI of 662c5fd took 252.3 CPU minutes and 51.4 minutes of wall time. The last release (0f71cbf), run again on the same machine right after it, took 238.3 and 49.3 minutes against its 226.8 and 46.6 when it landed, so this attempt adds 5.9 % and 4.4 % to the same day's figures, most of it in the pattern.
 
 ## Where the rest is
 
