@@ -65,9 +65,8 @@ module rf_ctrl (
   // ren_l only moves while clk_core is low, so the gate output is clean.
   assign rd_gate = clk_core & ren_l & awake;
 
-  // rd_en drives the read decoder's enable line, about 30 fF with wire. buf_1 would save
-  // 1 uA but deepen vdda's droop at ss by 2.6 mV. le drives 16 column latches up the
-  // channel (about 50 fF), which open long before the sense output moves.
+  // rd_en drives the read decoder's enable line (about 30 fF with wire), le 16 column latches
+  // up the channel (about 50 fF), which open long before the sense output moves.
   (* keep *) sg13g2_buf_2 u_rd_en_buf (.X(rd_en), .A(rd_gate));
   (* keep *) sg13g2_buf_2 u_le_buf    (.X(le),    .A(rd_gate));
 

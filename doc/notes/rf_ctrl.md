@@ -27,7 +27,7 @@ The replica cells and their loads, the clock gate and every output buffer are in
 | pre_b | sg13g2_buf_2 | 40 fF (16 precharge devices, wire) |
 | slp | sg13g2_buf_4 | 60 fF (16 write drivers, 16 clamps, two wire runs) |
 
-le and pre_b move in every read cycle and take buf_2, which against buf_4 saves 5.7 uA on the power bench at tt (0.6294 against 0.6363 mW, signoff sim runs of ours on the two designs with the spaced predecoder lines). buf_1 on rd_en would save another 1 uA, but it deepened vdda's droop at ss from 10.5 to 13.1 mV, so rd_en keeps buf_2.
+le and pre_b move in every read cycle and take buf_2, the smallest buffer that keeps the read access at ss well inside its stretch row. rd_en keeps buf_2, since buf_1 there deepened vdda's droop at ss. The runs that chose these sizes are in doc/notes/active-power-scattered-addresses.md (second attempt).
 
 clk enters through the sequencer's clock gate, a NAND2 and an inv_8 that drive about 50 latch and flop clock pins, and a buf_2 for the sequencer's own registers.
 
