@@ -32,7 +32,7 @@ Every analog block is hand-written SPICE of sg13_lv transistors. The control log
 
 ## Results
 
-Every transistor figure comes from ngspice with the kit's corner models. "Extracted" is the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl (rf_pwrseq inside it) as routed by the flow and rf_pwrsw as schematic; signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM, the retention model and the rows on rf_bitcell run on the schematic cell. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 662c5fd, on 8 cores, with 248 pytest tests passed. It ended in SIGNOFF OPEN for rf16x16, since the active-power row failed and stands on the pending list, with every other row met, and in SIGNOFF PASS for the other four configurations. The later commits change documents, plots and the reasons written in signoff/pending.
+Every transistor figure comes from ngspice with the kit's corner models. "Extracted" is the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl (rf_pwrseq inside it) as routed by the flow and rf_pwrsw as schematic; signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM, the retention model and the rows on rf_bitcell run on the schematic cell. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 662c5fd, on 8 cores, with 248 pytest tests passed. It ended in SIGNOFF OPEN for rf16x16, since the active-power row failed and stands on the pending list, with every other row met, and in SIGNOFF PASS for the other four configurations. The later commits change documents, plots, the reasons written in signoff/pending, a comment in rtl/rf_ctrl.sv and the context lines of the planted asynchronous-clear fault; the mapped and routed netlists are byte for byte those of 662c5fd.
 
 | Row of the specification | Limit | Figure | Source | Corner | Run |
 |---|---|---|---|---|---|
