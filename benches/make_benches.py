@@ -330,35 +330,58 @@ def wake_figures(bench, enter, wake, droop=None, header=HEADER_CURRENT):
 RACE_ROW = 5             # written back to back after row 4, with every data bit and wa0 moving
 
 
+def least(result, names):
+    """The smallest of the named vectors."""
+    lines = [f"let {result} = {names[0]}"]
+    for name in names[1:]:
+        lines.append(f"let {result} = ({result} + {name} - abs({result} - {name})) / 2")
+    return lines
+
+
 def write_race_figures(bench, cycle, row=RACE_ROW):
-    """Margins of the write race in the cycle that reads row - 1 and writes row after it: wwl of the row rises
-    after the last wd line and wa0 have settled and after rwl of the row before has fallen, and the wwl of the
-    row before, written in the cycle before, has fallen before the first wd line moves. All at 50 %, on the
-    nets between rf_ctrl and the decoder and drivers, with the width of the row's wordline."""
+    """Margins of the write race in the cycle that reads row - 1 and writes row after it. wwl of the row rises
+    after the last bitline and wa0 have settled and after rwl of the row before has fallen, and the wwl of the
+    row before, written in the cycle before, has fallen before the first bitline moves. Each driver's latch has
+    closed (wleb above 90 %) before its wd moves, and its node lx keeps the level it had at the rising edge
+    until the falling edge. All else at 50 %, with the width of the row's wordline."""
     start = bench.edge(cycle)
     previous_fall = bench.edge(cycle - 1) + bench.high_ns.get(cycle - 1, PERIOD_NS / 2)
-    lines = ["meas tran vdd_race find v(vdd) at=1n", "let half_race = vdd_race / 2",
+    lines = ["meas tran vdd_race find v(vdd) at=1n", "let half_race = vdd_race / 2", "let high_race = vdd_race * 0.9",
              f"meas tran t_wwl_rise when v(xdut.wwl{row})=$&half_race rise=1 td={start:.7g}n",
              f"meas tran t_wwl_end when v(xdut.wwl{row})=$&half_race fall=1 td={start:.7g}n",
              f"meas tran t_wwl_fall when v(xdut.wwl{row - 1})=$&half_race fall=1 td={previous_fall:.7g}n",
              f"meas tran t_rwl_fall when v(xdut.rwl{row - 1})=$&half_race fall=1 td={start:.7g}n",
-             f"meas tran t_wa when v(xdut.wa0)=$&half_race rise=1 td={start:.7g}n"]
-    names = []
+             f"meas tran t_wa when v(xdut.wa0)=$&half_race rise=1 td={start:.7g}n",
+             f"meas tran t_wle_fall when v(xdut.wle)=$&half_race fall=1 td={start:.7g}n"]
+    bitlines, holds, closings, moves = [], [], [], []
+    window = f"from={start:.7g}n to={start + PERIOD_NS / 2:.7g}n"
     for bit in range(BITS):
-        names.append(f"t_wd_{bit}")
-        lines.append(f"meas tran {names[-1]} when v(xdut.wd{bit})=$&half_race cross=1 td={start:.7g}n")
-    lines += worst("t_wd_last", names)
-    lines.append(f"let t_wd_first = {names[0]}")
-    lines += [f"let t_wd_first = (t_wd_first + {name} - abs(t_wd_first - {name})) / 2" for name in names[1:]]
-    lines += ["let write_wd_margin_ns = 1e9 * (t_wwl_rise - t_wd_last)", "let write_wa_margin_ns = 1e9 * (t_wwl_rise - t_wa)",
+        lines += [f"meas tran t_wbl_{bit} when v(xdut.wbl{bit})=$&half_race cross=1 td={start:.7g}n",
+                  f"meas tran t_wd_{bit} when v(xdut.wd{bit})=$&half_race cross=1 td={start:.7g}n",
+                  f"meas tran t_closed_{bit} when v(xdut.xwdrv{bit}.wleb)=$&high_race rise=1 td={start:.7g}n",
+                  f"let hold_{bit} = t_wd_{bit} - t_closed_{bit}",
+                  f"meas tran lx_edge_{bit} find v(xdut.xwdrv{bit}.lx) at={start:.7g}n",
+                  f"meas tran lx_high_{bit} max v(xdut.xwdrv{bit}.lx) {window}",
+                  f"meas tran lx_low_{bit} min v(xdut.xwdrv{bit}.lx) {window}",
+                  f"let lx_up_{bit} = lx_high_{bit} - lx_edge_{bit}", f"let lx_down_{bit} = lx_edge_{bit} - lx_low_{bit}"]
+        bitlines.append(f"t_wbl_{bit}")
+        holds.append(f"hold_{bit}")
+        closings.append(f"t_closed_{bit}")
+        moves += [f"lx_up_{bit}", f"lx_down_{bit}"]
+    lines += worst("t_wbl_last", bitlines) + least("t_wbl_first", bitlines) + least("latch_hold", holds)
+    lines += worst("t_closed_last", closings) + worst("lx_move", moves)
+    lines += ["let write_bitline_margin_ns = 1e9 * (t_wwl_rise - t_wbl_last)", "let write_wa_margin_ns = 1e9 * (t_wwl_rise - t_wa)",
               "let write_after_read_ns = 1e9 * (t_wwl_rise - t_rwl_fall)", "let write_wordline_ns = 1e9 * (t_wwl_end - t_wwl_rise)",
-              "let write_hold_ns = 1e9 * (t_wd_first - t_wwl_fall)",
-              "print write_wd_margin_ns write_wa_margin_ns write_after_read_ns write_wordline_ns write_hold_ns"]
+              "let write_hold_ns = 1e9 * (t_wbl_first - t_wwl_fall)", "let write_latch_hold_ns = 1e9 * latch_hold",
+              "let latch_close_ns = 1e9 * (t_closed_last - t_wle_fall)", "let latch_lx_move_mv = 1e3 * lx_move",
+              "print write_bitline_margin_ns write_wa_margin_ns write_after_read_ns write_wordline_ns write_hold_ns",
+              "print write_latch_hold_ns latch_close_ns latch_lx_move_mv"]
     return lines
 
 
-RACE_SAVES = (tuple(f"v(xdut.wd{bit})" for bit in range(BITS)) + ("v(xdut.wa0)", f"v(xdut.wwl{RACE_ROW})",
-                                                                    f"v(xdut.wwl{RACE_ROW - 1})", f"v(xdut.rwl{RACE_ROW - 1})"))
+RACE_SAVES = (tuple(f"v(xdut.{node}{bit})" for node in ("wd", "wbl") for bit in range(BITS))
+              + tuple(f"v(xdut.xwdrv{bit}.{node})" for node in ("wleb", "lx") for bit in range(BITS))
+              + ("v(xdut.wle)", "v(xdut.wa0)", f"v(xdut.wwl{RACE_ROW})", f"v(xdut.wwl{RACE_ROW - 1})", f"v(xdut.rwl{RACE_ROW - 1})"))
 
 
 def word_of(row):
@@ -867,15 +890,18 @@ def sense_time(stop_ns):
 
 
 def cell_write():
-    """The cell at row 0 written 0 and then 1 by rf_wdrv through 1.2 ns wordline pulses, with its column."""
+    """The cell at row 0 written 0 and then 1 by rf_wdrv through 1.2 ns wordline pulses, with its column. The
+    driver's latch closes halfway through the first pulse and d rises just after, so the 0 must hold to the
+    pulse's end for the second pulse to have a 1 to write."""
     lines = ["rf_bitcell write of a 0 and then a 1 through rf_wdrv, with the other cells of its column", GENERATED, BITCELL]
     lines += ["* SUPPLY", "vvdd vdd 0 {vdd}", "", "* WORDLINES"]
     lines += driven("wl0", [(0.0, 0), (1.0, 1), (2.2, 0), (6.0, 1), (7.2, 0)])
     lines += driven("wl_rest", [(0.0, 0)])
     lines.append(f"cwl0 wl0 0 {WWL_ROW_LOAD_FF}f")
     lines += ["", "* WRITE DRIVER"]
-    lines += driven("d", [(0.0, 0), (5.0, 1)]) + driven("slp", [(0.0, 0)])
-    lines.append("xdrv d slp wbl wblb vdd 0 rf_wdrv")
+    lines += driven("d", [(0.0, 0), (1.6, 1)]) + driven("wle", [(0.0, 1), (1.5, 0), (4.0, 1), (6.5, 0)])
+    lines += driven("slp", [(0.0, 0)])
+    lines.append("xdrv d wle slp wbl wblb vdd 0 rf_wdrv")
 
     lines += ["", "* CELL UNDER WRITE", "xcell wl0 0 wbl wblb vdd q qb vdd 0 rf_bitcell"]
     lines.append("\n* REST OF THE COLUMN")

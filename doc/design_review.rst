@@ -436,3 +436,55 @@ The floorplan of rf_rdcol, rf_wdrv and rf_rowdec (doc/floorplan.md) and the pitc
 
 The reviewer found sound: one rf_rowdec leaf with Metal3 bars and the stubs drawn at the level above meets the right tracks on both sides (stubs placed from pitch.wordline_y beside the array were clean on both decks); NW.b1 between a decoder's vdd well and the array's vdda wells at 1.80 um; a column leaf's well reaching its edge over a bit column; the array's rails and wordlines ending exactly on its side edges; latch-up ties only adding up on assembly; the sizes of the leaves; the wire estimates; and equal predecoder lines for the two ports.
 
+
+Review of the write data latches in the drivers
+-----------------------------------------------
+
+The move of the 16 write data latches from rf_ctrl into the write drivers was read before it landed by one reviewer who had no part in it. The reviewer read a working copy whose configuration still held placeholders and whose drawn driver had no latch yet (W1, W2), worked cases from the netlists, and ran a deck of the routed rf_ctrl with 16 schematic drivers, 20 fF on each bitline and the top-level wire at ff, 0 C, fs and ss, the sign-off timing at both corners, the logic bench with and without the planted fault, and cell_write at ff. Each fix below is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The new latch-hold row had no limit yet, so the configuration did not parse and every signoff run and the netlist generator stopped.
+     - Breaks CI
+     - The rows write_latch_hold (at least 0.035 ns) and write_latch_keep (at most 300 mV) have their limits and reasons.
+     - signoff validate, and CI's signoff run of rf16x16.
+   * - W2
+     - The drawn rf_wdrv still had six ports and no latch, so its lvs and every macro deck would fail, and the estimate of wle assumed a run inside the leaves that was not drawn.
+     - Breaks CI
+     - The leaf is redrawn with the latch row (3.69 x 9.84 um), wle on Metal2 across it, and wleb and lx named in its extraction (1.62 fF of wle wire a leaf).
+     - signoff/rf_wdrv.toml in CI: drc, lvs (22 devices), pex and cell_write_extracted.
+   * - W3
+     - With wle from an inv_4 on clk_core, the transistors kept 47 ps from wleb at 90 % to the first wd at ff, 0 C, and the flow's hold check, with 0.05 ns for the local inverter where the transistors take 37 to 101 ps, had 0.7 ps of slack at the fast corner.
+     - Margin
+     - wle comes from a copy of the core clock gate's NAND2, so it falls ahead of clk_core, and the check adds the local inverter's delay as the macro's power bench shows it at ss and ff (0.17 ns at slow, 0.06 ns at fast).
+     - logic_flow's hold row (HOLD_SLACK ns at the fast corner); write_latch_hold at every pattern corner.
+   * - W4
+     - write_latch_hold times only the input gate's PMOS turning off, and write_hold only sees a bitline crossing 50 %, so a latch node that sags while the old wordline is still high would pass both.
+     - Untrustworthy figure
+     - The pattern measures the largest move of every driver's lx from the rising to the falling edge, at most 300 mV. No circuit fault is planted on it, since a fault on the pattern reruns it at five corners.
+     - write_latch_keep at every pattern corner; cell_write moves d while its driver's latch is closed and the wordline still high, and a latch held open leaves the second write nothing to flip, so cell_write gives no write_one_ns and its rows fail (a run of ours at sf on the schematic).
+   * - W5
+     - The logic bench's macro model latches wd as it was before the edge's time step, so it passes whatever the order of wd and wle.
+     - Coverage gap
+     - The model keeps that, and names the pattern rows that time the race. It checks instead that the address and data at the array hold for 2 ns after wr_en falls, the wordline's tail.
+     - logic bench; the planted fault with wle in the clock's phase fails it (4,701 failures).
+   * - W6
+     - By arithmetic on the clock pins alone, the saving would be 3 to 6 uW, against the 29 uW by which the row was missed.
+     - Goal not met
+     - Shown wrong by the run: the bench reads 0.570 mW against 0.629 mW, since the kit latches also switched their internal nodes with the data.
+     - power at tt.
+   * - W7
+     - The plan and the block diagram still show the write data latches in rf_ctrl.
+     - Documents
+     - The README's diagram and this record are updated. The plan is the specification's document and is not ours to edit.
+     - Reading.
+
+The reviewer found sound: the bitlines settle 256 ps (ff, 0 C), 474 ps (fs) and 575 ps (ss) before wr_en rises, more than before since the latch's wd wire is gone; the keeper's charge sharing (about 0.4 fF against 3.2 fF on lx, while the input gate is still on); the keeper in sleep, where dn held high pulls a closed latch's lx low with no static current and the latch reloads before the next wordline; reset, power-up, the entry and the wake-up, with clk_core gated low in retention so that the latch stays open; a stopped clock in either phase; a short high phase, whose bound is still the replica delay; and the same-address read during a write. The reviewer did not check mismatch on the race, the RC of the wle wire, ff at 70 C or sf, or the whole-macro benches.

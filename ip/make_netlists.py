@@ -75,7 +75,7 @@ def top():
 
     lines.append("\n* CONTROL")
     lines.append(f"xctrl clk rst_n sleep ren {bus('raddr', 4)} wen {bus('waddr', 4)} {bus('wdata')} "
-                 f"{bus('ra', 4)} rd_en le pre_b {bus('wa', 4)} wr_en {bus('wd')} slp ready hdr_en ret_en vdd vss rf_ctrl")
+                 f"{bus('ra', 4)} rd_en le pre_b {bus('wa', 4)} wr_en {bus('wd')} wle slp ready hdr_en ret_en vdd vss rf_ctrl")
 
     # vdda is the array's own supply, switched between vdd and vret.
     lines.append("\n* ARRAY SUPPLY SWITCH")
@@ -87,7 +87,7 @@ def top():
 
     lines.append("\n* WRITE DRIVERS")
     for column in range(BITS):
-        lines.append(f"xwdrv{column} wd{column} slp wbl{column} wblb{column} vdd vss rf_wdrv")
+        lines.append(f"xwdrv{column} wd{column} wle slp wbl{column} wblb{column} vdd vss rf_wdrv")
 
     lines.append("\n* ARRAY")
     lines.append(f"xarray {bus('wwl', ROWS)} {bus('rwl', ROWS)} {bus('wbl')} {bus('wblb')} {bus('rbl')} vdda vss rf_array")
@@ -110,6 +110,7 @@ def top():
     for name in ("le", "pre_b"):
         lines.append(f"c{name} {name} vss {femto(FF_PER_UM * READ_STRIP_UM)}")
     lines.append(f"cslp slp vss {femto(FF_PER_UM * (READ_STRIP_UM + WRITE_STRIP_UM))}")
+    lines.append(f"cwle wle vss {femto(FF_PER_UM * WRITE_STRIP_UM)}")
     for column in range(BITS):
         lines.append(f"cwd{column} wd{column} vss {femto(FF_PER_UM * (CONTROL_TO_COLUMN_UM + COLUMN_PITCH_UM * column))}")
 

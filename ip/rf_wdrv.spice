@@ -1,4 +1,22 @@
-.subckt rf_wdrv d slp wbl wblb vdd vss
+.subckt rf_wdrv d wle slp wbl wblb vdd vss
+
+* LATCH ENABLE
+* input gate and keeper gates, 0.45 um (about 0.7 fF), fanout 1 from 0.45 um
+xple wleb wle vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xnle wleb wle vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* INPUT LATCH
+* Open while clk is low, so d may move from the rising edge on while the wordline of the cycle before falls.
+* input gate onto the NAND's 1.2 um of gate (about 2 fF)
+xtn d wle lx vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xtp d wleb lx vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* Keeper from dn, which is the inverse of lx while slp is low, on only while the input gate is off.
+* minimum stacks, which hold lx against leakage alone
+xkp1 kp dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xkp2 lx wle kp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xkn2 lx wleb kn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xkn1 kn dn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * LOCAL SLEEP INVERTER
 * two NAND inputs (3.8 fF), fanout 2.6 at Wp/Wn = 2 (fo4.csv)
@@ -8,9 +26,9 @@ xns slpb slp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * SLEEP-GATED INPUT STAGE
 * Both NAND outputs are forced high in sleep, so both bitlines are driven low.
 * stack at 0.6 um pulls down like 0.3 um, fanout 3 onto a driver and the second NAND (5.7 fF)
-xpg0 dn d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xpg0 dn lx vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xpg1 dn slpb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xng0 dn d ng0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xng0 dn lx ng0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xng1 ng0 slpb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * second NAND gives the true data, fanout 2 onto the wblb driver

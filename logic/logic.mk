@@ -1,7 +1,7 @@
 RF_CTRL_BUILD := build/rf_ctrl
 RF_CTRL_PORTS := clk rst_n sleep ren $(foreach i,0 1 2 3,raddr$(i)) wen $(foreach i,0 1 2 3,waddr$(i)) \
 	$(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,wdata$(i)) $(foreach i,0 1 2 3,ra$(i)) rd_en le pre_b \
-	$(foreach i,0 1 2 3,wa$(i)) wr_en $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,wd$(i)) slp ready hdr_en ret_en
+	$(foreach i,0 1 2 3,wa$(i)) wr_en $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,wd$(i)) wle slp ready hdr_en ret_en
 
 .PHONY: rf_ctrl
 rf_ctrl: $(RF_CTRL_BUILD)/rf_ctrl.spice

@@ -3,9 +3,9 @@
 `timescale 1ns/10ps
 
 // MACRO MODEL
-// Decoders, array, read columns and power switch as the transistors behave: a write lands while
-// wr_en is high, a read senses the row while rd_en is high, and each output latch follows while
-// le is high.
+// Decoders, write drivers, array, read columns and power switch as the transistors behave: each
+// write driver's latch follows wd while wle is high, a write lands while wr_en is high, a read
+// senses the row while rd_en is high, and each output latch follows while le is high.
 module rf_macro_model (
   input  logic [3:0]  ra,
   input  logic        rd_en,
@@ -14,6 +14,7 @@ module rf_macro_model (
   input  logic [3:0]  wa,
   input  logic        wr_en,
   input  logic [15:0] wd,
+  input  logic        wle,
   input  logic        slp,
   input  logic        hdr_en,
   input  logic        ret_en,
@@ -42,8 +43,23 @@ module rf_macro_model (
   realtime header_on = 0.0;
   bit floating = 1'b1;
 
-  always @(wr_en or wa or wd)
-    if (wr_en === 1'b1) mem[wa] = wd;
+  // WRITE DRIVER LATCHES
+  // The latches close as wle falls, a gate after the rising edge and ahead of the data registers'
+  // clock to Q, which the pattern bench times at every corner (write_latch_hold, write_latch_keep).
+  // A latch closing takes wd as it was before the edge's time step, so a register and wle moving in
+  // one step is no race here.
+  logic [15:0] wd_l, wd_before;
+
+  always @(wd) wd_before <= #0.005 wd;
+
+  always @(wle or wd)
+    if (wle === 1'b1) wd_l = wd;
+    else if (wle !== 1'b0) wd_l = 'x;
+
+  always @(negedge wle) wd_l = wd_before;
+
+  always @(wr_en or wa or wd_l)
+    if (wr_en === 1'b1) mem[wa] = wd_l;
     else if (wr_en !== 1'b0) begin
       // an unknown enable may have written any row
       for (int row = 0; row < 16; row++) mem[row] = 'x;
@@ -67,12 +83,29 @@ module rf_macro_model (
   // move in the same time step as the enable's edge is a delta race of the zero-delay cells.
   realtime wa_moved, ra_moved;
 
-  always @(wa or wd) begin
+  always @(wa or wd_l) begin
     wa_moved = $realtime;
     #0.01;
     if (wr_en === 1'b1 && wa_moved > wr_rise) begin
       violations++;
       $display("%t: write address or data moved while wr_en was high", wa_moved);
+    end
+  end
+
+  // The wordline falls a replica delay after the rising edge that ends wr_en here, up to 1.4 ns at
+  // ss in the pattern bench, so the row's address and data must also hold that long after wr_en.
+  localparam realtime WORDLINE_TAIL = 2.0;
+  realtime wr_fall = -100.0;
+  realtime write_moved;
+
+  always @(negedge wr_en) wr_fall = $realtime;
+
+  always @(wa or wd_l) begin
+    write_moved = $realtime;
+    #0.01;
+    if (write_moved - wr_fall < WORDLINE_TAIL) begin
+      violations++;
+      $display("%t: write address or data moved while the wordline was still falling", write_moved);
     end
   end
 
@@ -172,7 +205,7 @@ module rf_ctrl_tb;
   logic [15:0] wdata = '0;
 
   logic [3:0]  ra, wa;
-  logic        rd_en, le, pre_b, wr_en, slp, ready, hdr_en, ret_en;
+  logic        rd_en, le, pre_b, wr_en, wle, slp, ready, hdr_en, ret_en;
   logic [15:0] wd, dout;
 
   rf_ctrl dut (.*);
@@ -395,8 +428,8 @@ module rf_ctrl_tb;
   endtask
 
   function automatic int unknown_outputs();
-    logic [31:0] outputs;
-    outputs = {ra, rd_en, le, pre_b, wa, wr_en, wd, slp, ready, hdr_en, ret_en};
+    logic [32:0] outputs;
+    outputs = {ra, rd_en, le, pre_b, wa, wr_en, wd, wle, slp, ready, hdr_en, ret_en};
     unknown_outputs = 0;
     foreach (outputs[bit_index])
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) unknown_outputs++;

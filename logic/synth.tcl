@@ -28,7 +28,7 @@ select -assert-count 2 t:sg13g2_lgcp_1
 select -assert-count 1 w:wr_en %ci1:+\[GCLK\] t:sg13g2_lgcp_1 %i
 foreach cell {u_awake_inv u_slp_buf u_rd_en_buf u_le_buf u_pre_buf u_wr_gate
               u_replica_latch u_replica_inv1 u_replica_nand u_replica_inv2 u_replica_nor u_replica_inv3
-              u_pwrseq.u_seq_clk_buf u_pwrseq.u_state_clk_gate u_pwrseq.u_clk_nand u_pwrseq.u_clk_inv
+              u_pwrseq.u_seq_clk_buf u_pwrseq.u_state_clk_gate u_pwrseq.u_clk_nand u_pwrseq.u_clk_inv u_pwrseq.u_wle_nand
               u_pwrseq.u_ready_buf u_pwrseq.u_hdr_inv u_pwrseq.u_ret_buf} {
     select -assert-count 1 c:$cell
 }

@@ -16,13 +16,14 @@ module rf_ctrl (
   output logic [3:0]  wa,
   output logic        wr_en,
   output logic [15:0] wd,
+  output logic        wle,
   output logic        slp,
   output logic        ready,
   output logic        hdr_en,
   output logic        ret_en
 );
 
-  logic clk_core;                 // about 50 clock pins, 120 fF
+  logic clk_core;                 // 34 clock pins, 90 fF
   logic active;                   // the sequencer is in ACTIVE, as ready tells the pins
   logic slp_state;
   logic slp_core;
@@ -37,7 +38,7 @@ module rf_ctrl (
 
   // POWER-MODE SEQUENCER
   rf_pwrseq u_pwrseq (
-    .clk, .rst_n, .sleep, .clk_core, .slp_state, .active, .ready, .hdr_en, .ret_en
+    .clk, .rst_n, .sleep, .clk_core, .wle, .slp_state, .active, .ready, .hdr_en, .ret_en
   );
 
   // SLEEP CLAMPS
@@ -93,11 +94,12 @@ module rf_ctrl (
     else        wen_r <= wen & active;
 
   // WRITE LATCHES
+  // The data latches sit in the write drivers, open while wle from the sequencer's clock gate is
+  // high.
+  assign wd = wdata_r;
+
   always_latch
-    if (!clk_core) begin
-      wa = waddr_r;
-      wd = wdata_r;
-    end
+    if (!clk_core) wa = waddr_r;
 
   always_latch
     if (!rst_n)         wen_l = 1'b0;

@@ -5,6 +5,7 @@ module rf_pwrseq (
   input  logic rst_n,
   input  logic sleep,
   output logic clk_core,
+  output logic wle,
   output logic slp_state,
   output logic active,
   output logic ready,
@@ -92,6 +93,12 @@ module rf_pwrseq (
 
   (* keep *) sg13g2_nand2_2 u_clk_nand (.Y(clk_core_b), .A(clk), .B(run));
   (* keep *) sg13g2_inv_8   u_clk_inv  (.Y(clk_core), .A(clk_core_b));
+
+  // WRITE DATA LATCH ENABLE
+  // A copy of the gate's NAND2, so wle falls a gate after the rising edge of clk, ahead of
+  // clk_core and the write data registers' clock to Q, and stays high while the clock is stopped.
+  // 16 latch inputs with their local inverters and the run across the write driver strip, about 45 fF
+  (* keep *) sg13g2_nand2_2 u_wle_nand (.Y(wle), .A(clk), .B(run));
 
   // The requests are taken in ACTIVE. One bit moves on entering or leaving it, so the decode
   // never mixes two states, and it is sampled only at edges, where it has settled.

@@ -599,47 +599,103 @@ def test_start_state_with_a_missing_node_fails(tmp_path, drop):
 
 # WRITE RACE
 
-# Cycle 2 starts with its rising edge at 18 ns and row 4's wordline falls at 19 ns; wd and wa0 move after
-# the falling edge at 22 ns, rwl4 of the read in cycle 2 falls at 22.4 ns, and row 5's wordline is high
-# from 23 to 27 ns.
+# Cycle 2 starts with its rising edge at 18 ns and row 4's wordline falls at 19 ns. wle falls at 18.05 ns, each
+# driver's wleb rises through 90 % at 18.14 ns and its wd moves at 18.3 ns. The bitlines move after the falling edge at 22 ns,
+# rwl4 of the read in cycle 2 falls at 22.4 ns, and row 5's wordline is high from 23 to 27 ns.
 RACE_BENCH = benches.Bench("test", [benches.Request() for _ in range(4)])
 
 
-def race(tmp_path, wd_ns, wa_ns=22.0, wwl4_fall=19.0, wwl5=(23.0, 27.0), rwl4_fall=22.4, drop=None):
-    """Each wd line toggles at its own time in wd_ns, wa0 rises at wa_ns."""
-    lines = [f"vvdd vdd 0 {VDD}", f"vwwl4 xdut.wwl4 0 pwl(0 {VDD} {ramp(wwl4_fall, False)})",
+def race(tmp_path, wbl_ns, wd_ns=None, wleb_ns=None, bumps=None, wa_ns=22.0, wwl4_fall=19.0, wwl5=(23.0, 27.0),
+         rwl4_fall=22.4, drop=None):
+    """Each bitline toggles at its own time in wbl_ns, each wd line in wd_ns and each wleb rises at wleb_ns;
+    wa0 rises at wa_ns. lx holds its level, but for bumps, which maps a column to a (ns, volts) step of 0.2 ns
+    away from that level and back."""
+    wd_ns = wd_ns or [18.3] * benches.BITS
+    wleb_ns = wleb_ns or [18.1] * benches.BITS
+    bumps = bumps or {}
+    lines = [f"vvdd vdd 0 {VDD}", f"vwle xdut.wle 0 pwl(0 {VDD} {ramp(18.05, False)})",
+             f"vwwl4 xdut.wwl4 0 pwl(0 {VDD} {ramp(wwl4_fall, False)})",
              f"vwwl5 xdut.wwl5 0 pwl(0 0 {ramp(wwl5[0], True)} {ramp(wwl5[1], False)})",
              f"vrwl4 xdut.rwl4 0 pwl(0 0 {ramp(18.5, True)} {ramp(rwl4_fall, False)})",
              f"vwa0 xdut.wa0 0 pwl(0 0 {ramp(wa_ns, True)})"]
-    for bit, ns in enumerate(wd_ns):
+    for bit in range(benches.BITS):
         rising = bit % 2 == 0
-        lines.append(f"vwd{bit} xdut.wd{bit} 0 pwl(0 {0 if rising else VDD} {ramp(ns, rising)})")
+        lines += [f"vwbl{bit} xdut.wbl{bit} 0 pwl(0 {0 if rising else VDD} {ramp(wbl_ns[bit], rising)})",
+                  f"vwd{bit} xdut.wd{bit} 0 pwl(0 {0 if rising else VDD} {ramp(wd_ns[bit], rising)})",
+                  f"vwleb{bit} xdut.xwdrv{bit}.wleb 0 pwl(0 0 {ramp(wleb_ns[bit], True)} {ramp(wleb_ns[bit] + 4, False)})"]
+        level = VDD if rising else 0.0
+        if bit in bumps:
+            ns, volts = bumps[bit]
+            away = level + volts if level == 0.0 else level - volts
+            lines.append(f"vlx{bit} xdut.xwdrv{bit}.lx 0 pwl(0 {level} {ns}n {level} {ns + 0.1}n {away} {ns + 0.2}n {level})")
+        else:
+            lines.append(f"vlx{bit} xdut.xwdrv{bit}.lx 0 {level}")
     lines = [line for line in lines if not (drop and line.split()[1] == drop)]
     return simulate(tmp_path, lines, "\n".join([".control", "save all", "tran 0.01n 30n",
                                                  *benches.write_race_figures(RACE_BENCH, 2), ".endc"]))
 
 
-# The latest wd line sets the setup margin and the earliest the hold, wherever they are among the bits.
+# The latest bitline sets the setup margin and the earliest the hold, wherever they are among the bits.
 @pytest.mark.parametrize("late, early", [(7, 12), (12, 7)])
-def test_write_race_margins_take_the_latest_and_earliest_wd(tmp_path, late, early):
-    wd = [22.2] * benches.BITS
-    wd[late], wd[early] = 22.5, 21.9
-    figures, log = race(tmp_path, wd)
+def test_write_race_margins_take_the_latest_and_earliest_bitline(tmp_path, late, early):
+    wbl = [22.2] * benches.BITS
+    wbl[late], wbl[early] = 22.5, 21.9
+    figures, log = race(tmp_path, wbl)
     assert not re.search(ERROR, log), log
-    assert figures["write_wd_margin_ns"] == pytest.approx(0.5, abs=0.01), log
+    assert figures["write_bitline_margin_ns"] == pytest.approx(0.5, abs=0.01), log
     assert figures["write_wa_margin_ns"] == pytest.approx(1.0, abs=0.01), log
     assert figures["write_hold_ns"] == pytest.approx(2.9, abs=0.01), log
     assert figures["write_after_read_ns"] == pytest.approx(0.6, abs=0.01), log
     assert figures["write_wordline_ns"] == pytest.approx(4.0, abs=0.01), log
+    assert figures["write_latch_hold_ns"] == pytest.approx(0.16, abs=0.01), log
+    assert figures["latch_close_ns"] == pytest.approx(0.09, abs=0.01), log
+    assert figures["latch_lx_move_mv"] == pytest.approx(0, abs=1), log
+
+
+# The latch hold is the smallest of each column's own wd less its own wleb, an early wd in one column or a
+# late wleb in another.
+@pytest.mark.parametrize("early_wd, late_wleb", [(3, 10), (10, 3)])
+def test_latch_hold_takes_the_worst_column(tmp_path, early_wd, late_wleb):
+    wd, wleb = [18.3] * benches.BITS, [18.1] * benches.BITS
+    wd[early_wd], wleb[late_wleb] = 18.22, 18.2
+    figures, log = race(tmp_path, [22.2] * benches.BITS, wd, wleb)
+    assert not re.search(ERROR, log), log
+    assert figures["write_latch_hold_ns"] == pytest.approx(0.06, abs=0.01), log
+    assert figures["latch_close_ns"] == pytest.approx(0.19, abs=0.01), log
+
+
+# The largest move of lx between the edges is taken in either direction and in any column; a bump after the
+# falling edge at 22 ns, where the latch is open again, is left out.
+@pytest.mark.parametrize("bumps, move_mv", [
+    ({4: (19.0, 0.25), 9: (20.0, 0.1)}, 250),
+    ({4: (19.0, 0.1), 9: (20.0, 0.25)}, 250),
+    ({4: (19.0, 0.1), 9: (22.5, 0.6)}, 100),
+])
+def test_latch_node_move_takes_the_largest_in_the_window(tmp_path, bumps, move_mv):
+    figures, log = race(tmp_path, [22.2] * benches.BITS, bumps=bumps)
+    assert not re.search(ERROR, log), log
+    assert figures["latch_lx_move_mv"] == pytest.approx(move_mv, abs=2), log
 
 
 def test_write_race_margin_keeps_its_sign(tmp_path):
-    figures, log = race(tmp_path, [22.2] * benches.BITS, wa_ns=23.4, rwl4_fall=23.3)
+    wd = [18.3] * benches.BITS
+    wd[5] = 18.05
+    figures, log = race(tmp_path, [22.2] * benches.BITS, wd, wa_ns=23.4, rwl4_fall=23.3)
     assert figures["write_wa_margin_ns"] == pytest.approx(-0.4, abs=0.01), log
     assert figures["write_after_read_ns"] == pytest.approx(-0.3, abs=0.01), log
+    assert figures["write_latch_hold_ns"] == pytest.approx(-0.09, abs=0.01), log
 
 
-@pytest.mark.parametrize("drop", ["xdut.wwl4", "xdut.wwl5", "xdut.rwl4", "xdut.wd9"])
+# A bitline that moves right after the rising edge, as through a latch left open, leaves no hold.
+def test_bitline_moving_before_the_wordline_falls_gives_a_negative_hold(tmp_path):
+    wbl = [22.2] * benches.BITS
+    wbl[9] = 18.5
+    figures, log = race(tmp_path, wbl)
+    assert figures["write_hold_ns"] == pytest.approx(-0.5, abs=0.01), log
+
+
+@pytest.mark.parametrize("drop", ["xdut.wwl4", "xdut.wwl5", "xdut.rwl4", "xdut.wbl9", "xdut.wd3", "xdut.xwdrv12.wleb",
+                                  "xdut.xwdrv6.lx", "xdut.wle"])
 def test_write_race_with_a_missing_line_fails(tmp_path, drop):
     figures, log = race(tmp_path, [22.2] * benches.BITS, drop=drop)
     assert re.search(ERROR, log), log

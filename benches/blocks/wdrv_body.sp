@@ -22,6 +22,9 @@ vsw sw 0 pwl(0 0 0.5n 0 {0.5n+e} {vsup} 2n {vsup} {2n+e} 0 5n 0 {5n+e} {vsup} 7n
 * INPUT BUFFERS
 xbd d sd vdd vss sg13g2_buf_2
 xbs slp sslp vdd vss sg13g2_buf_2
+* the input latch held open, as in a low phase of clk
+vswle swle 0 {vsup}
+xbl wle swle vdd vss sg13g2_buf_2
 cd d vss 3f
 cslp slp vss 6f
 
@@ -31,7 +34,7 @@ xbw wwl0 sw vdd vss sg13g2_buf_4
 cwwl0 wwl0 vss 14f
 
 * DRIVER
-xwdrv d slp wbl wblb vdd vss rf_wdrv
+xwdrv d wle slp wbl wblb vdd vss rf_wdrv
 
 * COLUMN
 xc0 wwl0 vss wbl wblb vdd q0 qb0 vdd vss rf_bitcell

@@ -15,6 +15,7 @@ set_load 0.018 [get_ports rd_en]
 set_load 0.040 [get_ports {le pre_b}]
 set_load 0.015 [get_ports wr_en]
 set_load 0.060 [get_ports slp]
+set_load 0.045 [get_ports wle]
 # User flip-flop and its wire, and one rf_pwrsw input each with 20 um of wire
 set_load 0.007 [get_ports ready]
 set_load 0.008 [get_ports {hdr_en ret_en}]

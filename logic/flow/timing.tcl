@@ -39,6 +39,20 @@ set_clock_latency -source -late $late [get_clocks wr_clk]
 set_multicycle_path 0 -setup -fall_from [get_clocks clk] -to [get_clocks wr_clk]
 set_output_delay -clock wr_clk -max 0.0 [get_ports {wa[*] wd[*]}]
 
+# WRITE DATA HOLD
+# The write drivers' latches close as wle falls a gate after the rising edge, so wd may move only once
+# wle has reached them, late with the late derate, and each driver's local inverter has switched. The
+# inverter's delay from wle is taken from the macro on transistors: 0.163 ns at ss, 0 C and 0.051 ns
+# at ff, 70 C, wle and wleb at 50 %.
+set driver_inverter_ns [expr {[string match *slow* $::env(LIBERTY)] ? 0.17 : 0.06}]
+set ends [find_timing_paths -from [get_ports clk] -fall_to [get_ports wle] -unconstrained]
+if {[llength $ends] != 1} {
+  error "no path from clk to the falling wle"
+}
+set wle_late [get_property [lindex [get_property [lindex $ends 0] points] end] arrival]
+puts "wle_fall_late_ns = [format %.4f $wle_late]"
+set_output_delay -clock clk -min [expr {-($wle_late + $driver_inverter_ns)}] -add_delay [get_ports {wd[*]}]
+
 # CHECKS
 report_checks -path_delay max -group_path_count 3
 report_checks -path_delay min -group_path_count 3

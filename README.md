@@ -11,11 +11,11 @@ Every analog block is hand-written SPICE of sg13_lv transistors. The control log
             |                |                      |
    +--------v----------------v----------------------v----------------+
    | rf_ctrl (kit standard cells)                                    | ready
-   |   rf_pwrseq: states, slp, clock gate of clk_core, ready --------+------>
+   |   rf_pwrseq: states, slp, clock gates of clk_core, wle, ready --+------>
    |   read latches, read clock gate: ra, rd_en, le, pre_b           |
-   |   write registers and latches, replica-clocked gate: wa, wr_en  |
+   |   write registers, address latches, replica-clocked gate        |
    +----+-------------------+---------------------+-----------+------+
-        | ra, rd_en         | wa, wr_en           | wd[15:0]  | le, pre_b, slp, hdr_en, ret_en
+        | ra, rd_en         | wa, wr_en           | wd, wle   | le, pre_b, slp, hdr_en, ret_en
    +----v------+       +----v------+       +------v------+    |
    | rf_rowdec |       | rf_rowdec |       | rf_wdrv x16 |    |     vdd  vret
    +----+------+       +----+------+       +--+-------+--+    |      |    |

@@ -49,10 +49,10 @@ The input timing is given at the pins, against clk rising at 50 % of vdd.
 
 | Input | Setup | Hold | Source |
 |---|---|---|---|
-| ren, raddr[3:0] | 0.3 ns | 0.25 ns | Setup: read-setup runs of the whole macro at ss, 1.08 V, 0 C, where ren and raddr move late before two reads (doc/records.md). Hold: flow timing of the routed rf_ctrl, slow and fast, 5 % derate (0.22 ns at most, raddr at slow). |
-| wen, waddr[3:0], wdata[15:0] | 0.2 ns | 0.25 ns | Flow timing of the routed rf_ctrl, slow and fast corners, 5 % derate (0.07 and 0.22 ns at most) |
-| sleep | 0.3 ns | 0.15 ns | As above (0.29 and 0.15 ns at most) |
-| rst_n (recovery and removal) | 0.9 ns | 0.15 ns | As above (0.83 and 0.10 ns at most) |
+| ren, raddr[3:0] | 0.3 ns | 0.25 ns | Setup: read-setup runs of the whole macro at ss, 1.08 V, 0 C, where ren and raddr move late before two reads (doc/records.md). Hold: flow timing of the routed rf_ctrl, slow and fast, 5 % derate (0.19 ns at most, raddr at slow). |
+| wen, waddr[3:0], wdata[15:0] | 0.2 ns | 0.25 ns | Flow timing of the routed rf_ctrl, slow and fast corners, 5 % derate (0.12 and 0.15 ns at most) |
+| sleep | 0.45 ns | 0.15 ns | As above (0.40 and 0.15 ns at most) |
+| rst_n (recovery and removal) | 0.9 ns | 0.15 ns | As above (0.84 and -0.03 ns at most) |
 
 rst_n clears the read and write enables at once. The write address and data registers clear only at the next rising edge, so a write already in its low phase completes on its own row. Reset and power-up are described under Power modes.
 
@@ -197,7 +197,7 @@ The periphery that meets the array at its pitch is drawn too, each block as one 
 | Block | Size | Place |
 |---|---|---|
 | rf_rdcol | 3.69 x 12.30 um a column, three device rows (sense, latch, output and le inverters) | above the array, one orientation; rbl enters on Metal3 at the array's track, dout leaves on Metal3 at the top edge |
-| rf_wdrv | 3.69 x 7.24 um a column | below the array; its two bitline drivers are mirror images about the column's centre, so wbl and wblb see the same driver and wire (0.848 and 0.847 fF extracted) |
+| rf_wdrv | 3.69 x 9.84 um a column, three device rows (bitline drivers, sleep NAND2s, input latch) | below the array; its two bitline drivers are mirror images about the column's centre, so wbl and wblb see the same driver and wire (0.852 and 0.847 fF extracted) |
 | rf_rowdec | 9.00 x 84.76 um, 16 rows at the array's pitch and the predecoders below them | left of the array for the read port, and the same leaf mirrored for the write port on the right; each wordline leaves on a Metal3 bar that spans both track heights of its row, and the stub to the right track is drawn when the macro is placed |
 
 The sense NMOS of each read column lies at least 1 um from every edge of its leaf, between dummy poly of the leaf's own, so all 16 columns see the same neighbourhood, those beside the tap columns included. Each leaf passes the kit's DRC and LVS alone (signoff/rf_rdcol.toml, rf_wdrv.toml and rf_rowdec.toml). The seams between the leaves and the array, the slot cells over the tap columns, rf_pwrsw and the stubs are drawn and checked with the placement of the whole macro.

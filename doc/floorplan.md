@@ -42,7 +42,7 @@ Coordinates below are in the macro's frame: the array's lower left corner is at 
 | Block | Place | Size (aim) | Pitch and tracks it meets |
 |---|---|---|---|
 | rf_rdcol | one column a leaf, column c at the column's x, bottom edge on y = 54.56 um | 3.69 x 12.30 um as drawn (y = 54.56 to 66.86 um), three device rows: sense, latch, output and le inverters | rbl continues on Metal3 at +1.845 um from the leaf's bottom edge |
-| rf_wdrv | one column a leaf, top edge on y = 0 | 3.69 x 7.24 um as drawn (y = -7.24 to 0) | wbl and wblb continue on Metal3 at +0.255 and +3.435 um to the leaf's top edge |
+| rf_wdrv | one column a leaf, top edge on y = 0 | 3.69 x 9.84 um as drawn (y = -9.84 to 0), three device rows: bitline drivers, NAND2, input latch | wbl and wblb continue on Metal3 at +0.255 and +3.435 um to the leaf's top edge |
 | rf_rowdec | 16 rows of 3.41 um beside the array, predecoders below row 0; the read decoder as drawn, its right edge on x = 0; the write decoder the same leaf mirrored in x, its left edge on x = 62.64 um | 9.00 x 84.76 um as drawn (x = -9.00 to 0, y = -30.20 to 54.56 um): 54.56 um of rows and 30.2 um of predecoders (72 devices) | row r's wordline driver output rises to a Metal3 bar spanning both track heights of that row |
 
 One rf_rowdec leaf serves both ports, as one schematic does, and its wordline stubs are drawn at the level above. A stub is a Via2 on the bar and a Metal2 wire from there to the array's edge at the height that pitch.wordline_y gives for that row and port. Since the leaf holds no stub, the read decoder cannot reach a write wordline through a mirrored row, and the write decoder, which is the same leaf mirrored in x, meets its own tracks through its own stubs. Mirroring in x keeps every height, so one leaf with stubs inside would drive rwl into wwl in every other row.
@@ -63,7 +63,7 @@ Every pin is labelled on metal in the leaf's top cell, at the edge where the lev
 | rf_rdcol | vdd, vss | Metal1 rails across the whole width |
 | rf_wdrv | wbl, wblb | Metal3, top edge, +0.255 and +3.435 um |
 | rf_wdrv | d | Metal3, bottom edge, +1.845 um, where the array's rbl above has ended |
-| rf_wdrv | slp | Metal2 line across the whole width |
+| rf_wdrv | slp, wle | Metal2 lines across the whole width, at fixed heights, so that abutting columns join |
 | rf_wdrv | vdd, vss | Metal1 rails across the whole width |
 | rf_rowdec | wl0 to wl15 | Metal3 bar of each row, from 0.87 to 2.54 um above the row's lower edge, inside the array-facing band |
 | rf_rowdec | a0 to a3, en | Metal3, bottom edge of the predecoders, where rf_ctrl meets them |
@@ -87,9 +87,9 @@ Each drawing script names these heights at its head, from the leaf's edge that f
 | rf_rdcol | n-wells | NWell | 2.55 to 6.95 and 10.20 to 12.60 um (0.30 um past the top edge), across the whole width |
 | rf_rdcol | rbl, dout | Metal3 | rbl at x = 1.745 to 1.945 um from the bottom edge; dout at x = 0.37 to 0.57 um at the top edge, the only Metal3 there |
 | rf_wdrv | vss rails | Metal1 | -0.15 to 0.15 (on the array's rail) and -7.20 to -6.90 um, joined by two Metal3 straps 0.97 um in from the side edges |
-| rf_wdrv | vdd rail | Metal1 | -4.08 to -3.78 um |
-| rf_wdrv | slp | Metal2 | -0.60 to -0.40 um, across the whole width |
-| rf_wdrv | n-well | NWell | -5.40 to -1.525 um, across the whole width |
+| rf_wdrv | vdd rails | Metal1 | -4.08 to -3.78 and -9.84 to -9.54 um (the bottom edge), joined by a Metal3 strap at x = 0.30 to 0.50 um |
+| rf_wdrv | slp, wle | Metal2 | -0.60 to -0.40 and -8.45 to -8.25 um, across the whole width |
+| rf_wdrv | n-wells | NWell | -5.40 to -1.525 and -10.14 to -8.55 um (0.30 um past the bottom edge), across the whole width |
 | rf_wdrv | wbl, wblb, d | Metal3 | wbl at x = 0.155 to 0.355 and wblb at 3.335 to 3.535 um to the top edge; d at 1.745 to 1.945 um at the bottom edge |
 | rf_rowdec | wl0 to wl15 | Metal3 | bars at x = -0.44 to -0.04 um, 0.87 to 2.54 um above each row's lower edge |
 | rf_rowdec | a0, a1, a2, a3, en | Metal3 | bottom edge (y = -30.20 um), x = -6.18, -6.59, -2.90, -3.31 and -7.82 um |
@@ -115,7 +115,7 @@ No leaf check sees the seams, so the shapes that meet at each are listed here, a
 
 ## Channels
 
-le, pre_b, slp, hdr_en and ret_en run from rf_ctrl up the left side to the rf_rdcol strip and to rf_pwrsw. They take a channel of 2.5 um left of the read decoder (from x = -9.00 um), on Metal3 along y (five tracks at 0.41 um pitch), which adds to the macro's width. The predecoders sit below row 0 beside the rf_wdrv strip, so rf_ctrl's band starts 30.2 um below the array, and the wd lines climb 22 um past the rf_wdrv strip to reach it.
+le, pre_b, slp, hdr_en and ret_en run from rf_ctrl up the left side to the rf_rdcol strip and to rf_pwrsw. They take a channel of 2.5 um left of the read decoder (from x = -9.00 um), on Metal3 along y (five tracks at 0.41 um pitch), which adds to the macro's width. The predecoders sit below row 0 beside the rf_wdrv strip, so rf_ctrl's band starts 30.2 um below the array, and the wd lines climb 20.4 um past the rf_wdrv strip to reach it. wle leaves rf_ctrl beside them and runs across the strip inside the leaves.
 
 ## Wire outside the drawn blocks
 
@@ -127,6 +127,7 @@ Until the macro is placed, the wire between blocks is estimated at the top level
 | slp | as le, and 20 um from rf_ctrl to the rf_wdrv strip and across it | 57.6 fF | 28.1 fF |
 | hdr_en, ret_en | 85 um up the channel to rf_pwrsw | 21.3 fF | |
 | wd0 to wd15 | 37 to 92 um from rf_ctrl to each column's driver | 9.3 to 23.1 fF | |
+| wle | 20 um from rf_ctrl to the rf_wdrv strip and across it | 20.7 fF | 5.9 fF |
 | ra, wa, rd_en, wr_en | 20 um from rf_ctrl to the predecoders | 5 fF | |
 | dout0 to dout15 | 10 um from the read columns to the pins; a drawn leaf ends at the macro's top edge, where dout is its pin | 2.5 fF | none |
 | ready | 10 um from rf_ctrl to its pin | 2.5 fF | |

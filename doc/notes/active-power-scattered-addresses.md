@@ -55,6 +55,18 @@ Two changes, each measured with `signoff sim power` at tt on the scattered rows:
 
 The bench reads 0.629 mW in CI's run of 662c5fd, 4.9 % over the row, which stays in signoff/pending. The write race at ff, 70 C keeps 0.494 ns from the last wd line to the wordline (0.535 ns before), and vdda's droop at ss grew from 8.47 to 10.47 mV against its 20 mV row. The attempt adds no bench, row or fault. CI of 662c5fd took 252.3 CPU minutes and 51.4 minutes of wall time. The last release (0f71cbf), run again on the same machine right after it, took 238.3 and 49.3 minutes against its 226.8 and 46.6 when it landed, so this attempt adds 5.9 % and 4.4 % to the same day's figures, most of it in the pattern.
 
-## Where the rest is
+### 3. Write data latches in the write drivers
 
-Each of the three write stages is a kit cell with its own pair of clock inverters, so the write data path costs about 10 uA a bit at 125 MHz. The write data latches alone are 48 uA, apart from the wd wire that they drive. A netlist experiment of ours, on the deck of 6ec7675, replaced the 16 kit latches of rf_ctrl with transmission-gate latches at the inputs of the write drivers, like the latch of rf_rdcol, opened by one line wle (the inverted clk_core) with a local inverter in each column. It read 0.602 mW, 41 uA less, so with the changes of the second attempt the bench would read about 0.58 mW. It needs a latch drawn into rf_wdrv, a hold check of wd against wle at every corner, and the write race measured on the bitlines.
+Each of the three write stages was a kit cell with its own pair of clock inverters, so the write data path cost about 10 uA a bit at 125 MHz, and the 16 write data latches alone 48 uA, apart from the wd wire that they drove. They went from rf_ctrl. The data registers now drive wd straight to the write drivers, and each driver latches its bit with a transmission gate open while wle is high, a local inverter for wleb, and a keeper clocked from dn (doc/notes/rf_wdrv.md). The leaf grew from 7.24 to 9.84 um to hold the latch row (doc/notes/wdrv-layout.md).
+
+wle was first clk_core through an inv_4. The design review's deck of the routed rf_ctrl and 16 drivers then gave 47 ps from wleb at 90 % to the first wd at ff, 0 C, and the flow's hold check of wd against wle, with 0.05 ns for the local inverter, had 0.7 ps of slack at the fast corner. wle now comes from a copy of the core clock gate's NAND2 in rf_pwrseq, so it falls a gate after clk rises, ahead of clk_core. The sign-off timing holds every wd pin to move after the falling wle plus the delay of the drivers' local inverters, and the pattern holds each driver's wleb at 90 % ahead of its own wd, and its latch node steady until the falling edge, at every corner (rows write_latch_hold and write_latch_keep). The write hold is measured on the bitlines.
+
+`signoff sim power` at tt on the scattered rows, with every block as CI simulates it:
+
+| Design | mW |
+|---|---|
+| The second attempt (CI's run of 662c5fd) | 0.629 |
+| Latches in the drivers, wle from an inv_4 on clk_core | 0.576 |
+| Latches in the drivers, wle from the NAND2 copy | 0.570 |
+
+RESULT_CI

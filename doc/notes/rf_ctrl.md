@@ -8,7 +8,7 @@ The read phase is the high phase of clk and the write phase is the low phase.
 
 - raddr and ren pass latches (sg13g2_dllrq_1) that are open while clk is low. rd_en and le both come from one AND3 of the internal clock, the latched ren and the inverted sleep, so they are high only in the high phase of a read cycle. rd_en and le have buffers of their own.
 - pre_b is the OR of the internal clock, le (taken after its buffer) and sleep. Precharge is therefore on only while clk and le are both low. It starts once the column latches have closed, and it runs in idle cycles too.
-- waddr and wdata are registered at the rising edge with a synchronous clear, and wen with an asynchronous clear. Latches open while clk is low then hold wa, wd and the write enable through the high phase, while the write wordline falls.
+- waddr and wdata are registered at the rising edge with a synchronous clear, and wen with an asynchronous clear. Latches open while clk is low then hold wa and the write enable through the high phase, while the write wordline falls. The data registers drive wd straight to the write drivers, each of which latches its bit while wle is high (doc/notes/rf_wdrv.md). wle comes from a copy of the core clock gate's NAND2 in rf_pwrseq, so it closes those latches a gate after the rising edge of clk, ahead of clk_core and the registers' clock to Q.
 - wr_en is driven by the kit clock gate sg13g2_lgcp_1 and by nothing else. Its clock is the inverted clock delayed by a replica of the write path: one sg13g2_dllrq_1 held transparent, then an inverter, a NAND3 and an inverter for the predecoder, and a NOR2 and an inverter for the bitline driver input. Dummy inverter inputs give each replica stage the load of the stage it copies (12 fF on the latch output, about 6 fF on the complement and the NAND3, 16 fF on the predecoder line). wr_en is high from about the clk fall plus the replica delay to the clk rise plus the replica delay.
 - rst_n clears ren_l, wen_r and wen_l at once. The address and data registers clear only at a rising edge. A write pulse in flight when rst_n falls is held by the clock gate's own latch, so it finishes on its own row with its own data.
 - The power-mode sequencer rf_pwrseq sits inside rf_ctrl (doc/notes/rf_pwrseq.md). Its slp register holds rd_en and le low through the AND3, holds the clock gate's clock low through the replica NAND3 and turns precharge off, and ready gates ren and wen at their latch and register. slp goes out to the write drivers and read columns, and reset raises it too once wr_en is low.
@@ -20,7 +20,8 @@ The replica cells and their loads, the clock gate and every output buffer are in
 | Output | Driver | Load used in the testbench |
 |---|---|---|
 | ra[3:0], wa[3:0] | sg13g2_dllrq_1 | 12 fF (one predecoder, inverter and two NAND3 inputs, wire) |
-| wd[15:0] | sg13g2_dllrq_1 | 5 fF (one write driver input and wire) |
+| wd[15:0] | sg13g2_dfrbpq_1 | 6 fF (one write driver input and wire) |
+| wle | sg13g2_nand2_2 (in rf_pwrseq) | 45 fF (16 latch inputs and local inverters, wire) |
 | rd_en | sg13g2_buf_2 | 18 fF (four NAND3 enable inputs, wire) |
 | wr_en | sg13g2_lgcp_1 | 18 fF |
 | le | sg13g2_buf_2 | 40 fF (16 column latches, wire) |
@@ -29,7 +30,7 @@ The replica cells and their loads, the clock gate and every output buffer are in
 
 le and pre_b move in every read cycle and take buf_2, the smallest buffer that keeps the read access at ss well inside its stretch row. rd_en keeps buf_2, since buf_1 there deepened vdda's droop at ss. The runs that chose these sizes are in doc/notes/active-power-scattered-addresses.md (second attempt).
 
-clk enters through the sequencer's clock gate, a NAND2 and an inv_8 that drive about 50 latch and flop clock pins, and a buf_2 for the sequencer's own registers.
+clk enters through the sequencer's clock gate, a NAND2 and an inv_8 that drive 34 latch, flop and gate inputs (90 fF of pins), and a buf_2 for the sequencer's own registers.
 
 ## Build
 

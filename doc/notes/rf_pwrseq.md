@@ -53,7 +53,7 @@ Requests are gated by active. wen is registered as wen & active at the rising ed
 
 ## Core clock gate
 
-clk_core, the clock of the other 50 clock pins of rf_ctrl, is NAND2(clk, run) followed by an inv_8 in place of the former buf_8. run = (state != RET) is held in a latch that is transparent while clk is low, so run moves only in the low phase and clk_core has no glitch. clk_core takes every edge up to and including E2 and every edge from W1 on. In RET the sequencer's own clock gate, below, stops its registers too.
+clk_core, the clock of the other 34 clock pins of rf_ctrl, is NAND2(clk, run) followed by an inv_8 in place of the former buf_8. run = (state != RET) is held in a latch that is transparent while clk is low, so run moves only in the low phase and clk_core has no glitch. clk_core takes every edge up to and including E2 and every edge from W1 on. In RET the sequencer's own clock gate, below, stops its registers too. A second NAND2(clk, run) gives wle, the latch enable of the write drivers, which is clk_core inverted a gate sooner and stays high while the gate is stopped.
 
 The gate is slower than the buf_8 it replaces. On the routed rf_ctrl with its wire capacitance, OpenSTA at the slow corner (1.08 V, 125 C) gives 0.256 ns from clk to clk_core against 0.170 ns, and 0.718 ns from clk to rd_en against 0.624 ns. At the fast corner (1.32 V, -40 C) clk to rd_en goes from 0.273 to 0.323 ns. On the kit's transistors, a scratch deck of the routed rf_ctrl alone (clk through a buf_4, other inputs through buf_1, the output loads of the constraints, ss, 1.08 V, 0 C) gives 0.732 ns from clk to rd_en against 0.636 ns without rf_pwrseq, and 0.762 against 0.665 ns to le. The read access of the whole macro at ss, 1.674 ns before, should therefore grow by about 0.1 ns, which has not been simulated. The later clk_core also costs hold margin at the inputs, which the pin timing below shows.
 
@@ -66,7 +66,7 @@ The sequencer's clock buffer (u_seq_clk_buf, a buf_2 on clk) drives only the run
 - Reset clears both registers at once whatever clk_state does. After a reset in RET the state is RESET, so the enable is high from the next low phase; in a wake-up the state has already left RET.
 - Taking run instead of decoding the state keeps the state bits at their former fanout; see the flow failure below.
 
-Before the gate, the sleep bench of the whole macro (ff, 1.32 V, 70 C) drew 23.5 uA in RET with the clock running at 125 MHz and 1.62 uA with it stopped, against a budget of 20 uA; the difference is about 140 fF switched a cycle. In RET with sleep high the clock now reaches only the clk inputs of u_clk_nand and u_seq_clk_buf, the buffer itself, its 1.3 fF net, the gate's clock pin and the run latch's gate pin. From the kit's fast library (1.32 V) and the routed wire capacitance this is about 55 fF a cycle (pins and wire 21 fF, the internal energy of the buffer 14 fF, of the gate 11 fF and of the latch 11 fF), or about 9 uA, where the same count gives about 160 fF for the sequencer before the gate. The current with the clock running should therefore fall to about 10 uA. This is an estimate; the macro has not been simulated on transistors with the gate.
+Before the gate, the sleep bench of the whole macro (ff, 1.32 V, 70 C) drew 23.5 uA in RET with the clock running at 125 MHz and 1.62 uA with it stopped, against a budget of 20 uA; the difference is about 140 fF switched a cycle. In RET with sleep high the clock now reaches only the clk inputs of u_clk_nand, u_wle_nand and u_seq_clk_buf, the buffer itself, its 1.3 fF net, the gate's clock pin and the run latch's gate pin. From the kit's fast library (1.32 V) and the routed wire capacitance this is about 55 fF a cycle (pins and wire 21 fF, the internal energy of the buffer 14 fF, of the gate 11 fF and of the latch 11 fF), or about 9 uA, where the same count gives about 160 fF for the sequencer before the gate. The current with the clock running should therefore fall to about 10 uA. This is an estimate; the macro has not been simulated on transistors with the gate.
 
 ### Flow failure of the first gate
 
