@@ -31,7 +31,7 @@ vdda, the array's supply, is an internal net of the macro and has no pin.
 
 ## Operation
 
-A request on the pins is sampled at a rising edge of clk and executed in the cycle that this edge starts. The read wordline fires while clk is high, and the output latches close on the falling edge. The write wordline fires while clk is low, from a replica of the write path's delay after the falling edge until the next rising edge. A read and a write to one address in one cycle therefore return the old word. In a cycle with ren low, dout keeps the word of the last read, and the read bitlines are precharged in every low phase.
+A request on the pins is sampled at a rising edge of clk and executed in the cycle that this edge starts. The read wordline fires while clk is high, and the output latches close on the falling edge. The write wordline fires while clk is low, from a replica of the write path's delay after the falling edge until the next rising edge. Each write driver latches its data bit while clk is low, so the word stays on the write bitlines until that wordline has fallen. A read and a write to one address in one cycle therefore return the old word. In a cycle with ren low, dout keeps the word of the last read, and the read bitlines are precharged in every low phase.
 
 ```
                  sample            sample
