@@ -32,24 +32,24 @@ Every analog block is hand-written SPICE of sg13_lv transistors. The control log
 
 ## Results
 
-Every transistor figure comes from ngspice with the kit's corner models. "Extracted" is the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl (rf_pwrseq inside it) as routed by the flow and rf_pwrsw as schematic; signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM, the retention model and the rows on rf_bitcell run on the schematic cell. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 662c5fd, on 8 cores, with 248 pytest tests passed. It ended in SIGNOFF OPEN for rf16x16, since the active-power row failed and stands on the pending list, with every other row met, and in SIGNOFF PASS for the other four configurations. The later commits change documents, plots, the reasons written in signoff/pending, a comment in rtl/rf_ctrl.sv and the context lines of the planted asynchronous-clear fault; the mapped and routed netlists are byte for byte those of 662c5fd.
+Every transistor figure comes from ngspice with the kit's corner models. "Extracted" is the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl (rf_pwrseq inside it) as routed by the flow and rf_pwrsw as schematic; signoff prints such rows as "met on the schematic", since part of each bench has no layout. The hold SNM, the retention model and the rows on rf_bitcell run on the schematic cell. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 59ae727, on 8 cores, with 258 pytest tests passed. It ended in SIGNOFF PASS for all five configurations. The later commits change documents, plots and the reasons written in signoff/pending.
 
 | Row of the specification | Limit | Figure | Source | Corner | Run |
 |---|---|---|---|---|---|
 | Pattern at 125 MHz, wrong bits, typical corner | 0 | 0 of 832 | extracted | tt | CI, pattern |
 | Pattern at 125 MHz, wrong bits, every corner | 0 | 0 of 832 at each | extracted | tt, ss, ff, sf, fs | CI, pattern |
-| Read access, clock rise to dout at 50 % | 3.5 ns | 1.954 ns | extracted | ss, 1.08 V, 0 C (1.911 ns at 70 C) | CI, read_access |
-| Read access, stretch | 2.5 ns | 1.954 ns, met | extracted | as above | CI, read_access |
+| Read access, clock rise to dout at 50 % | 3.5 ns | 1.914 ns | extracted | ss, 1.08 V, 0 C (1.884 ns at 70 C) | CI, read_access |
+| Read access, stretch | 2.5 ns | 1.914 ns, met | extracted | as above | CI, read_access |
 | Hold SNM at 0.6 V, mean minus 4 sigma of 200 samples | 50 mV | 205.5 mV (233.9 - 4 x 7.10) | schematic cell | worst mean (fs) and worst sigma (sf) | CI, snm |
 | Array sleep current at 0.6 V | 500 nA | 120.4 nA | extracted | ff, 1.32 V, 70 C | CI, sleep |
-| Active power at 125 MHz and 1.2 V | 0.6 mW | 0.629 mW with read and write addresses that move three or four bits every cycle (rows 0, 15, 2, 13, 6, 9, 4, 11, 12 in turn, each read in the cycle after its write): failing, on the pending list | extracted | tt | CI, power |
+| Active power at 125 MHz and 1.2 V | 0.6 mW | 0.570 mW with read and write addresses that move three or four bits every cycle (rows 0, 15, 2, 13, 6, 9, 4, 11, 12 in turn, each read in the cycle after its write) | extracted | tt | CI, power |
 | 10th-percentile TTE of 256 bits at 0.6 V, worst of 200 samples | 10 years | at least 1.02e6 years (a bound) | model | tt, 70 C | CI, tte |
 | Model DRV against the DC butterfly, worst of 200 samples | 20 mV | 0.57 mV (equal by construction, see Retention in the datasheet) | model and schematic cell | tt, 70 C | CI, tte |
 | 10th-percentile TTE of 256 bits at 0.5 V, stretch | 10 years | at least 1.00e6 years (a bound) | model | tt, 70 C | CI, tte |
 | Logic bench failures | 0 | 0 of 20,415 checks on the RTL and on the mapped netlist | Icarus | | CI, logic_bench |
 | Unknown outputs after reset | 0 | 0 | Icarus | | CI, logic_bench |
-| Setup slack of the routed rf_ctrl, 5 % derate | 0 ns | 0.094 ns | routed | slow 1.08 V 125 C and fast 1.32 V -40 C | CI, logic_flow |
-| Hold slack, as above | 0 ns | 0.072 ns | routed | as above | CI, logic_flow |
+| Setup slack of the routed rf_ctrl, 5 % derate | 0 ns | 0.117 ns | routed | slow 1.08 V 125 C and fast 1.32 V -40 C | CI, logic_flow |
+| Hold slack, as above | 0 ns | 0.085 ns | routed | as above | CI, logic_flow |
 | Router violations of the routed rf_ctrl | 0 | 0 | routed | | CI, logic_flow |
 
 The TTE figures are lower bounds on all 200 samples. With fF nodes nearly every stage of the walk is censored at 0.6 V (19 to 21 of the 20 to 22 stages walked). Only the censored stages are bounded, so that all of them hold together at 95 %. Stage 1 and every crossed stage are a single walk's draw, so a figure moves by decades from seed to seed: over 11 seeds of the worst sample the 0.4 V figure spans 2.0 decades at 0 C and 2.4 at 70 C (the TTE sweep over seeds in doc/records.md). The walk stops once the 256-bit figure passes 10^6 years, as the plan asks. On 71 of the 200 samples at 0.6 V every stage walked is censored (the bench prints tte_crossed_stages = 0), and their figure is a closed form of the walk's settings: the first stage's 10^6 steps times the time step over -ln(0.05/k), times B / -ln(0.05/k) for each later stage (B = 100 loop exits, k censored stages), times 4.1e-4; it depends on the cell only through the time step. The worst of the 200 samples (1.02e6 years) is sample 86, whose hold SNM of 251.3 mV is near the mean of 245.4 mV, with 19 of its 20 stages censored (tte runs of 317d6ce, doc/notes/retention-untested-paths.md). The bench prints for every sample whether its figure is an estimate or a bound, how many stages were censored and where the walk stopped. A figure is a bound only where a stage of its own chain was censored or the walk stopped short of the flip.
@@ -60,25 +60,27 @@ The project's own rows hold the blocks where matching matters, each over 200 fix
 
 | Row | Limit | Figure | Source | Corner | Run |
 |---|---|---|---|---|---|
-| Cell write through rf_wdrv, wordline to the cell settled, 1.2 ns wordline pulses (cell_write_flip) | 0.6 ns | 0.358 ns (worst of 400 samples, 0.254 to 0.358) | schematic cell, extracted rf_wdrv, line loads of the drawn array | sf, 70 C and ss, 0 C, 1.08 V | CI, cell_write |
+| Cell write through rf_wdrv, wordline to the cell settled, 1.2 ns wordline pulses (cell_write_flip) | 0.6 ns | 0.343 ns (worst of 400 samples, 0.252 to 0.343) | schematic cell, extracted rf_wdrv, line loads of the drawn array | sf, 70 C and ss, 0 C, 1.08 V | CI, cell_write |
 | rbl droop under the half-keeper, 16 stacks leaking, 200 ns (rdcol_keeper_droop) | 100 mV | 0.90 mV (0.57 to 0.90) (worst of 200) | schematic cells, extracted rf_rdcol, as above | ff, 1.32 V, 70 C | CI, rdcol_keeper |
 | One read stack against the keeper, rwl to dout (rdcol_sense_time) | 1.0 ns | 0.814 ns (0.710 to 0.814) (worst of 200) | as above | ss, 1.08 V, 0 C | CI, rdcol_sense |
 | Model noise against ngspice .noise (tte_noise_scale) | 20 % | 8.1 % (4.9 to 8.1) | model and schematic cell | tt, 70 C | CI, tte |
 | Wake-up, W0 to the first edge whose requests are executed (wake_up_cycles) | 1 cycle | 1 at each corner | extracted | tt, ss, ff, sf, fs | CI, pattern |
-| vdda below vdd when slp falls after W0 (wake_shortfall) | 24 mV | 4.77 mV | extracted | ss, 1.08 V, 0 C | CI, pattern |
-| Header inrush between W0 and W1 (wake_peak_current) | 5 mA | 3.30 mA (the vdd pin peaks at 8.78 mA in the wake-up and 10.07 mA in active cycles) | extracted, gear | ff, 1.32 V, 0 C | CI, wake |
-| vdda below vdd with both ports every cycle (header_droop, header_droop_cold) | 20 mV | 10.47 mV at ss, 15.86 mV at ff, 70 C, 6.48 mV at ff, 0 C | extracted | ss, 0 C; ff, 70 C; ff, 0 C | CI, pattern and wake |
-| vdda below vret from E2 until it is back on the header, through the wake-up's dip (retention_vdda_low) | 10 mV | 2.82 mV (3.41 mV with gear, recorded on the design of 8635947) | extracted | ff, 1.32 V, 70 C | CI, pattern |
+| vdda below vdd when slp falls after W0 (wake_shortfall) | 24 mV | 4.84 mV | extracted | ss, 1.08 V, 0 C | CI, pattern |
+| Header inrush between W0 and W1 (wake_peak_current) | 5 mA | 3.29 mA (the vdd pin peaks at 8.70 mA in the wake-up and 9.59 mA in active cycles) | extracted, gear | ff, 1.32 V, 0 C | CI, wake |
+| vdda below vdd with both ports every cycle (header_droop, header_droop_cold) | 20 mV | 9.67 mV at ss, 14.44 mV at ff, 70 C, 6.26 mV at ff, 0 C | extracted | ss, 0 C; ff, 70 C; ff, 0 C | CI, pattern and wake |
+| vdda below vret from E2 until it is back on the header, through the wake-up's dip (retention_vdda_low) | 10 mV | 3.17 mV (3.41 mV with gear, recorded on the design of 8635947) | extracted | ff, 1.32 V, 70 C | CI, pattern |
 | Word written with the sleep request, read at W1, then both ports every cycle (wake_errors) | 0 | 0 of 80 | extracted, gear | ff, 1.32 V, 0 C | CI, wake |
-| Whole retention current with the clock running at 125 MHz (retention_current_clocked) | 20 uA | 8.92 uA | extracted | ff, 1.32 V, 70 C | CI, sleep |
+| Whole retention current with the clock running at 125 MHz (retention_current_clocked) | 20 uA | 8.73 uA | extracted | ff, 1.32 V, 70 C | CI, sleep |
 | rf_pwrsw alone: header leakage into vdda at 0.6 V (pwrsw_header_leakage) | 50 nA | 16.6 nA | schematic switch, extracted array | ff, 1.32 V, 70 C | CI, pwrsw |
 | rf_pwrsw alone: largest vret current while vdd ramps from 0 in 10 us (pwrsw_vret_powerup) | 1 uA | 0.0098 uA | as above | ff, 70 C | CI, pwrsw |
-| Write hold, from the fall of the wordline of the row written before to the first wd line moving, both at 50 %, writes back to back at an even duty cycle (write_hold) | 1.2 ns | 2.61 ns at ss (2.61 to 3.40 over the five corners) | extracted | tt, ss, ff, sf, fs | CI, pattern |
+| Write hold, from the fall of the wordline of the row written before to the first write bitline moving, both at 50 %, writes back to back at an even duty cycle (write_hold) | 1.2 ns | 2.64 ns at ss (2.64 to 3.39 over the five corners) | extracted | tt, ss, ff, sf, fs | CI, pattern |
+| Write data latch hold, each driver's wleb at 90 % to its own wd line at 50 %, after the rising edge of such a write (write_latch_hold) | 0.035 ns | 0.092 ns at ff, 70 C (0.092 to 0.179) | extracted | tt, ss, ff, sf, fs | CI, pattern |
+| Largest move of a write driver's latch node between the rising and the falling edge of such a write (write_latch_keep) | 300 mV | 66.2 mV at tt (52.7 to 66.2) | extracted | tt, ss, ff, sf, fs | CI, pattern |
 | rf_pwrsw alone: vdda below the lower supply at either switchover (pwrsw_switch_shortfall) | 10 mV | 3.5 mV at ff (2.1 to 3.5 mV over the five corners) | as above | every corner | CI, pwrsw |
 | Array in its intended state at the first output point of every macro deck (pattern_start_off and start_split, and the same for read_access, sleep, power and wake) | 0 cells off, 500 mV | 0 cells off at every run, smallest q - qb equal to vdd (1080 to 1320 mV) | extracted | the corners of each bench's rows | CI |
 | rf_array alone: drc, lvs, and vdda current at 0.6 V (array_sleep_current) | 0 markers, a match, 500 nA | no marker, match, 120.7 nA | extracted array | ff, 70 C | CI, signoff/rf_array.toml |
 | rf_rdcol alone: drc, lvs, one read stack against the keeper, rwl to dout (rdcol_sense_extracted) | 0 markers, a match, 1.0 ns | no marker, match (17 devices), 0.760 ns (0.670 ns on the schematic) | extracted rf_rdcol, schematic cells | ss, 1.08 V, 0 C | CI, signoff/rf_rdcol.toml |
-| rf_wdrv alone: drc, lvs, cell write through the driver (cell_write_extracted) | 0 markers, a match, 0.6 ns | no marker, match (14 devices), 0.274 ns (0.273 ns on the schematic) | extracted rf_wdrv, schematic cells | sf, 1.08 V, 70 C | CI, signoff/rf_wdrv.toml |
+| rf_wdrv alone: drc, lvs, cell write through the driver (cell_write_extracted) | 0 markers, a match, 0.6 ns | no marker, match (22 devices), 0.274 ns (0.273 ns on the schematic) | extracted rf_wdrv, schematic cells | sf, 1.08 V, 70 C | CI, signoff/rf_wdrv.toml |
 | rf_rowdec alone: drc, lvs, write wordline rise 10 to 90 % (rowdec_wordline_rise) | 0 markers, a match, 0.25 ns | no marker, match (160 devices), 0.117 ns (0.064 ns on the schematic) | extracted rf_rowdec and array | ss, 1.08 V, 0 C | CI, signoff/rf_rowdec.toml |
 
 The six planted faults were caught in the same run: rf_pwrsw's header gate driver pulled up from vret (pwrsw_header_leakage, 659,882 nA), the read select device wired to qb (drv_agreement), an asynchronous clear of the write registers and the sequencer's slp raised at the rising edge of E1 (both logic_failures), the array's middle tap column left out (drc, in signoff/rf_array.toml), and rf_wdrv's substrate tie left out (LU.b, in signoff/rf_wdrv.toml).
@@ -87,16 +89,16 @@ The pattern writes the checkerboard to consecutive rows in consecutive cycles, e
 
 ### Changes against the last release
 
-The figures of this release are against those of the last one (its README's table, CI of 0f71cbf).
+The figures of this release are against those of the last one (its README's table, CI of 662c5fd).
 
-- The power bench now moves three or four bits of both addresses every cycle, reading in each cycle the row written in the cycle before, where it read rows 0 and 1 in turn and wrote rows 0 to 8 in order. On those addresses the last release's design drew 0.651 mW (our signoff sim run of 6ec7675), over the 0.6 mW row, against 0.595 mW on the earlier ones. The predecoder lines now end past the last row each serves and lie 0.525 um apart in the rows, and le and pre_b take buf_2 instead of buf_4, so the bench reads 0.629 mW, and 0.588 mW on consecutive rows (recorded, doc/records.md). That is still 4.9 % over the row, which stands in signoff/pending. The rest lies in the write data's three clocked stages in rf_ctrl (doc/notes/active-power-scattered-addresses.md). The other corners are recorded on the earlier addresses only (doc/records.md).
-- Read access at ss, 0 C fell from 2.027 to 1.954 ns. Split from the clk pin: clk to rd_en 0.764 ns, rd_en to rwl 0.407 ns (0.470 ns, since the predecoder lines now carry 10 to 21 fF instead of 21 to 38 fF), rwl to rbl 0.314 ns, rbl to the sense output 0.204 ns, to the latch 0.061 ns and to dout 0.204 ns.
-- vdda's droop under the header with both ports every cycle grew from 8.47 to 10.47 mV at ss and from 14.61 to 15.86 mV at ff, 70 C, against a row of 20 mV. With buf_1 on rd_en as well it reached 13.1 mV at ss, and rd_en keeps buf_2.
-- The setup slack of the routed rf_ctrl fell from 0.121 to 0.094 ns, at the fast corner.
-- The write race at ff, 1.32 V, 70 C keeps 0.494 ns from the last wd line to the rise of wwl (0.535 ns before the predecoder lines were spaced, in our pattern run at that corner), since the lighter lines bring the wordline earlier.
-- The pattern now holds the write hold at every corner (row write_hold, at least 1.2 ns, 2.61 ns at ss), and cell_write drives 1.2 ns wordline pulses, a third of the wordline's width, with its rows at 0.6 ns.
+- The 16 write data latches left rf_ctrl. The write data registers drive wd straight to the write drivers, and each driver latches its bit in a transmission-gate latch of its own, open while wle is high (doc/notes/rf_wdrv.md). wle comes from a copy of the core clock gate's NAND2 in rf_pwrseq, so it closes the latches a gate after clk rises, ahead of the registers' clock to Q. The power bench on its scattered rows reads 0.570 mW against 0.629 mW, so the active-power row is met and leaves signoff/pending (doc/notes/active-power-scattered-addresses.md, third attempt).
+- rf_wdrv's leaf grew from 3.69 x 7.24 to 3.69 x 9.84 um for its latch row, and lvs matches 22 devices instead of 14. cell_write now moves d while the driver's latch is closed and the wordline is still high, so a latch that lets the data through leaves the second write nothing to flip.
+- The write hold is measured on the write bitlines (2.64 ns at ss against 2.61 ns on the wd lines before), and two rows hold the latches at every pattern corner: each driver's wleb at 90 % at least 0.035 ns ahead of its own wd (0.092 ns at ff, 70 C) and each latch node within 300 mV of its level until the falling edge (66.2 mV at tt). The sign-off timing holds every wd pin to move after the falling wle and the drivers' local inverters. The last bitline settles 0.570 ns before wwl rises at ff, 70 C, where the last wd line led it by 0.494 ns.
+- clk_core drives 34 clock pins instead of 50. clk to rd_en at ss, 0 C fell from 0.764 to 0.729 ns and the read access from 1.954 to 1.914 ns. The runs do not separate how much of that comes from the lighter clk_core. The setup and hold slacks of the routed rf_ctrl are 0.117 and 0.085 ns (0.094 and 0.072 before), and vdda's droop with both ports every cycle is 9.67 mV at ss and 14.44 mV at ff, 70 C (10.47 and 15.86 before).
+- The flow's own synthesis now maps the sequencer's state enable through a NOR4, so sleep's setup at the pins grew from 0.29 to 0.40 ns at the slow corner, and the datasheet gives 0.45 ns.
+- An independent review of the change found seven cases (doc/design_review.rst, W1 to W7), each mended or answered before it landed.
 
-signoff/pending holds the specification's active-power row, which this version fails (above), and three open items of the project's own: the script of our own for two of the kit's rules (not built, since signoff's drc holds them), the seams of the drawn periphery against the array, which are drawn and checked only with the assembled macro, and the CPU budget of CI, which this version exceeds (see CPU time).
+signoff/pending holds three open items of the project's own: the script of our own for two of the kit's rules (not built, since signoff's drc holds them), the seams of the drawn periphery against the array, which are drawn and checked only with the assembled macro, and the CPU budget of CI, which this version exceeds (see CPU time). Every row of the specification is met.
 
 ## Sign-off
 
@@ -159,25 +161,27 @@ While designing, one bench runs at one corner with `make sim BENCH=read_access C
 
 ## CPU time
 
-Measured on the run of .ci/run on a clean clone of commit 662c5fd (8 cores, one ngspice thread a run), with nothing else of ours on the machine. The total is the user and system time of the whole run, from /usr/bin/time. signoff's logs carry no CPU time, so each bench's figure is the wall time of its runs, from the time a deck was written to the time its log was last written, to the second. signoff ran at most one run a core, so that wall time is close to the CPU time. Each whole-macro run holds about 5,000 sg13_lv devices, and the extracted array, read columns, write drivers and decoders and the routed wires add about 10,000 capacitors.
+Measured on the run of .ci/run on a clean clone of commit 59ae727 (8 cores, one ngspice thread a run), with nothing else of ours on the machine. The total is the user and system time of the whole run, from /usr/bin/time. signoff's logs carry no CPU time, so each bench's figure is the wall time of its runs, from the time a deck was written to the time its log was last written, to the second. signoff ran at most one run a core, so that wall time is close to the CPU time. Each whole-macro run holds about 5,000 sg13_lv devices, and the extracted array, read columns, write drivers and decoders and the routed wires add about 10,000 capacitors.
 
 | Bench | Runs | Wall time each | Total |
 |---|---|---|---|
-| pattern | 5 | 24.9 to 27.4 min | 129.3 min |
-| read_access | 2 | 4.3 and 4.9 min | 9.2 min |
-| power, sleep | 1 each | 6.6 and 5.6 min | 12.2 min |
-| wake (gear) | 1 | 12.5 min | 12.5 min |
-| pwrsw | 5 | 55 to 71 s | 5.4 min |
-| snm | 1000 | under 1 s | 12.5 min (to the second, so rough) |
-| tte | 400 | 2 to 5 s | 21.5 min |
-| cell_write | 400 | 2 to 4 s | 18.0 min |
-| rdcol_keeper, rdcol_sense | 200 each | under 2 s | 10.6 min |
+| pattern | 5 | 24.4 to 27.4 min | 128.2 min |
+| read_access | 2 | 4.8 and 5.2 min | 9.9 min |
+| power, sleep | 1 each | 6.3 and 5.7 min | 12.0 min |
+| wake (gear) | 1 | 15.2 min | 15.2 min |
+| pwrsw | 5 | 69 to 105 s | 7.4 min |
+| snm | 1000 | under 1.2 s | 7.7 min (to the second, so rough) |
+| tte | 400 | 2 to 6 s | 20.2 min |
+| cell_write | 400 | 3 to 6 s | 31.7 min |
+| rdcol_keeper, rdcol_sense | 200 each | under 3.2 s | 15.9 min |
 | logic_bench, logic_flow | 1 each | about 1 s | under 0.1 min |
-| the four faults of signoff/rf16x16.toml | | | 5.6 min of wall time on 8 cores |
-| signoff/rf_array.toml, rf_rdcol.toml, rf_wdrv.toml, rf_rowdec.toml: drc, lvs, pex, their rows and faults | | | 4.6 min of wall time |
+| the four faults of signoff/rf16x16.toml | | | 9.4 min of wall time on 8 cores |
+| signoff/rf_array.toml, rf_rdcol.toml, rf_wdrv.toml, rf_rowdec.toml: drc, lvs, pex, their rows and faults | | | 5.2 min of wall time |
 
-The whole of .ci/run took 51.4 minutes and 252.3 CPU minutes (14,805 s of user and 332 s of system time). This is over the budget of 130 CPU minutes and over the 30-minute aim, and it stays open in signoff/pending as ci_cpu_budget. On a 2-core machine 1.75 times slower the run would take about 220 minutes, over CI's 120.
+The whole of .ci/run took 52.6 minutes and 293.5 CPU minutes (17,274 s of user and 335 s of system time). This is over the budget of 130 CPU minutes and over the 30-minute aim, and it stays open in signoff/pending as ci_cpu_budget. On a 2-core machine 1.75 times slower the run would take about 257 minutes, over CI's 120.
 
-The last release's own run (commit 0f71cbf) took 46.6 minutes and 226.8 CPU minutes when it landed. Run again on a clean clone on the same machine as this release, right after it and with nothing else of ours running, it took 49.3 minutes and 238.3 CPU minutes (13,979 s and 318 s), so the machine ran the same work 5 % slower on that day. Against that run this release takes 5.9 % more CPU time and 4.4 % more wall time, nearly all of it in the pattern (129.3 against 120.2 minutes over its five corners), whose decks now carry the redrawn predecoder lines and the smaller le and pre_b buffers; this run does not separate the two.
+signoff starts the benches in the order of their first rows. With the wake bench's rows after the mismatch rows and a fifth planted fault, CI of 7704714 (the same design) ran the wake bench last and each fault on one job: 63.3 minutes of wall time and 264.8 CPU minutes. The power-mode rows now come first among the project's rows, and the fifth fault is left out (doc/design_review.rst, W5), so the wake bench runs beside the pattern. The wall time fell by 10.7 minutes and the CPU time rose by 28.7 minutes, because the benches that now run beside the five pattern runs each took longer (cell_write 31.7 against 21.1 minutes, the two read-column benches 15.9 against 9.9, wake 15.2 against 12.5), while the pattern took 128.2 against 125.8. The machine's eight cores slow one another down when all are busy, and the CPU time follows how many heavy runs overlap.
+
+The last release (662c5fd) took 51.4 minutes and 252.3 CPU minutes when it landed. Run again on a clean clone on the same machine right after this release's run, with nothing else of ours running, it took 63.2 minutes and 308.4 CPU minutes (18,145 s of user and 359 s of system time), and ended in SIGNOFF OPEN for rf16x16 with its active-power row failing at 0.629 mW, and in SIGNOFF PASS for the other four. The machine ran the same work a fifth slower than on the day that release landed. Against that run, this release's run of 59ae727 takes 16.7 % less wall time and 4.8 % less CPU time. Its pattern took 147.0 minutes over its five corners, against 125.8 for this design in the run of 7704714, which had the same order of benches, so the drivers' latches take 14 % off the pattern on the same day.
 
 The pattern sets both the wall time and most of the CPU time. Every macro deck holds the array's start state with .ic (doc/notes/bench-array-start-state.md), the drawn periphery adds its extracted wire, and the decks save the 512 storage nodes for the start-state check. The wake bench runs with gear for the switch's rows. The pattern, 56 cycles with a 400 ns retention, was already cut to what its rows need (doc/notes/pattern-bench-cpu.md); a shorter pattern, or a wake bench whose rows move into the pattern, is the next step.

@@ -85,10 +85,10 @@ The wake-up therefore takes one cycle from W0. sleep may rise or fall in any cyc
 | Figure | Value | Corner | Source | Run |
 |---|---|---|---|---|
 | Wake-up, W0 to the first edge whose requests are executed | 1 cycle | every corner | extracted | CI, pattern |
-| vdda below vdd when slp falls after W0 | 4.77 mV | ss, 1.08 V, 0 C | extracted | CI, pattern |
-| Largest current through the header between W0 and W1 | 3.30 mA (the vdd pin 8.78 mA) | ff, 1.32 V, 0 C | extracted, gear | CI, wake |
-| vdda below vdd with both ports every cycle | 10.47 mV at ss; 6.48 and 15.86 mV at ff, 0 and 70 C | ss, 0 C; ff, 1.32 V, 0 and 70 C | extracted | CI, pattern and wake |
-| vdda below vret from E2 until it is back on the header, through the wake-up's dip | 2.82 mV (3.41 mV with gear, recorded on the design of 8635947); settled, before W0, 0.05 mV | ff, 1.32 V, 70 C | extracted | CI, pattern; recorded |
+| vdda below vdd when slp falls after W0 | 4.84 mV | ss, 1.08 V, 0 C | extracted | CI, pattern |
+| Largest current through the header between W0 and W1 | 3.29 mA (the vdd pin 8.70 mA) | ff, 1.32 V, 0 C | extracted, gear | CI, wake |
+| vdda below vdd with both ports every cycle | 9.67 mV at ss; 6.26 and 14.44 mV at ff, 0 and 70 C | ss, 0 C; ff, 1.32 V, 0 and 70 C | extracted | CI, pattern and wake |
+| vdda below vret from E2 until it is back on the header, through the wake-up's dip | 3.17 mV (3.41 mV with gear, recorded on the design of 8635947); settled, before W0, 0.05 mV | ff, 1.32 V, 70 C | extracted | CI, pattern; recorded |
 | vdda below vret with 30 us clock periods across every step of the entry and the wake-up | 2.3 mV, 0 wrong bits | ff, 1.32 V, 70 C | extracted array, schematic periphery | recorded, doc/records.md |
 
 Each power-mode row was run once with the other integration; the figures above take the larger of the two where they differ (doc/records.md, integration of the power-mode rows).
@@ -101,15 +101,15 @@ The array's own current is the specification's sleep row. The integrator's suppl
 |---|---|---|---|---|
 | Into the array (vdda) | 120.4 nA | 1.88 nA | extracted | CI, sleep (ff); recorded, sleep_settled (tt) |
 | vret pin | 104.0 nA | 1.64 nA | extracted | as above |
-| vdd pin, clock stopped | 1.531 uA | 0.042 uA | extracted | as above |
-| Whole, clock stopped | 1.64 uA | 0.043 uA | extracted | as above |
-| Whole, clock running at 125 MHz | 8.92 uA | 6.58 uA | extracted | as above |
+| vdd pin, clock stopped | 1.368 uA | 0.042 uA | extracted | as above |
+| Whole, clock stopped | 1.47 uA | 0.043 uA | extracted | as above |
+| Whole, clock running at 125 MHz | 8.73 uA | 6.58 uA | extracted | as above |
 
 At tt the vdd pin's leakage takes microseconds to settle: the 400 ns window of the sleep bench read 57.3 nA in the last release, and the run held 20 us before a 1 us window reads 41.5 nA, which the table gives (recorded on the design before the last changes to rf_ctrl and rf_rdcol). The review of the power modes found the window settled to 0.7 % at ff, 70 C, where this release did not run it longer.
 
 ### Retention entry
 
-At E2 vdda gives the charge of the array and of its 1.9 pF reservoir back into vret, so the retention supply must sink current as well as source it. The macro does not burn that charge itself, since a bleed from vdda to ground would add to the retention current. At ff, 1.32 V the vret pin takes up to 0.45 mA and 1.87 pC in the 30 ns after E2 (CI, wake at 0 C and pattern at 70 C); at ss, 1.08 V, 0 C the switch is slower and the pin takes 0.015 mA and 0.34 pC in the same 30 ns (CI, pattern). A regulator that can only source current sees its output rise by Q/C, so vret needs at least 200 pF of decoupling at the macro to stay within 10 mV, or a regulator that sinks 0.5 mA.
+At E2 vdda gives the charge of the array and of its 1.9 pF reservoir back into vret, so the retention supply must sink current as well as source it. The macro does not burn that charge itself, since a bleed from vdda to ground would add to the retention current. At ff, 1.32 V the vret pin takes up to 0.45 mA and 1.87 pC in the 30 ns after E2 (CI, wake at 0 C and pattern at 70 C); at ss, 1.08 V, 0 C the switch is slower and the pin takes 0.014 mA and 0.34 pC in the same 30 ns (CI, pattern). A regulator that can only source current sees its output rise by Q/C, so vret needs at least 200 pF of decoupling at the macro to stay within 10 mV, or a regulator that sinks 0.5 mA.
 
 vdda settles within 5 mV of vret after the entry in 38 ns with vret at 0.5 V and in 200 ns at 0.6 V at ss, 1.08 V, 0 C, the slowest corner. At 0.65 V it is still 125 mV above vret 400 ns after the entry, because the retention switch's gate (vdd) is then only about 0.4 V above its source (schematic switch and extracted array, recorded runs, make vret-settle). vdda settles from above, so the array's hold margin is never below that at vret, but the retention current is higher until it has settled.
 
@@ -125,13 +125,13 @@ The one-cycle wake-up asks for a clock high phase at W0 long enough for vdda to 
 
 ## Results
 
-Every figure comes from ngspice with the kit's corner models, or from the retention model, as the table says. "Extracted" means the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl and rf_pwrseq as the flow routed them (with the wire capacitance of each routed net), rf_pwrsw as schematic, and the wire between blocks estimated at 0.25 fF/um; "schematic" means transistors with no layout. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 662c5fd; "recorded" runs are in doc/records.md. The figures of the power modes are in their section above.
+Every figure comes from ngspice with the kit's corner models, or from the retention model, as the table says. "Extracted" means the array, the read columns, the write drivers and the row decoders extracted from their drawn layouts, with rf_ctrl and rf_pwrseq as the flow routed them (with the wire capacitance of each routed net), rf_pwrsw as schematic, and the wire between blocks estimated at 0.25 fF/um; "schematic" means transistors with no layout. "CI" is `signoff run` in the run of .ci/run on a clean clone of commit 59ae727; "recorded" runs are in doc/records.md. The figures of the power modes are in their section above.
 
 | Figure | Limit | Corner | Value | Source | Run |
 |---|---|---|---|---|---|
 | Pattern, wrong bits of 832 checked | 0 | tt, ss, ff, sf, fs | 0 at each | extracted | CI, pattern |
-| Read access, clk rise to dout at 50 %, slowest bit | 3.5 ns (stretch 2.5) | ss, 1.08 V, 0 C and 70 C | 1.954 ns and 1.911 ns | extracted | CI, read_access |
-| Active power, 125 MHz, both ports every cycle on alternating data, read and write addresses moving three or four bits every cycle (rows 0, 15, 2, 13, 6, 9, 4, 11, 12 in turn, each read in the cycle after its write) | 0.6 mW | tt, 1.2 V | 0.629 mW, failing (all from vdd; vret under 1 nW) | extracted | CI, power |
+| Read access, clk rise to dout at 50 %, slowest bit | 3.5 ns (stretch 2.5) | ss, 1.08 V, 0 C and 70 C | 1.914 ns and 1.884 ns | extracted | CI, read_access |
+| Active power, 125 MHz, both ports every cycle on alternating data, read and write addresses moving three or four bits every cycle (rows 0, 15, 2, 13, 6, 9, 4, 11, 12 in turn, each read in the cycle after its write) | 0.6 mW | tt, 1.2 V | 0.570 mW (all from vdd; vret under 1 nW) | extracted | CI, power |
 | Active power at the other corners, on earlier addresses (rows 0 and 1 read in turn, rows 0 to 8 written in order) | | ss, 1.08 V, 0 C / sf and fs, 1.08 V, 70 C / ff, 1.32 V, 0 and 70 C | 0.469 / 0.483 and 0.481 / 0.754 and 0.767 mW, on the design of 8635947 | extracted | recorded, doc/records.md |
 | Array sleep current at 0.6 V | 500 nA | ff, 1.32 V, 70 C | 120.4 nA | extracted | CI, sleep, and the array alone in signoff/rf_array.toml |
 | Hold SNM at 0.6 V, mean minus 4 sigma of 200 samples | 50 mV | worst mean fs, worst sigma sf | 205.5 mV (233.9 - 4 x 7.10) | schematic | CI, snm |
@@ -141,9 +141,9 @@ Every figure comes from ngspice with the kit's corner models, or from the retent
 | Model DRV against the DC butterfly, worst of 200 samples | 20 mV | tt, 70 C | 0.57 mV | model and schematic | CI, tte |
 | Model noise against ngspice .noise, worst error of rms and corner of q and qb | 20 % | tt, 70 C, 200 samples | 8.1 % (4.9 to 8.1) | model and schematic | CI, tte |
 | Logic bench failures, unknown outputs after reset | 0, 0 | zero-delay | 0, 0 (20,415 checks on the RTL and on the mapped netlist) | RTL and kit cells in Icarus | CI, logic_bench |
-| Setup and hold slack of the routed rf_ctrl, 5 % derate | 0 ns or more | slow 1.08 V 125 C, fast 1.32 V -40 C | 0.094 ns and 0.072 ns | routed | CI, logic_flow |
+| Setup and hold slack of the routed rf_ctrl, 5 % derate | 0 ns or more | slow 1.08 V 125 C, fast 1.32 V -40 C | 0.117 ns and 0.085 ns | routed | CI, logic_flow |
 | Router and antenna violations of the routed rf_ctrl | 0 | | 0 | routed | CI, logic_flow |
-| Cell write time through 1.2 ns wordline pulses, worst of 200 samples | 0.6 ns (design budget) | sf, 70 C and ss, 0 C, 1.08 V | 0.358 ns (400 samples, 0.254 to 0.358) | schematic cell, extracted rf_wdrv, line loads of the drawn array | CI, cell_write |
+| Cell write time through 1.2 ns wordline pulses, worst of 200 samples | 0.6 ns (design budget) | sf, 70 C and ss, 0 C, 1.08 V | 0.343 ns (400 samples, 0.252 to 0.343) | schematic cell, extracted rf_wdrv, line loads of the drawn array | CI, cell_write |
 | Read of one stack against the keeper, rwl to dout, worst of 200 samples | 1.0 ns (design budget) | ss, 1.08 V, 0 C | 0.814 ns (0.710 to 0.814) | schematic cells, extracted rf_rdcol, as above | CI, rdcol_sense |
 | rbl droop under the keeper with 16 stacks leaking, worst of 200 samples | 100 mV (design budget) | ff, 1.32 V, 70 C | 0.90 mV (0.57 to 0.90) | schematic cells, extracted rf_rdcol, as above | CI, rdcol_keeper |
 | Pattern at the write-race corner | 0 | ff, 1.32 V, 0 C | 0 of 832 | extracted | recorded, doc/records.md |
@@ -153,15 +153,15 @@ The read bench splits the access of bit 0 at ss, 1.08 V, 0 C (a read of zeros af
 
 | Stage | Time |
 |---|---|
-| clk pin to rd_en (sequencer's clock gate, clk_core, read clock gate, buffer) | 0.764 ns |
-| rd_en to rwl (predecoder and its drawn lines, row NAND2, wordline driver) | 0.407 ns |
-| rwl to rbl at 50 % | 0.314 ns |
-| rbl to the sense output | 0.204 ns |
-| Sense output to the latch node | 0.061 ns |
-| Latch node to dout | 0.204 ns |
-| Read access, clk to dout | 1.954 ns |
+| clk pin to rd_en (sequencer's clock gate, clk_core, read clock gate, buffer) | 0.729 ns |
+| rd_en to rwl (predecoder and its drawn lines, row NAND2, wordline driver) | 0.409 ns |
+| rwl to rbl at 50 % | 0.321 ns |
+| rbl to the sense output | 0.164 ns |
+| Sense output to the latch node | 0.140 ns |
+| Latch node to dout | 0.152 ns |
+| Read access, clk to dout | 1.914 ns |
 
-The plan's target was 1.5 ns. The access is 0.45 ns over it and inside the 2.5 ns stretch row. rf_ctrl takes the largest share, about 0.09 ns of it the sequencer's clock gate on clk_core. The predecoder lines end past the last row each serves and lie 0.525 um apart, 10 to 21 fF each, so rd_en to rwl is 0.06 ns shorter than with all lines run to the top row at 0.41 um pitch.
+The plan's target was 1.5 ns. The access is 0.41 ns over it and inside the 2.5 ns stretch row. rf_ctrl takes the largest share, about 0.09 ns of it the sequencer's clock gate on clk_core. The predecoder lines end past the last row each serves and lie 0.525 um apart, 10 to 21 fF each, so rd_en to rwl is 0.06 ns shorter than with all lines run to the top row at 0.41 um pitch.
 
 The output latch opens when rd_en rises, before rwl, onto the precharged rbl. A read of a 0 after a 0 therefore pulses dout high until rbl has discharged (a full swing to 1.33 V at ff, 1.32 V, 0 C), and a read of a 1 after a 1 leaves dout still. dout may change from the output hold time after the clock, 0.078 ns at ff, 1.32 V, 0 C (recorded run output_hold, doc/records.md), and is valid from the access time on. A latch held closed until rbl were valid would add that wait to every read, so the glitch is kept and specified:
 
@@ -210,4 +210,4 @@ The sense NMOS of each read column lies at least 1 um from every edge of its lea
 
 ![rf_array with the drawn periphery placed beside it (a picture of the floorplan; the stubs, slot cells and rf_pwrsw are not drawn yet)](plots/periphery_layout.png)
 
-The plots are drawn by doc/plots/make_plots.py from the run folders of `signoff sim` and from the GDS of build/layout/. The reads and the wake-up are from CI's run of 662c5fd (read_access at ss, 0 C; wake at ff, 0 C), and the layouts of rf_rowdec and of the periphery from its GDS, each redrawn by the script's own functions; the butterfly (snm at tt, nominal), the TTE sweep over seeds (doc/records.md) and the other layouts are from the design of commit 8635947, whose cell and other drawn blocks this release keeps.
+The plots are drawn by doc/plots/make_plots.py from the run folders of `signoff sim` and from the GDS of build/layout/. The reads and the wake-up are from CI's run of 59ae727 (read_access at ss, 0 C; wake at ff, 0 C), and the layouts of rf_wdrv and of the periphery from its GDS, each redrawn by the script's own functions, the layout of rf_rowdec from that of 662c5fd, whose leaf this release keeps; the butterfly (snm at tt, nominal), the TTE sweep over seeds (doc/records.md) and the other layouts are from the design of commit 8635947, whose cell and other drawn blocks this release keeps.

@@ -69,4 +69,6 @@ wle was first clk_core through an inv_4. The design review's deck of the routed 
 | Latches in the drivers, wle from an inv_4 on clk_core | 0.576 |
 | Latches in the drivers, wle from the NAND2 copy | 0.570 |
 
-RESULT_CI
+CI's run of 59ae727 reads 0.570 mW, and every row of the specification is met, the active-power row among them. Every other row holds at each corner where it held before. Read access at ss, 0 C is 1.914 ns against 1.954 ns, the write hold 2.64 ns at ss against 2.61 ns, and vdda's droop 9.67 mV at ss and 14.44 mV at ff, 70 C, against 10.47 and 15.86 mV. The new latch rows read 0.092 ns at ff, 70 C and 66.2 mV at tt.
+
+CI of 59ae727 took 52.6 minutes and 293.5 CPU minutes on 8 cores, and CI of 7704714, the same design with the wake bench started last and a fifth planted fault, took 63.3 and 264.8 minutes. The schedule moves time between the two figures, since the cores slow one another down when all are busy (the README's CPU table). Neither run is inside a tenth of the last release's figures when it landed (51.4 and 252.3). The last release, run again on the same machine right after them, took 63.2 minutes and 308.4 CPU minutes, so against the same day's figures the run of 59ae727 takes 16.7 % less wall time and 4.8 % less CPU time. Its pattern took 147.0 minutes over the five corners against 125.8 for this design under the same order of benches.

@@ -62,7 +62,7 @@ The deck also checks, at each corner, that rd_en and le stay below 10 % of vdd o
 
 ## Limits of the first cut
 
-- The replica latch works from D to Q, because a latch held closed cannot toggle. Its delay stands in for the GATE_N to Q delay of the write latches, and the write order margin above covers the difference.
+- The replica latch works from D to Q, because a latch held closed cannot toggle. Its delay stands in for the GATE_N to Q delay of the write address latches, and the write order margin above covers the difference.
 - pre_b leads rd_en only by tens of picoseconds at the rf_ctrl pins. The row decoder adds four gates between rd_en and rwl, so precharge is off before any read wordline rises.
 - The clock gate's latch has no reset. At ff and sf the operating point left it set, and wr_en was high from time zero to the first rising edge of clk. The macro must power up with sleep high, which holds the gate's clock low so that its latch takes the cleared enable. A reset alone clears it only from the first high phase of clk on.
 - An asynchronous reset that lands on the clock gate's closing edge can leave a short wr_en pulse. It writes its own row with its own data.
